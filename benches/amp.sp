@@ -1,0 +1,19 @@
+unaref error-amplifier offset in operation
+* ------------------------------------------------------------------------------
+* amp.sp  Input difference P - A of the closed loop
+* ------------------------------------------------------------------------------
+.include build/spice/unaref_top.spice
+.include benches/nodeset.spice
+.include benches/common_pins.spice
+
+vsup   supply 0 dc {vdd}
+xref   vdd 0 vref pd trim0 trim1 trim2 trim3 trim4 unaref
+cload  vref 0 1p
+
+.control
+set num_threads=1
+op
+let vos_mv = (v(xref.p) - v(xref.ax)) * 1000
+echo "vos_mv = $&vos_mv"
+.endc
+.end

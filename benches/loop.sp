@@ -1,0 +1,60 @@
+unaref error-amplifier loop gain, broken at pg
+* ------------------------------------------------------------------------------
+* loop.sp  Tian probe between the amplifier output and pg
+* ------------------------------------------------------------------------------
+* The blocks are wired as in unaref, except that the amplifier drives pga and
+* a zero-volt probe joins pga to pg. Two AC runs (voltage, then current
+* injection) give the return ratio with both sides loaded.
+.include build/spice/unaref_top.spice
+.include benches/common_pins.spice
+
+vsup   supply 0 dc {vdd}
+xcore  vdd 0 pg pc vref ax p
++      sel0  sel1  sel2  sel3  sel4  sel5  sel6  sel7  sel8  sel9  sel10 sel11
++      sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23
++      sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 unaref_core
+xamp   vdd 0 p ax pga pc pt pd kick_n unaref_amp
+xbias  vdd 0 pg pc pt pd nb unaref_bias
+xstart vdd 0 pg pc pt ax pd nb kick_n unaref_start
+xdec   trim0 trim1 trim2 trim3 trim4 pd
++      sel0  sel1  sel2  sel3  sel4  sel5  sel6  sel7  sel8  sel9  sel10 sel11
++      sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23
++      sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 vdd 0 unaref_trimdec
+cw_pg  pg  0 40f
+cw_pc  pc  0 30f
+cw_pt  pt  0 20f
+cw_ax  ax  0 15f
+cw_p   p   0 15f
+cw_pd  pd  0 10f
+cw_kn  kick_n 0 10f
+cload  vref 0 1p
+
+vprobe pg pga dc 0 ac 1
+iinj   0  pga dc 0 ac 0
+
+.nodeset v(vref)=0.6 v(pg)=0.85 v(pga)=0.85 v(pc)=0.6 v(ax)=0.66 v(p)=0.66 v(xcore.a)=0.66
++ v(xcore.b)=0.67 v(xcore.e2)=0.61 v(pt)=1.4 v(nb)=0.69 v(xstart.s)=0 v(xstart.cx)=1.35
++ v(xstart.rr)=1.0 v(xamp.x1)=0.5 v(xamp.d1)=0.5
+
+.control
+set num_threads=1
+op
+print v(pg) v(pga) v(vref) v(p) v(ax) v(xstart.s) v(xamp.x1) v(pc)
+ac dec 40 1 100meg
+let node_v = v(pga)
+alter @vprobe[acmag]=0
+alter @iinj[acmag]=1
+ac dec 40 1 100meg
+let probe_i = -i(vprobe)
+let gain = -(ac1.node_v + probe_i) / (1 + ac1.node_v + probe_i)
+let gain_db = db(gain)
+let phase_deg = 180 / pi * cph(gain)
+meas ac dc_gain_db find gain_db at=1
+meas ac ugf_hz when gain_db=0
+meas ac phase_at_ugf find phase_deg when gain_db=0
+let pm = 180 + phase_at_ugf
+echo "pm_deg = $&pm"
+let ugf_khz = ugf_hz / 1000
+echo "ugf_khz = $&ugf_khz"
+.endc
+.end

@@ -1,0 +1,38 @@
+unaref operating point and headroom
+* ------------------------------------------------------------------------------
+* oppoint.sp  Headroom of every stacked path, pg, pc and tap resistance
+* ------------------------------------------------------------------------------
+.include build/spice/unaref_top.spice
+.include benches/nodeset.spice
+.include benches/common_pins.spice
+
+vsup   supply 0 dc {vdd}
+xref   vdd 0 vref pd trim0 trim1 trim2 trim3 trim4 unaref
+cload  vref 0 1p
+itap   0 xref.p dc 0 ac 1
+
+.control
+set num_threads=1
+op
+let pg_v = v(xref.pg)
+let pc_v = v(xref.pc)
+let mirror_vsd_mv = (v(vdd) - v(xref.xcore.ma)) * 1000
+let cascode_a_vsd_mv = (v(xref.xcore.ma) - v(xref.xcore.a)) * 1000
+let cascode_out_vsd_mv = (v(xref.xcore.mo) - v(vref)) * 1000
+let tail_vsd_mv = (v(vdd) - v(xref.xamp.tail)) * 1000
+let pair_vsd_mv = (v(xref.xamp.tail) - v(xref.xamp.x1)) * 1000
+let second_vds_mv = v(xref.pg) * 1000
+echo "pg_v = $&pg_v"
+echo "pc_v = $&pc_v"
+echo "mirror_vsd_mv = $&mirror_vsd_mv"
+echo "cascode_a_vsd_mv = $&cascode_a_vsd_mv"
+echo "cascode_out_vsd_mv = $&cascode_out_vsd_mv"
+echo "tail_vsd_mv = $&tail_vsd_mv"
+echo "pair_vsd_mv = $&pair_vsd_mv"
+echo "second_vds_mv = $&second_vds_mv"
+ac lin 1 1 1
+let ron = abs(v(xref.p) - v(xref.xcore.t16)) / 1000
+let ron_kohm = ron
+echo "tap_ron_kohm = $&ron_kohm"
+.endc
+.end

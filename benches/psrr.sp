@@ -1,0 +1,24 @@
+unaref supply rejection at 1 kHz
+* ------------------------------------------------------------------------------
+* psrr.sp  Supply rejection with a 1 pF load
+* ------------------------------------------------------------------------------
+.include build/spice/unaref_top.spice
+.include benches/nodeset.spice
+.include benches/common_pins.spice
+
+vsup   supply 0 dc {vdd} ac 1
+xref   vdd 0 vref pd trim0 trim1 trim2 trim3 trim4 unaref
+cload  vref 0 1p
+
+.control
+set num_threads=1
+op
+ac dec 20 10 1meg
+let rejection = -db(v(vref))
+meas ac psrr_db find rejection at=1k
+let follow = db(v(xref.pg))
+meas ac pg_follow_db find follow at=1k
+let ripple = db(v(vdd) - v(xref.pg))
+meas ac pg_vsg_ripple_db find ripple at=1k
+.endc
+.end

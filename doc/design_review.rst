@@ -1,0 +1,127 @@
+=====================
+unaref design review
+=====================
+
+1. Review of the plan
+=====================
+
+The plan (the unaref architecture) was reviewed before any circuit was drawn,
+in three independent passes by reviewers who had no part in it. They worked
+concrete cases against the unaref specification by reading and hand
+calculation, and simulated nothing. The nine faults found (DR1 to DR9 in the
+design review of the plan) were fixed in the plan. A second review of the
+fixed plan worked three more cases (SR1 to SR3). No requirement was eased.
+
+2. Findings
+===========
+
+The findings are listed below. A serious case breaks a binding row, and a
+moderate one erodes its margin or leaves a figure unproven. So far only the
+PNP fit and hand-runs at tt have been made, and no bench of the table has been
+run by signoff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 15 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Status
+   * - DR1
+     - R3/R2 = 0.505 assumed a 1.19 V bandgap. The kit's PNP gives about
+       1.234 V, so trimming to 600 mV leaves 125 ppm/C at tt.
+     - Serious
+     - R3/R2 from the PNP fit (1.2357 V, ratio 0.4856), set to 0.4889
+       (R3 = 528 kOhm) where the whole circuit is flattest at 600 mV.
+     - ``make pnp``, tc_trimmed (trim)
+     - Covered by trim
+   * - DR2
+     - At 1.62 V, ss, -40 C a pfet_01v8 mirror leaves pg near 0.16 V and no
+       room for the cascode gate.
+     - Serious
+     - lvt mirror and cascodes, lvt input pair 60/4 in weak inversion in its
+       own well.
+     - op_*_headroom (oppoint, tt and ss_cold)
+     - Covered by oppoint
+   * - DR3
+     - With pg near ground, ripple on the mirror Vsg reaches Vref with a gain
+       of 3.4, and the loop allows only 28 to 31 dB at 1 kHz.
+     - Serious
+     - pg follows vdd through a lvt diode load, and 2 pF from vdd to d1
+       cancels the Miller injection (54 dB at tt by hand, 34 dB without).
+     - psrr_1khz, pg_follow_db (psrr)
+     - Covered by psrr
+   * - DR4
+     - A tap switch at ss_cold has 0.84 V of drive. Its Ron puts a pole in the
+       P input alone and the margin falls below 50 deg.
+     - Serious
+     - nfet_01v8_lvt 2/0.15 switches and an always-on copy in the A input.
+     - op_tap_ron (oppoint), phase_margin (loop)
+     - Covered by oppoint and loop
+   * - DR5
+     - A start-up released on mirror current cannot tell whether the PNPs
+       conduct, so an offset of the wrong sign leaves the core off or hung.
+     - Serious
+     - Release tied to Q1 holding node A (see SR2). The locked row holds the
+       final Vref within 550 to 650 mV.
+     - startup_settle, startup_final (startup, -40 and 125 C)
+     - Covered by startup. Mismatch samples not built.
+   * - DR6
+     - The offset gain depends on the tap, and XTI follows the Is draw, an
+       untrimmable tilt. At 0.7 mV offset the top code reaches 100 ppm/C.
+     - Moderate
+     - Offset target 0.5 mV sigma, an XTI line in the error budget, yield from
+       long model populations.
+     - tc_trimmed_mismatch, amp_offset_sigma (amp), yield run
+     - Open. First-cut offset and legs are above target, no yield run.
+   * - DR7
+     - ngspice drops the res_xhigh_po TC (tc1 -2.47e-3 /K, tc2 2.7e-6), so a
+       design tuned in simulation is near 55 ppm/C in silicon.
+     - Moderate
+     - The error budget uses the kit's tc1 and tc2. The model carries the
+       resistor TC and gives the silicon figure.
+     - The model's silicon TC figure
+     - Open. No model yet, hand estimate only.
+   * - DR8
+     - Power-down pulls pg to vdd, which the start-up reads as no current,
+       and its pull-down fights the pull-up.
+     - Moderate
+     - s = NOR(comparator output, pd) holds the start-up off in power-down.
+     - pd_current (supply, -40 and 125 C)
+     - Covered by supply
+   * - DR9
+     - A model fitted at one current misses the beta ratio of Q1 and a Q2
+       unit, 0.8 to 1.4 mV of the 1.5 mV allowed.
+     - Moderate
+     - The PNP bench runs Q1 at 0.5 uA and a Q2 unit at 62.5 nA. The model
+       takes the systematic offset from the amp bench.
+     - model_agreement
+     - Open. No model or model bench yet.
+   * - SR1
+     - After power-down the cascode gate pc stays at vdd and the reference
+       never restarts.
+     - Serious
+     - The bias leg that makes nb is not cascoded, and the start-up pulls pc
+       low together with pg.
+     - pd_restart_final, pd_restart_settle (supply, -40 and 125 C)
+     - Covered by supply
+   * - SR2
+     - A replica PNP with no R2 beside it conducts at -40 C while R2a and R2b
+       carry all the core current, so the start-up lets go too early.
+     - Serious
+     - A quarter leg into 0.8 x 4 x R2 sets rr = 0.8 I R2. A comparator with
+       50 nA of hysteresis on rr releases once Q1 holds A below rr, at
+       I = 1.25 Vbe1/R2 at every temperature.
+     - startup_final, pd_restart_final
+     - Covered by startup and supply
+   * - SR3
+     - Ratios centred on the TC-free simulation leave silicon near 100 ppm/C
+       once the mismatch tilts are added.
+     - Moderate
+     - None yet. R3/R2 is to be set between the two optima from the model,
+       with a project row on the model's silicon TC.
+     - The model's silicon TC row
+     - Open. No model or row yet.

@@ -1,0 +1,200 @@
+===================
+unaref error budget
+===================
+
+1. Design basis
+===============
+
+unaref sums a CTAT current Vbe1/R2 and a PTAT current set by R1lo, the part of
+the R1 string below the selected tap, and mirrors the sum into R3::
+
+   I    = Vbe1/R2 + (1 + R1hi/R2) * VT*ln(8*(1 + R1hi/R2)) / R1lo
+   Vref = R3 * I
+
+R2a = R2b = 1.08 MOhm and R3 = 528 kOhm (R3/R2 = 0.4889). Code 16 taps the
+string at R1lo = 106.9 kOhm and R1hi = 19.3 kOhm and gave 600.06 mV at 27 C and
+1.8 V in a hand-run at tt. The 32 codes step by close to 3 mV and reach from
+48 mV below to 45 mV above the code 16 output. The budget is held against the
+rows of the unaref specification after trim: 600 ± 3 mV at 27 C from 1.62 to
+1.98 V, and a box-method TC of 100 ppm/C or less from -40 to 125 C, at every
+corner and mismatch sample. One ppm/C is 0.099 mV of box height. The plan's
+figures beside the first cut are those of the unaref architecture, section 3.
+
+2. Sources of the figures
+=========================
+
+All figures are for the typical corner and come from four kinds of work:
+
+- Kit figures by hand. Over sqrt(W L), threshold mismatch is 10.89 mV um for
+  pfet_01v8_lvt and 5.456 mV um for nfet_01v8_lvt, and res_xhigh_po matches to
+  4.64 % um. A W3p40 PNP has 0.13 x 1.662 % = 0.22 % of Is mismatch, with
+  xti = 5 (1 + mm_is) from the same draw, and 0.45 x 5.537 % = 2.5 % of bf.
+- Single-device operating points in ngspice. gm/I is 19.2 /V for an input
+  device and 17.8 /V for a load device at 0.2 uA, and 4.5 /V for a mirror main
+  device at 1.14 uA (Vsg 0.955 V). The effective beta is 14.0 for Q1 and 12.5
+  for a Q2 unit at 27 C (8.8 and 7.9 at -40 C, 23.8 and 21.4 at 125 C). A tap
+  switch junction leaks 25 pA at 125 C and 0.66 V.
+- A hand solve (Python, kept outside the project) of the core's large-signal
+  equations with the PNP fit of ``make pnp``, which keeps the emitter
+  resistance VT/IE of each PNP (about 50 kOhm). It is within 0.3 mV of the
+  hand-run at code 16 and is used for sensitivities only, with the trim taken
+  as a continuous tap that sets 600 mV at 27 C.
+- Hand-runs of the whole circuit at tt with code 16 (box 1.5 mV, PSRR 54 dB).
+
+3. Sensitivities
+================
+
+An amplifier offset reaches Vref with a gain that rises with the code. The
+expression (R3/R1lo)(1 + R1lo/R2) leaves out R1hi and the emitter resistance of
+Q1 and Q2, and the hand solve gives about 11 % more, as shown below. The TC
+column is the box height after trim for 1 mV of offset.
+
+====  ==========  =========  ======================  ==========  ===========
+Code  R1lo        R1hi       (R3/R1lo)(1+R1lo/R2)    Hand solve  TC per mV
+====  ==========  =========  ======================  ==========  ===========
+0     126.2 kOhm  0          4.67                    5.18        3.2 mV
+16    106.9 kOhm  19.3 kOhm  5.43                    6.01        3.4 mV
+31    93.5 kOhm   32.8 kOhm  6.14                    6.80        3.5 mV
+====  ==========  =========  ======================  ==========  ===========
+
+The other elements act on Vref at code 16 as listed below, for a 1 % change.
+Leg B and R2b act like an amplifier offset, because they move node P against
+node A, and trim cannot remove what they do to the slope.
+
+==========================  ===============  =================
+Element, +1 %               Vref at 27 C     Box after trim
+==========================  ===============  =================
+Mirror leg A                +3.2 mV          1.8 mV
+Mirror leg B                -9.2 mV          5.1 mV
+Mirror leg OUT, R3          +6.0 mV          3.3 mV
+R2a                         +1.7 mV          1.8 mV
+R2b                         -5.1 mV          5.1 mV
+R1lo                        -2.9 mV          0 (PTAT)
+Is of Q1                    -1.5 mV          0 (PTAT)
+XTI of Q1, +0.05            0                4.3 mV
+==========================  ===============  =================
+
+4. Device mismatch
+==================
+
+The first-cut device sigmas are given below beside the plan's targets. The
+pair, the loads and the mirror are enlarged at the corners-and-mismatch step.
+
+================  ============================  ==============================  ==============
+Element           First cut                     Sigma                           Plan target
+================  ============================  ==============================  ==============
+Input pair        pfet_01v8_lvt 60/4, 240 um2   0.70 mV each, 0.99 mV the pair  950 um2 each
+Load              nfet_01v8_lvt 2/8, 16 um2     1.36 mV each, 1.79 mV at input
+Amplifier offset  pair and load                 2.04 mV                         0.5 mV
+Mirror leg        pfet_01v8_lvt 4/20, 80 um2    1.22 mV, 0.55 % at 4.5 /V       0.3 %
+R2a, R2b          W 1 um, L 509.7 um            0.21 %                          W 2 um or more
+R3                W 1 um, L 249.2 um            0.29 %                          W 2 um or more
+R1lo at code 16   R1B W 1 um and 15 segments    0.62 %                          W 2 um or more
+Q1, Q2 unit       pnp_05v5_W3p40L3p40           Is 0.22 %, beta 2.5 %           kit
+================  ============================  ==============================  ==============
+
+The load devices run at nearly the gm/I of the pair (ratio 0.93), so they add
+1.79 mV at the input to the 0.99 mV of the pair. At 2.04 mV the first-cut
+offset is at the 2 mV limit of the specification's amp_offset_sigma row. The
+R1 segments are 0.7 to 1.3 um long at W = 2 um and match to about 3.5 % each,
+which moves a 3 mV step by 0.1 mV.
+
+5. Accuracy at 27 C after trim
+==============================
+
+The trim removes mismatch and process errors at 27 C while the part stays in
+reach of the codes (section 6). The rest is shared as follows against ±3 mV.
+
+================================  ==========  =========  ==============================
+Term                              First cut   Plan       Obtained from
+================================  ==========  =========  ==============================
+Trim quantisation, half a step    ±1.5 mV     ±1.6 mV    string design, 3.0 mV steps
+Step error from segment mismatch  ±0.1 mV     none       hand, kit figures
+Line regulation, 1.62 to 1.98 V   ±0.4 mV     ±0.5 mV    estimate, DC not yet run
+Margin                            ±1.0 mV     ±0.9 mV
+Total                             ±3.0 mV     ±3.0 mV
+================================  ==========  =========  ==============================
+
+The line regulation assumes that the DC rejection is no worse than the 54 dB
+of the hand-run at 1 kHz. The trim bench measures it at 1.62, 1.8 and 1.98 V.
+
+6. Untrimmed spread against the trim span
+=========================================
+
+The spread before trim must stay inside the reach of the codes, 48 mV down and
+45 mV up from code 16. The terms are summed in quadrature at code 16 below,
+with the plan's targets beside the first cut.
+
+===============================  ===========  ========  ==========  ========
+Term (sigma at Vref)             First cut    Vref      Target      Vref
+===============================  ===========  ========  ==========  ========
+Amplifier offset, gain 6.0       2.04 mV      12.3 mV   0.5 mV      3.0 mV
+Mirror legs A, B and OUT         0.55 %       6.3 mV    0.3 %       3.4 mV
+R2a, R2b, R3 and R1lo            section 4    2.7 mV    W 2 um      1.4 mV
+Q1 against Q2, Is and beta       kit          0.4 mV    kit         0.4 mV
+Process and resistor corners     not run                            ±10 mV
+Three sigma plus corners                      ±42 mV                ±24 mV
+===============================  ===========  ========  ==========  ========
+
+At ±42 mV before any corner, the first cut uses nearly all of the reach, while
+the plan's targets leave about 20 mV.
+
+7. Temperature coefficient after trim
+=====================================
+
+Trimming R1 removes an error of PTAT shape exactly, but turns a constant error
+into a tilt of 0.55 times that error across the range, and leaves the XTI
+error, which is zero at 27 C. The box heights below are per sigma for mismatch
+terms, which are summed in quadrature at 2.5 sigma and added to the rest.
+
+==================================  ===============  =================  ================
+Term (box height)                   Obtained from    First cut          Plan
+==================================  ===============  =================  ================
+Curvature, base current, leakage    tt hand-run      1.5 mV             2.5 mV
+Trim residual, up to half a step    hand             0 to 0.8 mV        not listed
+Amplifier offset                    hand, section 3  6.9 mV             1.7 mV
+Mirror legs A, B and OUT            hand, section 3  3.5 mV             1.0 mV (OUT)
+R2a, R2b and R3                     hand, section 3  1.5 mV             0.56 mV
+PNP XTI, Q1 against Q2              hand             1.0 mV             0.6 mV
+PNP beta mismatch                   hand             0.3 mV             in base current
+PNP Is and R1lo                     PTAT, trimmed    0                  0
+Sum, mismatch at 2.5 sigma                           22 mV, 224 ppm/C   7.8 mV, 78 ppm/C
+==================================  ===============  =================  ================
+
+The simulated 1.5 mV holds two terms that the plan put lower. The betas of Q1
+and a Q2 unit differ (14.0 and 12.5 at 27 C), which moves Vbe1 - Vbe2 by
+0.20 mV and tilts the trimmed output by about 1.2 mV. R3/R2 = 0.4889, 0.7 %
+above the fitted 0.4856, takes this up with the R1hi term. The 63 tap switch
+junctions on the string and on node P leak about 25 pA each at 125 C and raise
+Vref by about 1.3 mV there in the hand solve, against the plan's 0.1 mV. The
+trim residual is the PTAT tilt of a code that misses 600 mV by half a step.
+
+With the plan's targets and the sensitivities of section 3 the sum is 9.4 mV
+(95 ppm/C), with no margin, because the plan counted the OUT leg alone and no
+R2b. An offset of 0.35 mV, 0.2 % per leg and resistors 2 um wide would give
+about 7.6 mV (77 ppm/C).
+
+8. Silicon estimate
+===================
+
+ngspice drops the kit's tc1 = -1.47e-3 - 5e-7 x 2000 = -2.47e-3 /K and
+tc2 = 2.7e-6 (tnom 25 C) of the res_xhigh_po body, so the simulated currents
+are PTAT. Applied to every resistor in the hand solve, they make the emitter
+currents follow 1/R(T), and after trim Vref moves by -1.6 mV at -40 C and
++4.1 mV at 125 C. Added to the simulated box, this gives about 5.7 mV
+(57 ppm/C) before mismatch, in line with the plan's 55 ppm/C. In the same
+solve, R3/R2 near 0.492 would put the simulated and the silicon box both near
+3.1 mV (31 ppm/C). This is a hand estimate until the model gives the silicon
+figure and sets the ratio.
+
+9. Status
+=========
+
+The budget is kept current as the design proceeds, and a hand figure is
+replaced by the run that measures it once that run exists. The simulated
+figures come from first hand-runs at tt, not from signoff runs. Still hand
+estimates are every mismatch sigma and sensitivity (until the amp bench and
+the mismatch samples of the trim bench run), the line regulation (until the
+trim bench runs at 1.62 and 1.98 V), the spread over process corners (until
+ss_cold and ff_hot run), the base current and leakage terms, and the silicon
+TC (until the model is built).

@@ -1,0 +1,107 @@
+# ------------------------------------------------------------------------------
+# measure.py  Figures from ngspice output
+# ------------------------------------------------------------------------------
+import math
+import re
+
+
+class MeasureError(Exception):
+    pass
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def parse_figures(text, names):
+    """Last value printed as 'name = number' for each name; every one must be there."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"{match.group(1)} is not a number: {match.group(2)}")
+            if not math.isfinite(value):
+                raise MeasureError(f"{match.group(1)} is not finite: {match.group(2)}")
+            found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError("not printed: " + ", ".join(missing))
+    return found
+
+
+def read_sweep(path):
+    """Two columns from ngspice wrdata: sweep value and signal."""
+    try:
+        with open(path) as stream:
+            lines = [line for line in stream if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    xs, ys = [], []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if len(fields) != 2:
+            raise MeasureError(f"{path}:{number}: expected two columns, got {len(fields)}")
+        try:
+            x, y = float(fields[0]), float(fields[1])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()}")
+        if not (math.isfinite(x) and math.isfinite(y)):
+            raise MeasureError(f"{path}:{number}: not finite: {line.strip()}")
+        xs.append(x)
+        ys.append(y)
+    if len(xs) < 3:
+        raise MeasureError(f"{path}: {len(xs)} points, need at least 3")
+    return xs, ys
+
+
+def box_tc_ppm(temps, values, start, stop):
+    """Box-method TC over [start, stop]: (max - min) / (value at 27 C * span)."""
+    if len(temps) != len(values):
+        raise MeasureError("temperature and value lists differ in length")
+    if min(temps) > start + 1e-6 or max(temps) < stop - 1e-6:
+        raise MeasureError(f"sweep covers {min(temps)} to {max(temps)} C, not {start} to {stop} C")
+    inside = [(t, v) for t, v in zip(temps, values) if start - 1e-6 <= t <= stop + 1e-6]
+    nominal = interpolate(temps, values, 27.0)
+    if nominal <= 0:
+        raise MeasureError(f"value at 27 C is {nominal}, not positive")
+    span = [v for _, v in inside]
+    return (max(span) - min(span)) / (nominal * (stop - start)) * 1e6
+
+
+def interpolate(xs, ys, x):
+    pairs = sorted(zip(xs, ys))
+    for (x0, y0), (x1, y1) in zip(pairs, pairs[1:]):
+        if x0 <= x <= x1:
+            if x1 == x0:
+                return y0
+            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+    raise MeasureError(f"{x} lies outside the sweep")
+
+
+def settle_time(times, values, origin, band=0.01):
+    """Time from origin to the last entry into +-band of the final value."""
+    if len(times) != len(values) or len(times) < 3:
+        raise MeasureError("need matching time and value lists of three points or more")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError("time is not monotonic")
+    final = values[-1]
+    if final <= 0:
+        raise MeasureError(f"final value {final} is not positive")
+    limit = band * final
+    last_out = None
+    for index, (time, value) in enumerate(zip(times, values)):
+        if time < origin:
+            continue
+        if abs(value - final) > limit:
+            last_out = index
+    if last_out is None:
+        return 0.0
+    if last_out == len(times) - 1:
+        raise MeasureError("the signal is still outside the band at the end")
+    t0, v0 = times[last_out], values[last_out]
+    t1, v1 = times[last_out + 1], values[last_out + 1]
+    edge = final + limit if v0 > final else final - limit
+    entry = t0 + (t1 - t0) * (edge - v0) / (v1 - v0) if v1 != v0 else t1
+    return entry - origin
