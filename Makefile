@@ -17,3 +17,21 @@ include $(sort $(wildcard mk/*.mk))
 
 clean:
 	rm -rf $(BUILD)
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+SIGNOFF_CONFIGS := $(sort $(wildcard signoff/*.toml))
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
+
+.PHONY: pytest signoff
+test: pytest signoff
+
+pytest: all
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff: all
+	@for config in $(SIGNOFF_CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done

@@ -32,12 +32,13 @@ cload  vref 0 1p
 vprobe pg pga dc 0 ac 1
 iinj   0  pga dc 0 ac 0
 
-.nodeset v(vref)=0.6 v(pg)=0.85 v(pga)=0.85 v(pc)=0.6 v(ax)=0.66 v(p)=0.66 v(xcore.a)=0.66
-+ v(xcore.b)=0.67 v(xcore.e2)=0.61 v(pt)=1.4 v(nb)=0.69 v(xstart.s)=0 v(xstart.cx)=1.35
-+ v(xstart.rr)=1.0 v(xamp.x1)=0.5 v(xamp.d1)=0.5
 
 .control
 set num_threads=1
+* Operating points come from a 10 us supply ramp and 70 us of settling, the
+* way the part starts. Newton from a guess can land on a false solution of
+* the behavioural res_xhigh_po with the R1 string below ground.
+optran 0 0 0 250n 80u 10u
 op
 print v(pg) v(pga) v(vref) v(p) v(ax) v(xstart.s) v(xamp.x1) v(pc)
 ac dec 40 1 100meg

@@ -3,7 +3,6 @@ unaref operating point and headroom
 * oppoint.sp  Headroom of every stacked path, pg, pc and tap resistance
 * ------------------------------------------------------------------------------
 .include build/spice/unaref_top.spice
-.include benches/nodeset.spice
 .include benches/common_pins.spice
 
 vsup   supply 0 dc {vdd}
@@ -13,6 +12,10 @@ itap   0 xref.p dc 0 ac 1
 
 .control
 set num_threads=1
+* Operating points come from a 10 us supply ramp and 70 us of settling, the
+* way the part starts. Newton from a guess can land on a false solution of
+* the behavioural res_xhigh_po with the R1 string below ground.
+optran 0 0 0 250n 80u 10u
 op
 let pg_v = v(xref.pg)
 let pc_v = v(xref.pc)

@@ -3,7 +3,6 @@ unaref supply rejection at 1 kHz
 * psrr.sp  Supply rejection with a 1 pF load
 * ------------------------------------------------------------------------------
 .include build/spice/unaref_top.spice
-.include benches/nodeset.spice
 .include benches/common_pins.spice
 
 vsup   supply 0 dc {vdd} ac 1
@@ -12,6 +11,10 @@ cload  vref 0 1p
 
 .control
 set num_threads=1
+* Operating points come from a 10 us supply ramp and 70 us of settling, the
+* way the part starts. Newton from a guess can land on a false solution of
+* the behavioural res_xhigh_po with the R1 string below ground.
+optran 0 0 0 250n 80u 10u
 op
 ac dec 20 10 1meg
 let rejection = -db(v(vref))

@@ -2,11 +2,11 @@ unaref supply current, power-down and restart
 * ------------------------------------------------------------------------------
 * supply.sp  Running, power-down and release, from one transient
 * ------------------------------------------------------------------------------
-* Ramp at 0, settled current from 300 to 400 us, pd high from 400 to 500 us,
+* Ramp from 1 us, settled current from 300 to 400 us, pd high from 400 to 500 us,
 * then restart until 900 us.
 .include build/spice/unaref_top.spice
 
-vsup   supply 0 pwl(0 0 10u {vdd})
+vsup   supply 0 pwl(0 0 1u 0 11u {vdd})
 rsup   supply vdd   1
 vpd    pdsrc  0     pwl(0 0 400u 0 400.01u {vdd} 500u {vdd} 500.01u 0)
 rpd    pdsrc  pd    1k
@@ -24,7 +24,7 @@ cload  vref 0 1p
 
 .control
 set num_threads=1
-tran 0.2u 900u uic
+tran 0.2u 900u
 meas tran supply_avg avg i(vsup) from=300u to=400u
 meas tran pd_avg avg i(vsup) from=450u to=500u
 let idd_ua = -supply_avg * 1e6

@@ -23,7 +23,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	rm -f $@
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o $(BUILD)/xschem \
 	    --tcl 'set top_is_subckt 1; set undo_type memory' $<
-	grep -q '^\.subckt $*\b' $@ || { echo "xschem gave no netlist for $*" >&2; rm -f $@; exit 1; }
+	@grep -q '^\.subckt $*\b' $@ || { echo "xschem gave no netlist for $*" >&2; rm -f $@; exit 1; }
 
 # Benches include this file. Leaf cells come from signoff, or from run.
 $(TOP_SPICE): spice/unaref.spice $(TRIMDEC_SPICE)
@@ -46,5 +46,6 @@ run: netlists
 	  for cell in $(LEAF_CELLS); do echo ".include $(abspath $(BUILD))/xschem/$$cell.spice"; done; \
 	  echo ".include $(abspath $(TOP_SPICE))"; \
 	  tail -n +2 benches/main.sp; } > $(RUN_DIR)/main.sp
+	rm -f $(RUN_DIR)/main_hot.txt $(RUN_DIR)/main_cold.txt
 	cd $(RUN_DIR) && ngspice -b main.sp > main.log 2>&1 || { tail -n 30 main.log; exit 1; }
-	$(PYTHON) scripts/main_report.py $(RUN_DIR)/main_temp.txt $(RUN_DIR)/main_code.txt
+	$(PYTHON) scripts/main_report.py $(RUN_DIR)

@@ -105,3 +105,32 @@ def settle_time(times, values, origin, band=0.01):
     edge = final + limit if v0 > final else final - limit
     entry = t0 + (t1 - t0) * (edge - v0) / (v1 - v0) if v1 != v0 else t1
     return entry - origin
+
+
+def check_range(xs, values, window, what):
+    """Every value must lie inside window; name the first point that does not."""
+    low, high = window
+    for x, value in zip(xs, values):
+        if not low <= value <= high:
+            raise MeasureError(f"{what} = {value:g} at {x:g} lies outside {low:g} to {high:g}")
+
+
+def parse_pairs(text, tag):
+    """Lines 'tag x y' in printed order; at least three are needed."""
+    xs, ys = [], []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] == tag:
+            if len(fields) != 3:
+                raise MeasureError(f"garbled {tag} line: {line.strip()}")
+            try:
+                x, y = float(fields[1]), float(fields[2])
+            except ValueError:
+                raise MeasureError(f"garbled {tag} line: {line.strip()}")
+            if not (math.isfinite(x) and math.isfinite(y)):
+                raise MeasureError(f"not finite: {line.strip()}")
+            xs.append(x)
+            ys.append(y)
+    if len(xs) < 3:
+        raise MeasureError(f"{len(xs)} {tag} lines, need at least 3")
+    return xs, ys

@@ -4,8 +4,8 @@
 # ------------------------------------------------------------------------------
 """Signoff command bench for the trim rows.
 
-One ngspice run chooses the code closest to 600 mV at 27 C and 1.8 V by
-successive approximation, then measures Vref at 1.62, 1.8 and 1.98 V at
+One ngspice run chooses the code closest to 600 mV at 27 C and 1.8 V from
+the reading at code 16, the 3 mV step and one neighbour, then measures Vref at 1.62, 1.8 and 1.98 V at
 27 C and Vref from -40 to 125 C at the corner's supply, so every mismatch
 sample keeps its own draw. Figures are printed as "name = value".
 """
@@ -20,8 +20,13 @@ TARGET_V   = 0.600
 SUPPLIES_V = (1.62, 1.8, 1.98)
 TEMP_START = -40
 TEMP_STOP  = 125
-TEMP_STEP  = 5
+TEMPS      = (-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125)
+STEP_V     = 0.003
 TIMEOUT_S  = 1800
+
+# A point outside this window is a false DC solution of the behavioural
+# resistors, not a reference output, so the run fails instead of reporting it.
+PLAUSIBLE_V = (0.3, 0.9)
 
 DECK = """unaref trim bench
 .include {header}
@@ -37,39 +42,54 @@ rpd    pdsrc  pd 1k
 xref   vdd 0 vref pd trim0 trim1 trim2 trim3 trim4 unaref
 cload  vref 0 1p
 
-.include {nodeset}
+.options itl1=400 itl2=400
 
 .control
 set num_threads=1
+* Operating points come from a 10 us supply ramp and 70 us of settling, the
+* way the part starts. Newton from a guess, and ngspice's DC sweeps, can land
+* on false solutions of the behavioural res_xhigh_po with the R1 string
+* below ground.
+optran 0 0 0 250n 80u 10u
 option temp=27
 alter vsup dc=1.8
 
-* successive approximation, largest code at or below target
-* State lives in shell variables because every op starts a new plot.
-set code = 0
-foreach step 16 8 4 2 1
-  let trial = $code + $step
+* code 16, then the code that the 3 mV step predicts
+let trial = 16
 {set_bits}
-  op
-  let vnow = v(vref)
-  if vnow <= {target}
-    set code = "$&trial"
-  end
+op
+let v16 = v(vref)
+set v16 = "$&v16"
+let estimate = floor(16 + ({target} - $v16) / {step} + 0.5)
+if estimate < 0
+  let estimate = 0
 end
-
-* closer of code and code + 1
+if estimate > 31
+  let estimate = 31
+end
+set code = "$&estimate"
 let trial = $code
 {set_bits}
 op
 let vnow = v(vref)
-set below = "$&vnow"
-if $code < 31
-  let trial = $code + 1
+set vcode = "$&vnow"
+
+* the neighbour on the other side of the target
+if $vcode < {target}
+  let other = $code + 1
+else
+  let other = $code - 1
+end
+if other >= 0
+  if other <= 31
+    let trial = other
+    set other = "$&other"
 {set_bits}
-  op
-  let vnow = v(vref)
-  if abs(vnow - {target}) < abs($below - {target})
-    set code = "$&trial"
+    op
+    let vnow = v(vref)
+    if abs(vnow - {target}) < abs($vcode - {target})
+      set code = "$other"
+    end
   end
 end
 let trial = $code
@@ -81,8 +101,12 @@ echo "code = $code"
 
 * temperature at the corner supply
 alter vsup dc={vdd}
-dc temp {t_start} {t_stop} {t_step}
-wrdata vref_temp.txt v(vref)
+foreach tval {temps}
+  option temp=$tval
+  op
+  let vnow = v(vref)
+  echo "vref_temp $tval $&vnow"
+end
 .endc
 .end
 """
@@ -131,15 +155,11 @@ def main():
 
     trim_sources = "\n".join(f"vt{bit}    t{bit}src  0 dc 0\nrt{bit}    t{bit}src  trim{bit} 1k" for bit in range(5))
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], top=top,
-                       vdd=vdd, trim_sources=trim_sources, nodeset=os.path.abspath("benches/nodeset.spice"), set_bits=set_bits_block(), target=TARGET_V,
-                       supply_points=supply_block(), t_start=TEMP_START, t_stop=TEMP_STOP, t_step=TEMP_STEP)
+                       vdd=vdd, trim_sources=trim_sources, set_bits=set_bits_block(), target=TARGET_V, step=STEP_V,
+                       supply_points=supply_block(), temps=" ".join(str(t) for t in TEMPS))
     deck_path = os.path.join(run_dir, "trim.sp")
     with open(deck_path, "w") as stream:
         stream.write(deck)
-    for stale in ("vref_temp.txt",):
-        path = os.path.join(run_dir, stale)
-        if os.path.exists(path):
-            os.remove(path)
 
     try:
         result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=run_dir, capture_output=True, text=True,
@@ -153,7 +173,12 @@ def main():
 
     try:
         figures = measure.parse_figures(result.stdout, ["code"] + [f"vref_at_{int(round(s * 100))}" for s in SUPPLIES_V])
-        temps, vref = measure.read_sweep(os.path.join(run_dir, "vref_temp.txt"))
+        temps, vref = measure.parse_pairs(result.stdout, "vref_temp")
+        if sorted(temps) != sorted(float(t) for t in TEMPS):
+            raise measure.MeasureError(f"temperatures printed: {temps}")
+        measure.check_range(temps, vref, PLAUSIBLE_V, "Vref")
+        measure.check_range(SUPPLIES_V, [figures[f"vref_at_{int(round(s * 100))}"] / 1000 for s in SUPPLIES_V],
+                            PLAUSIBLE_V, "Vref")
         tc_ppm = measure.box_tc_ppm(temps, vref, TEMP_START, TEMP_STOP)
     except measure.MeasureError as error:
         sys.exit(f"trim_bench: {error}")

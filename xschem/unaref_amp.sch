@@ -35,17 +35,28 @@ C {lab_pin.sym} 280 -220 0 0 {name=l10 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 320 -190 0 1 {name=l11 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 320 -220 0 1 {name=l12 sig_type=std_logic lab=tail}
 T {load mirror} 0 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -40 0 0 {name=MN1 L=8 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -70 0 1 {name=l13 sig_type=std_logic lab=d1}
-C {lab_pin.sym} -20 -40 0 0 {name=l14 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 20 -10 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 -40 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {2/8 lvt: Vgs low enough that the pair stays saturated at 125 C} 60 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -40 0 0 {name=MN2 L=8 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 -70 0 1 {name=l17 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 280 -40 0 0 {name=l18 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 320 -10 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 -40 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -60 0 0 {name=MN1A L=8 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -90 0 1 {name=lm1aa sig_type=std_logic lab=d1}
+C {lab_pin.sym} -20 -60 0 0 {name=lm1ab sig_type=std_logic lab=d1}
+C {lab_pin.sym} 20 -30 0 1 {name=lm1ac sig_type=std_logic lab=n1}
+C {lab_pin.sym} 20 -60 0 1 {name=lm1ad sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 40 0 0 {name=MN1B L=8 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 10 0 1 {name=lm1ba sig_type=std_logic lab=n1}
+C {lab_pin.sym} -20 40 0 0 {name=lm1bb sig_type=std_logic lab=d1}
+C {lab_pin.sym} 20 70 0 1 {name=lm1bc sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 40 0 1 {name=lm1bd sig_type=std_logic lab=vss}
+T {two 4/8 lvt in series per side: 64 um2 for the offset, and Vgs low enough
+that the pair stays saturated at 125 C} 60 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -60 0 0 {name=MN2A L=8 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 -90 0 1 {name=lm2aa sig_type=std_logic lab=x1}
+C {lab_pin.sym} 280 -60 0 0 {name=lm2ab sig_type=std_logic lab=d1}
+C {lab_pin.sym} 320 -30 0 1 {name=lm2ac sig_type=std_logic lab=n2}
+C {lab_pin.sym} 320 -60 0 1 {name=lm2ad sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 40 0 0 {name=MN2B L=8 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 10 0 1 {name=lm2ba sig_type=std_logic lab=n2}
+C {lab_pin.sym} 280 40 0 0 {name=lm2bb sig_type=std_logic lab=d1}
+C {lab_pin.sym} 320 70 0 1 {name=lm2bc sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 40 0 1 {name=lm2bd sig_type=std_logic lab=vss}
 T {second stage and its diode load} 700 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -400 0 0 {name=MD L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -430 0 1 {name=l21 sig_type=std_logic lab=vdd}
@@ -59,22 +70,28 @@ C {lab_pin.sym} 680 -300 0 0 {name=l26 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 720 -270 0 1 {name=l27 sig_type=std_logic lab=out}
 C {lab_pin.sym} 720 -300 0 1 {name=l28 sig_type=std_logic lab=vdd}
 T {1/2: cascode like the core legs} 760 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -40 0 0 {name=MN3 L=8 W=2.8 nf=1 mult=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 -70 0 1 {name=l29 sig_type=std_logic lab=out}
-C {lab_pin.sym} 680 -40 0 0 {name=l30 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 720 -10 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 720 -40 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {2.8/8: same density as MN1 at 0.28 uA, so no systematic offset} 760 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -60 0 0 {name=MN3A L=8 W=5.6 nf=1 mult=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 -90 0 1 {name=lm3aa sig_type=std_logic lab=out}
+C {lab_pin.sym} 680 -60 0 0 {name=lm3ab sig_type=std_logic lab=x1}
+C {lab_pin.sym} 720 -30 0 1 {name=lm3ac sig_type=std_logic lab=n3}
+C {lab_pin.sym} 720 -60 0 1 {name=lm3ad sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 40 0 0 {name=MN3B L=8 W=5.6 nf=1 mult=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 10 0 1 {name=lm3ba sig_type=std_logic lab=n3}
+C {lab_pin.sym} 680 40 0 0 {name=lm3bb sig_type=std_logic lab=x1}
+C {lab_pin.sym} 720 70 0 1 {name=lm3bc sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 40 0 1 {name=lm3bd sig_type=std_logic lab=vss}
+T {two 5.6/8 in series: the load density at 0.28 uA, so no systematic offset} 760 -70 0 0 0.2 0.2 {}
 T {compensation} 1200 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -380 0 0 {name=CC model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -410 0 1 {name=l33 sig_type=std_logic lab=xz}
 C {lab_pin.sym} 1200 -350 0 1 {name=l34 sig_type=std_logic lab=x1}
 T {2 pF Miller} 1240 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1200 -220 0 0 {name=RZ W=1 L=236.03 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 -220 0 0 {name=RZ W=0.35 L=536.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -250 0 1 {name=l35 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1200 -190 0 1 {name=l36 sig_type=std_logic lab=xz}
 C {lab_pin.sym} 1180 -220 0 0 {name=l37 sig_type=std_logic lab=vss}
-T {500 kOhm nulling resistor, zero near the second pole} 1240 -230 0 0 0.2 0.2 {}
+T {500 kOhm nulling resistor, zero near the second pole. res_high_po, because
+the behavioural res_xhigh_po left node xz singular in gmin stepping.} 1240 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -380 0 0 {name=CF model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -410 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1500 -350 0 1 {name=l39 sig_type=std_logic lab=d1}
@@ -87,14 +104,19 @@ C {lab_pin.sym} 1180 -40 0 0 {name=l41 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1220 -10 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 -40 0 1 {name=l43 sig_type=std_logic lab=vss}
 T {holds the second stage off so it never fights the pg pull-up} 1260 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -40 0 0 {name=MK L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -70 0 1 {name=l48 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1480 -40 0 0 {name=l49 sig_type=std_logic lab=kick_n}
-C {lab_pin.sym} 1520 -10 0 1 {name=l50 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 1520 -40 0 1 {name=l51 sig_type=std_logic lab=vdd}
-T {Start-up drives x1 high, not pg low. The loop then settles from the high-current
-side, where the error sign is right, instead of undershooting into the state
-where both PNPs are off.} 1560 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -140 0 0 {name=MK1 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -170 0 1 {name=l48 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1480 -140 0 0 {name=l49 sig_type=std_logic lab=kick_n}
+C {lab_pin.sym} 1520 -110 0 1 {name=l50 sig_type=std_logic lab=km}
+C {lab_pin.sym} 1520 -140 0 1 {name=l51 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -40 0 0 {name=MK2 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -70 0 1 {name=l52 sig_type=std_logic lab=km}
+C {lab_pin.sym} 1480 -40 0 0 {name=l53 sig_type=std_logic lab=kick_n}
+C {lab_pin.sym} 1520 -10 0 1 {name=l54 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 1520 -40 0 1 {name=l55 sig_type=std_logic lab=vdd}
+T {Start-up charges x1 with about 0.3 uA from two 0.42/20 in series. A pull on pg
+would leave x1 low at release, and the loop then drops back into the state with
+both PNPs off before x1 catches up.} 1560 -100 0 0 0.2 0.2 {}
 T {estimated wire loads} 2100 -120 0 0 0.3 0.3 {}
 C {capa.sym} 2100 -40 0 0 {name=CW1 m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 2100 -70 0 1 {name=l44 sig_type=std_logic lab=x1}

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {unaref_start: start-up, released once Q1 clamps node A} -400 -560 0 0 0.4 0.4 {}
-T {rr carries a quarter of a leg into 0.8 x 4 x R2, so it reads 0.8 I R2. While the PNPs are off node A is I R2, above rr,
-and the start-up kicks the amplifier and pulls pc low. Once Q1 clamps A at Vbe1, rr passes A and the start-up lets go.} -400 -520 0 0 0.2 0.2 {}
+T {rr carries a quarter of a leg into 0.9 x 4 x R2, so it reads 0.9 I R2. While the PNPs are off node A is I R2, above rr,
+and the start-up charges the amplifier output stage and pulls pc low. Once Q1 clamps A at Vbe1, rr passes A and the start-up lets go.} -400 -520 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -440 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -400 -420 0 0 {name=p_vss lab=vss}
 C {iopin.sym} -400 -400 0 0 {name=p_pg lab=pg}
@@ -17,22 +17,38 @@ C {ipin.sym} -400 -320 0 0 {name=p_pd lab=pd}
 C {ipin.sym} -400 -300 0 0 {name=p_nb lab=nb}
 C {opin.sym} -400 -280 0 0 {name=p_kick_n lab=kick_n}
 T {resistor replica leg} 0 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MR1 L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -430 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 -400 0 0 {name=l2 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 20 -370 0 1 {name=l3 sig_type=std_logic lab=rm}
-C {lab_pin.sym} 20 -400 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {1/20: a quarter of a core leg} 60 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -400 0 0 {name=MR1a L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -580 -430 0 1 {name=lra1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -620 -400 0 0 {name=lra2 sig_type=std_logic lab=pg}
+C {lab_pin.sym} -580 -370 0 1 {name=lra3 sig_type=std_logic lab=rm1}
+C {lab_pin.sym} -580 -400 0 1 {name=lra4 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -450 -400 0 0 {name=MR1b L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -430 -430 0 1 {name=lrb1 sig_type=std_logic lab=rm1}
+C {lab_pin.sym} -470 -400 0 0 {name=lrb2 sig_type=std_logic lab=pg}
+C {lab_pin.sym} -430 -370 0 1 {name=lrb3 sig_type=std_logic lab=rm2}
+C {lab_pin.sym} -430 -400 0 1 {name=lrb4 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -400 0 0 {name=MR1c L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -280 -430 0 1 {name=lrc1 sig_type=std_logic lab=rm2}
+C {lab_pin.sym} -320 -400 0 0 {name=lrc2 sig_type=std_logic lab=pg}
+C {lab_pin.sym} -280 -370 0 1 {name=lrc3 sig_type=std_logic lab=rm3}
+C {lab_pin.sym} -280 -400 0 1 {name=lrc4 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -150 -400 0 0 {name=MR1d L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -130 -430 0 1 {name=lrd1 sig_type=std_logic lab=rm3}
+C {lab_pin.sym} -170 -400 0 0 {name=lrd2 sig_type=std_logic lab=pg}
+C {lab_pin.sym} -130 -370 0 1 {name=lrd3 sig_type=std_logic lab=rm}
+C {lab_pin.sym} -130 -400 0 1 {name=lrd4 sig_type=std_logic lab=vdd}
+T {four 4/20 in series: a quarter of a leg with the legs' own width, so narrow-width
+shift cannot move the ratio at low current} -600 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MR2 L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l5 sig_type=std_logic lab=rm}
 C {lab_pin.sym} -20 -300 0 0 {name=l6 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 20 -270 0 1 {name=l7 sig_type=std_logic lab=rr}
 C {lab_pin.sym} 20 -300 0 1 {name=l8 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_xhigh_po.sym} 20 -150 0 0 {name=RR W=1 L=1631.3 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 20 -150 0 0 {name=RR W=1 L=1835.1 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 20 -180 0 1 {name=l9 sig_type=std_logic lab=rr}
 C {lab_pin.sym} 20 -120 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 0 -150 0 0 {name=l11 sig_type=std_logic lab=vss}
-T {3.456 MOhm = 0.8 x 4 x R2: releases at 1.25 Vbe1/R2} 60 -160 0 0 0.2 0.2 {}
+T {3.888 MOhm = 0.9 x 4 x R2: fires below 1.11 Vbe1/R2} 60 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -250 0 0 {name=MH L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -280 0 1 {name=l12 sig_type=std_logic lab=rr}
 C {lab_pin.sym} 280 -250 0 0 {name=l13 sig_type=std_logic lab=s}
@@ -43,7 +59,7 @@ C {lab_pin.sym} 320 -180 0 1 {name=l68 sig_type=std_logic lab=hm}
 C {lab_pin.sym} 280 -150 0 0 {name=l69 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 320 -120 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 -150 0 1 {name=l71 sig_type=std_logic lab=vss}
-T {hysteresis: about 50 nA from rr, gated by s, sized from nb} 360 -160 0 0 0.2 0.2 {}
+T {hysteresis: about I/24 from rr while s is high, so release waits for about 1.35 Vbe1/R2} 360 -160 0 0 0.2 0.2 {}
 T {comparator, A against rr} 700 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -400 0 0 {name=MC0 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -430 0 1 {name=l16 sig_type=std_logic lab=vdd}
@@ -111,7 +127,7 @@ C {lab_pin.sym} 820 150 0 1 {name=l72 sig_type=std_logic lab=kick_n}
 C {lab_pin.sym} 780 180 0 0 {name=l73 sig_type=std_logic lab=s}
 C {lab_pin.sym} 820 210 0 1 {name=l74 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 180 0 1 {name=l75 sig_type=std_logic lab=vss}
-T {kick_n drives the amplifier's x1 pull-up} 860 120 0 0 0.2 0.2 {}
+T {kick_n gates the amplifier's x1 charge current} 860 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 80 0 0 {name=MU2 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 50 0 1 {name=l60 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 1080 80 0 0 {name=l61 sig_type=std_logic lab=s}

@@ -1,0 +1,108 @@
+===========================
+unaref design failure notes
+===========================
+
+Each note records a failure met while the first cut was built, with its cause
+and its fix. Figures are from runs at tt, 27 C and 1.8 V unless a note says
+otherwise.
+
+1. Miller capacitor injects supply ripple
+=========================================
+
+PSRR at 1 kHz was 34 dB in the first scratch run of the amplifier and core,
+although pg followed vdd to within 0.003 dB. The output node of the
+amplifier rides on vdd by design, so the 2 pF Miller capacitor passes a current
+of 2 pi f Cc times the ripple into x1, and the first stage must cancel it with
+an input error that reaches Vref with a gain near 6. An equal MIM capacitor
+(CF) from vdd to the mirror diode node d1 now injects the same current on the
+other side of the mirror, which cancels it at x1. The psrr bench gives 55 dB.
+
+2. Input pair loses saturation when hot
+=======================================
+
+With a 480/0.5 input pair and nfet_01v8 loads, node P drifted away from A
+above 30 C and Vref rose to 1.17 V at 125 C. The wide short pair sat near
+zero Vsg, so its source was only 0.15 V above Vbe1, while the load Vgs held
+its drains near 0.7 V. The pair is now 60/4 (the same 240 um2), whose larger
+Vsg lifts the common source, and the loads are nfet_01v8_lvt, whose lower Vgs
+keeps the drains down. The operating-point bench prints the pair's Vsd.
+
+3. False operating points in ngspice
+====================================
+
+Several operating points converged to states that cannot exist: Vref at
+1.4 to 1.6 V at 1.62 V supply, or the Q2 emitters 0.56 V below ground with
+1.26 V across the R1 string. The trim bench chose wrong codes from them, a
+temperature sweep jumped to 1.6 V at one point, and the loop bench once gave
+-51 dB of loop gain. res_xhigh_po is a behavioural resistor whose value
+depends on the voltage across it, so Newton from a guess can settle far from
+the working point, and a tighter reltol (1e-4) made this more frequent. The
+following changes were made:
+
+- reltol is left at the default.
+- The 3 mV tap segments are 5.73 um wide and 2 to 4 um long instead of about
+  1 um long, so no Newton step comes near the field where the model's
+  voltage coefficient turns the resistance negative.
+- The nulling resistor RZ is res_high_po, a linear model, because the
+  behavioural body left node xz singular in gmin stepping.
+- Every operating point is found by ngspice's transient operating point
+  (optran, a 10 us supply ramp and 100 us of settling, no Newton from a
+  guess), which is the way the part itself starts.
+- The trim bench sweeps temperature from 27 C up and from 27 C down, so both
+  sweeps continue from the trimmed point, and it fails with a message when
+  any Vref lies outside 0.3 to 0.9 V instead of reporting a TC from it.
+
+4. Start-up rings through the state with both PNPs off
+======================================================
+
+The first start-up pulled pg low with a 1/1 NMOS. Every supply ramp at 27 C
+and -40 C ended in a limit cycle with Vref swinging between 0.2 and 1.5 V,
+although a small step at the settled point decayed in 5 us. The hard pull
+drove the core to several times its current, the amplifier saturated with x1
+at ground, and when the start-up let go, pg rose faster than x1 could slew
+back. The current fell through the state where both PNPs are off, where the
+amplifier has no gain, and the start-up fired again. A hard pull-up on x1
+gave the same cycle, and so did a 2 MOhm pull on pg at -40 C, because x1 was
+left far from its working level at release. The start-up now charges x1
+with about 0.3 uA from two 0.42/20 pfet_01v8 in series, so the amplifier
+output is already near its working level when the comparator lets go, and pc
+is still pulled low so that the cascodes conduct after power-down. The
+startup bench settles in 20 us at -40 C and 15 us at 125 C (1.62 V).
+
+5. Hysteresis device held the start-up on
+=========================================
+
+The first hysteresis device was a 0.42/20 nfet_01v8 switched by s straight
+onto rr. At 1.8 V of gate drive it sank 4.8 uA, far above the 0.28 uA of the
+replica leg, so rr never rose above node A and the start-up never let go.
+The switch now feeds a sink that copies nb, about I/24, which moves the
+release point from 1.11 to about 1.35 Vbe1/R2.
+
+6. Narrow replica device mirrored high at low current
+=====================================================
+
+With the replica leg as one 1/20 device, rr read 8 % above node A at -40 C
+and 0.4 uA, where it should read 10 % below, so the comparator released
+while R2a and R2b carried all the current. The narrow-width shift of the
+threshold in the kit model moves a 1 um device against the 4 um legs, and in
+weak inversion a few millivolts are 10 % of current. The replica is now four
+4/20 devices in series, the legs' own width.
+
+7. Supply ramp from t = 0 stops ngspice at 125 C
+================================================
+
+At 125 C the startup and supply benches stopped with a timestep too small on
+node vdd within the first 0.1 ns, with and without uic and with gear
+integration. The ramp now starts at 1 us, after a flat zero, and settle_us
+is counted from the start of the ramp (the settle script is given the
+1 us origin).
+
+8. Amplifier load offset
+========================
+
+A hand estimate of the first cut put the amplifier offset at 2.04 mV sigma,
+at the 2 mV limit of amp_offset_sigma, because 2/8 nfet_01v8_lvt loads in
+weak inversion add nearly as much offset as the input pair. Each load is now
+two 4/8 devices in series (64 um2), and the second stage is two 5.6/8 in
+series to keep its current density equal to the loads'. The phase margin at
+tt fell from 69 to 61 deg with the larger loads.

@@ -1,0 +1,86 @@
+# unaref
+
+unaref is a 600 mV current-mode sub-bandgap voltage reference for a SKY130
+power-management chip, delivered as hard IP. It feeds the LDO and buck error
+amplifiers, stays on in standby and draws under 5 uA from the 1.8 V domain.
+It works from 1.62 to 1.98 V and from -40 to 125 C, and a 5-bit trim sets
+the output at 27 C.
+
+A CTAT current Vbe1/R2 and a PTAT current VT ln 8 / R1 are forced into two
+legs of a cascoded pfet_01v8_lvt mirror, and a third leg copies their sum into
+R3, so Vref = R3/R2 times a bandgap voltage near 1.2 V. Q1 and the eight Q2
+are separate pnp_05v5_W3p40L3p40 devices, and every resistor is res_xhigh_po.
+The trim selects one of 32 taps of R1 through a switch that carries no DC
+current.
+
+```
+                                  vdd
+                                   |
+        +--------------------------+----------------------------+
+        |  cascoded pfet_01v8_lvt mirror: legs A, B, OUT         |<-- pc
+        +----^-------------------+----------+------------+------+
+             | pg                | A        | B          | OUT
+             |                   |          |            +--> vref, R3 to vss
+        +----+-------------+     Q1, R2a    R2b, R1 string to Q2 (x8)
+        | error amplifier  |<-- A           |
+        | two-stage Miller |<-- P <-- tap switches <-- sel[31:0]
+        +------------------+                           |
+        start-up --> x1, pc                    trim decoder <-- trim[4:0], pd
+        bias and power-down --> pg, pc, amplifier, start-up
+```
+
+## Blocks
+
+The cells are listed in the table below.
+
+| Cell | Source | Contents |
+|---|---|---|
+| unaref_core | `xschem/unaref_core.sch`, typed out by `scripts/gen_core.py` | Q1, Q2 (x8), R1 tap string and 32 tap switches, R2a, R2b, R3, mirror legs A, B and OUT |
+| unaref_amp | `xschem/unaref_amp.sch` | two-stage Miller error amplifier, pg one mirror Vsg below vdd |
+| unaref_bias | `xschem/unaref_bias.sch` | cascode gate pc, amplifier tail bias, power-down |
+| unaref_start | `xschem/unaref_start.sch` | start-up, released once Q1 clamps node A |
+| unaref_trimdec | `rtl/unaref_trimdec.sv`, synthesised to sky130_fd_sc_hd | trim[4:0] and pd to one-hot sel[31:0] |
+| unaref | `spice/unaref.spice` | top level with estimated wire loads |
+
+The ports are given in the table below.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V |
+| vss | ground | |
+| vref | output | 600 mV, up to 1 pF, no DC load |
+| pd | input | power-down, active high |
+| trim0 to trim4 | input | trim code, static, code 16 is nominal |
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Two commands do all the set-up. The first runs the main job, a whole-circuit
+run at tt that prints Vref against trim code at 27 C and against temperature
+at code 16. The second builds everything from source and passes the tests.
+
+```
+make run
+make test
+```
+
+`make test` runs pytest and then `signoff run` on each configuration in
+`signoff/`. The project needs the `signoff` command, which judges every row of
+the specification from the benches in `benches/`. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
+failed is on the pending list, `signoff/pending`.
+
+The build needs ngspice, xschem, Yosys and the sky130A PDK under `PDK_ROOT`
+(default `/opt/pdk`), and Python 3 with the packages in `requirements.txt`.
+`.ci/run` installs what a package manager serves and checks for the rest.
+
+## Documents
+
+| Document | Contents |
+|---|---|
+| `doc/error_budget.rst` | accuracy, spread and TC budgets |
+| `doc/design_review.rst` | faults found in the plan and the runs that cover them |
+| `doc/design_notes.rst` | design failures met so far, with cause and fix |
