@@ -5,18 +5,22 @@ unaref error-amplifier offset in operation
 .include build/spice/unaref_top.spice
 .include benches/common_pins.spice
 
-vsup   supply 0 dc {vdd}
+* 10 us supply ramp from 1 us
+vsup   supply 0 pwl(0 0 1u 0 11u {vdd})
 xref   vdd 0 vref pd trim0 trim1 trim2 trim3 trim4 unaref
 cload  vref 0 1p
 
 .control
 set num_threads=1
-* Operating points come from a 10 us supply ramp and 70 us of settling, the
-* way the part starts. Newton from a guess can land on a false solution of
-* the behavioural res_xhigh_po with the R1 string below ground.
-optran 0 0 0 250n 80u 10u
-op
-let vos_mv = (v(xref.p) - v(xref.ax)) * 1000
+* The offset is read at the end of a real start, because Newton from a guess
+* can land on a false solution of the behavioural res_xhigh_po.
+tran 0.25u 70u
+let last = length(v(vref)) - 1
+let vos_mv = (v(xref.p)[last] - v(xref.ax)[last]) * 1000
 echo "vos_mv = $&vos_mv"
+meas tran late_p find v(xref.p) at=60u
+meas tran late_a find v(xref.ax) at=60u
+let drift_uv = ((v(xref.p)[last] - v(xref.ax)[last]) - (late_p - late_a)) * 1e6
+echo "vos_drift_uv = $&drift_uv"
 .endc
 .end

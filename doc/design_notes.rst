@@ -45,12 +45,15 @@ following changes were made:
   voltage coefficient turns the resistance negative.
 - The nulling resistor RZ is res_high_po, a linear model, because the
   behavioural body left node xz singular in gmin stepping.
-- Every operating point is found by ngspice's transient operating point
-  (optran, a 10 us supply ramp and 100 us of settling, no Newton from a
-  guess), which is the way the part itself starts.
-- The trim bench sweeps temperature from 27 C up and from 27 C down, so both
-  sweeps continue from the trimmed point, and it fails with a message when
-  any Vref lies outside 0.3 to 0.9 V instead of reporting a TC from it.
+- The AC benches find their operating point by ngspice's transient
+  operating point (optran, a 10 us supply ramp and 70 us of settling, no
+  Newton from a guess), which is the way the part itself starts.
+- ngspice's DC temperature sweep and the transient operating point still
+  gave false points in some mismatch samples (Vref at 1.6 V at one
+  temperature). The trim and amp benches therefore take every point from a
+  real start, a 10 us ramp and 60 us of settling, and the trim bench fails
+  with a message when Vref still moves by more than 0.1 mV over the last
+  10 us or lies outside 0.3 to 0.9 V, instead of reporting a figure from it.
 
 4. Start-up rings through the state with both PNPs off
 ======================================================
@@ -64,10 +67,13 @@ back. The current fell through the state where both PNPs are off, where the
 amplifier has no gain, and the start-up fired again. A hard pull-up on x1
 gave the same cycle, and so did a 2 MOhm pull on pg at -40 C, because x1 was
 left far from its working level at release. The start-up now charges x1
-with about 0.3 uA from two 0.42/20 pfet_01v8 in series, so the amplifier
-output is already near its working level when the comparator lets go, and pc
-is still pulled low so that the cascodes conduct after power-down. The
-startup bench settles in 20 us at -40 C and 15 us at 125 C (1.62 V).
+with a small current, so the amplifier output is already near its working
+level when the comparator lets go, and pc is still pulled low so that the
+cascodes conduct after power-down. With 0.3 uA (two 0.42/20 pfet_01v8 in
+series) the cycle came back at ff, -40 C and 1.98 V, because that current
+exceeds what the first stage can sink while its tail is still starved. Four
+devices in series give about 0.15 uA, which the first stage overrides as soon
+as the PNPs conduct.
 
 5. Hysteresis device held the start-up on
 =========================================
@@ -106,3 +112,23 @@ weak inversion add nearly as much offset as the input pair. Each load is now
 two 4/8 devices in series (64 um2), and the second stage is two 5.6/8 in
 series to keep its current density equal to the loads'. The phase margin at
 tt fell from 69 to 61 deg with the larger loads.
+
+9. A kit device size that never converges
+=========================================
+
+At ss and -40 C every operating point of the start-up cell failed, even with
+all supplies at zero. A single nfet_01v8 of exactly 0.42/20 with every
+terminal grounded fails gmin and source stepping there, while 0.42/19,
+0.5/20 and 0.42/16 solve at once, and the same device solves at tt and ff.
+The hysteresis sink MH2 is 0.42/19.
+
+10. Supply rejection at ss_cold
+===============================
+
+With CF equal to CC the psrr bench gave 58 dB at tt but 29.5 dB at ss_cold.
+In scratch runs at ss_cold, PSRR was 29 dB with CF at 30, 32, 35 or 36 um by
+32 um and 47 dB at 33 or 34 um, while tt and ff_hot stayed above 44 dB over
+the same range. CF is now 34 by 32 um. The cancellation has little margin,
+and a robust fix (more first-stage transconductance, so that the Miller
+current needs a smaller input error, or a first stage whose output is
+referred to vdd) belongs to the corners-and-mismatch work.

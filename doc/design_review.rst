@@ -16,9 +16,10 @@ fixed plan worked three more cases (SR1 to SR3). No requirement was eased.
 ===========
 
 The findings are listed below. A serious case breaks a binding row, and a
-moderate one erodes its margin or leaves a figure unproven. So far only the
-PNP fit and hand-runs at tt have been made, and no bench of the table has been
-run by signoff.
+moderate one erodes its margin or leaves a figure unproven. The benches named
+here run in ``signoff run signoff/unaref.toml`` at tt, ss_cold and ff_hot, and
+the status says what they showed. The corners and the mismatch samples are
+reported in the README and, where a row misses, in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -51,22 +52,25 @@ run by signoff.
        of 3.4, and the loop allows only 28 to 31 dB at 1 kHz.
      - Serious
      - pg follows vdd through a lvt diode load, and 2 pF from vdd to d1
-       cancels the Miller injection (54 dB at tt by hand, 34 dB without).
+       cancels the Miller injection (51 dB at tt, 34 dB without it).
      - psrr_1khz, pg_follow_db (psrr)
      - Covered by psrr
    * - DR4
      - A tap switch at ss_cold has 0.84 V of drive. Its Ron puts a pole in the
        P input alone and the margin falls below 50 deg.
      - Serious
-     - nfet_01v8_lvt 2/0.15 switches and an always-on copy in the A input.
+     - nfet_01v8_lvt 2/0.15 switches (0.68 kOhm at tt) and an always-on copy
+       in the A input.
      - op_tap_ron (oppoint), phase_margin (loop)
      - Covered by oppoint and loop
    * - DR5
      - A start-up released on mirror current cannot tell whether the PNPs
        conduct, so an offset of the wrong sign leaves the core off or hung.
      - Serious
-     - Release tied to Q1 holding node A (see SR2). The locked row holds the
-       final Vref within 550 to 650 mV.
+     - Release tied to Q1 holding node A (see SR2). The start-up charges
+       the amplifier's x1 with 0.3 uA instead of pulling pg, so the loop
+       never rings back into the state with both PNPs off. The locked row
+       holds the final Vref within 550 to 650 mV.
      - startup_settle, startup_final (startup, -40 and 125 C)
      - Covered by startup. Mismatch samples not built.
    * - DR6
@@ -105,16 +109,17 @@ run by signoff.
        never restarts.
      - Serious
      - The bias leg that makes nb is not cascoded, and the start-up pulls pc
-       low together with pg.
+       low while it charges x1, so every cascode conducts again.
      - pd_restart_final, pd_restart_settle (supply, -40 and 125 C)
      - Covered by supply
    * - SR2
      - A replica PNP with no R2 beside it conducts at -40 C while R2a and R2b
        carry all the core current, so the start-up lets go too early.
      - Serious
-     - A quarter leg into 0.8 x 4 x R2 sets rr = 0.8 I R2. A comparator with
-       50 nA of hysteresis on rr releases once Q1 holds A below rr, at
-       I = 1.25 Vbe1/R2 at every temperature.
+     - A quarter leg (four 4/20 in series) into 0.9 x 4 x R2 sets
+       rr = 0.9 I R2, and a comparator fires while node A lies above rr.
+       A sink of I/24 on rr while the start-up is on holds the release to
+       I = 1.35 Vbe1/R2, at every temperature, well after Q1 conducts.
      - startup_final, pd_restart_final
      - Covered by startup and supply
    * - SR3

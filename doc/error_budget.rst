@@ -84,8 +84,8 @@ pair, the loads and the mirror are enlarged at the corners-and-mismatch step.
 Element           First cut                     Sigma                           Plan target
 ================  ============================  ==============================  ==============
 Input pair        pfet_01v8_lvt 60/4, 240 um2   0.70 mV each, 0.99 mV the pair  950 um2 each
-Load              nfet_01v8_lvt 2/8, 16 um2     1.36 mV each, 1.79 mV at input
-Amplifier offset  pair and load                 2.04 mV                         0.5 mV
+Load              nfet_01v8_lvt 2 x 4/8         0.68 mV each, 0.9 mV at input
+Amplifier offset  pair and load                 1.34 mV                         0.5 mV
 Mirror leg        pfet_01v8_lvt 4/20, 80 um2    1.22 mV, 0.55 % at 4.5 /V       0.3 %
 R2a, R2b          W 1 um, L 509.7 um            0.21 %                          W 2 um or more
 R3                W 1 um, L 249.2 um            0.29 %                          W 2 um or more
@@ -93,11 +93,13 @@ R1lo at code 16   R1B W 1 um and 15 segments    0.62 %                          
 Q1, Q2 unit       pnp_05v5_W3p40L3p40           Is 0.22 %, beta 2.5 %           kit
 ================  ============================  ==============================  ==============
 
-The load devices run at nearly the gm/I of the pair (ratio 0.93), so they add
-1.79 mV at the input to the 0.99 mV of the pair. At 2.04 mV the first-cut
-offset is at the 2 mV limit of the specification's amp_offset_sigma row. The
-R1 segments are 0.7 to 1.3 um long at W = 2 um and match to about 3.5 % each,
-which moves a 3 mV step by 0.1 mV.
+The load devices run at nearly the gm/I of the pair (ratio 0.93). As 2/8
+devices they added 1.79 mV at the input to the 0.99 mV of the pair, 2.04 mV
+in all, at the 2 mV limit of the specification's amp_offset_sigma row, so
+each load is now two 4/8 devices in series (about 0.9 mV at the input, 1.34 mV
+in all by hand). The amp bench measures the sigma over 30 samples. The R1
+segments are 2 to 4 um long at W = 5.73 um and match to about 1 % each, which
+moves a 3 mV step by less than 0.05 mV.
 
 5. Accuracy at 27 C after trim
 ==============================
@@ -128,15 +130,15 @@ with the plan's targets beside the first cut.
 ===============================  ===========  ========  ==========  ========
 Term (sigma at Vref)             First cut    Vref      Target      Vref
 ===============================  ===========  ========  ==========  ========
-Amplifier offset, gain 6.0       2.04 mV      12.3 mV   0.5 mV      3.0 mV
+Amplifier offset, gain 6.0       1.34 mV      8.0 mV    0.5 mV      3.0 mV
 Mirror legs A, B and OUT         0.55 %       6.3 mV    0.3 %       3.4 mV
 R2a, R2b, R3 and R1lo            section 4    2.7 mV    W 2 um      1.4 mV
 Q1 against Q2, Is and beta       kit          0.4 mV    kit         0.4 mV
 Process and resistor corners     not run                            ±10 mV
-Three sigma plus corners                      ±42 mV                ±24 mV
+Three sigma plus corners                      ±32 mV                ±24 mV
 ===============================  ===========  ========  ==========  ========
 
-At ±42 mV before any corner, the first cut uses nearly all of the reach, while
+At ±32 mV before any corner, the first cut uses most of the reach, while
 the plan's targets leave about 20 mV.
 
 7. Temperature coefficient after trim
@@ -147,19 +149,19 @@ into a tilt of 0.55 times that error across the range, and leaves the XTI
 error, which is zero at 27 C. The box heights below are per sigma for mismatch
 terms, which are summed in quadrature at 2.5 sigma and added to the rest.
 
-==================================  ===============  =================  ================
-Term (box height)                   Obtained from    First cut          Plan
-==================================  ===============  =================  ================
-Curvature, base current, leakage    tt hand-run      1.5 mV             2.5 mV
-Trim residual, up to half a step    hand             0 to 0.8 mV        not listed
-Amplifier offset                    hand, section 3  6.9 mV             1.7 mV
-Mirror legs A, B and OUT            hand, section 3  3.5 mV             1.0 mV (OUT)
-R2a, R2b and R3                     hand, section 3  1.5 mV             0.56 mV
-PNP XTI, Q1 against Q2              hand             1.0 mV             0.6 mV
-PNP beta mismatch                   hand             0.3 mV             in base current
-PNP Is and R1lo                     PTAT, trimmed    0                  0
-Sum, mismatch at 2.5 sigma                           22 mV, 224 ppm/C   7.8 mV, 78 ppm/C
-==================================  ===============  =================  ================
+==================================  ===============  ===================  ================
+Term (box height)                   Obtained from    First cut            Plan
+==================================  ===============  ===================  ================
+Curvature, base current, leakage    tt hand-run      1.5 mV               2.5 mV
+Trim residual, up to half a step    hand             0 to 0.8 mV          not listed
+Amplifier offset                    hand, section 3  4.6 mV               1.7 mV
+Mirror legs A, B and OUT            hand, section 3  3.5 mV               1.0 mV (OUT)
+R2a, R2b and R3                     hand, section 3  1.5 mV               0.56 mV
+PNP XTI, Q1 against Q2              hand             1.0 mV               0.6 mV
+PNP beta mismatch                   hand             0.3 mV               in base current
+PNP Is and R1lo                     PTAT, trimmed    0                    0
+Sum, mismatch at 2.5 sigma                           17.5 mV, 177 ppm/C   7.8 mV, 78 ppm/C
+==================================  ===============  ===================  ================
 
 The simulated 1.5 mV holds two terms that the plan put lower. The betas of Q1
 and a Q2 unit differ (14.0 and 12.5 at 27 C), which moves Vbe1 - Vbe2 by

@@ -22,6 +22,10 @@ TEMP_START = -40
 TEMP_STOP  = 125
 TEMPS      = (-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125)
 STEP_V     = 0.003
+STEP_S     = "0.25u"
+STOP_S     = "70u"
+LATE_S     = "60u"
+DRIFT_MV   = 0.1
 TIMEOUT_S  = 1800
 
 # A point outside this window is a false DC solution of the behavioural
@@ -33,8 +37,9 @@ DECK = """unaref trim bench
 .include {netlist}
 .include {top}
 
-* supply, control pins through their source impedance
-vsup   supply 0 dc {vdd}
+* supply ramp to the level of vlevel, control pins through their source impedance
+vlevel level  0 dc {vdd}
+bsup   supply 0 v = v(level) * min(1, max(0, (time - 1u) / 10u))
 rsup   supply vdd 1
 vpd    pdsrc  0 dc 0
 rpd    pdsrc  pd 1k
@@ -46,20 +51,18 @@ cload  vref 0 1p
 
 .control
 set num_threads=1
-* Operating points come from a 10 us supply ramp and 70 us of settling, the
-* way the part starts. Newton from a guess, and ngspice's DC sweeps, can land
-* on false solutions of the behavioural res_xhigh_po with the R1 string
-* below ground.
-optran 0 0 0 250n 80u 10u
+* Every point is a real start: a 10 us supply ramp and 60 us of settling.
+* Newton from a guess, and ngspice's DC sweeps and transient operating
+* points, can land on false solutions of the behavioural res_xhigh_po with
+* the R1 string below ground.
 option temp=27
-alter vsup dc=1.8
+alter vlevel dc=1.8
 
 * code 16, then the code that the 3 mV step predicts
 let trial = 16
 {set_bits}
-op
-let v16 = v(vref)
-set v16 = "$&v16"
+{settle}
+set v16 = "$&vnow"
 let estimate = floor(16 + ({target} - $v16) / {step} + 0.5)
 if estimate < 0
   let estimate = 0
@@ -70,8 +73,7 @@ end
 set code = "$&estimate"
 let trial = $code
 {set_bits}
-op
-let vnow = v(vref)
+{settle}
 set vcode = "$&vnow"
 
 * the neighbour on the other side of the target
@@ -85,8 +87,7 @@ if other >= 0
     let trial = other
     set other = "$&other"
 {set_bits}
-    op
-    let vnow = v(vref)
+{settle}
     if abs(vnow - {target}) < abs($vcode - {target})
       set code = "$other"
     end
@@ -100,11 +101,10 @@ echo "code = $code"
 {supply_points}
 
 * temperature at the corner supply
-alter vsup dc={vdd}
+alter vlevel dc={vdd}
 foreach tval {temps}
   option temp=$tval
-  op
-  let vnow = v(vref)
+{settle}
   echo "vref_temp $tval $&vnow"
 end
 .endc
@@ -121,12 +121,23 @@ def set_bits_block():
     return "\n".join(lines)
 
 
+def settle_block():
+    """Start the part, take Vref at the end and its drift over the last 10 us."""
+    return "\n".join([
+        f"  tran {STEP_S} {STOP_S}",
+        "  let vnow = v(vref)[length(v(vref)) - 1]",
+        f"  meas tran vlate find v(vref) at={LATE_S}",
+        "  let drift = (vnow - vlate) * 1000",
+        '  echo "drift_mv $&vnow $&drift"',
+    ])
+
+
 def supply_block():
     lines = []
     for supply in SUPPLIES_V:
-        lines.append(f"alter vsup dc={supply}")
-        lines.append("op")
-        lines.append("let vref_mv = v(vref) * 1000")
+        lines.append(f"alter vlevel dc={supply}")
+        lines.append(settle_block())
+        lines.append("let vref_mv = vnow * 1000")
         lines.append(f'echo "vref_at_{int(round(supply * 100))} = $&vref_mv"')
     return "\n".join(lines)
 
@@ -155,7 +166,7 @@ def main():
 
     trim_sources = "\n".join(f"vt{bit}    t{bit}src  0 dc 0\nrt{bit}    t{bit}src  trim{bit} 1k" for bit in range(5))
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], top=top,
-                       vdd=vdd, trim_sources=trim_sources, set_bits=set_bits_block(), target=TARGET_V, step=STEP_V,
+                       vdd=vdd, trim_sources=trim_sources, set_bits=set_bits_block(), settle=settle_block(), target=TARGET_V, step=STEP_V,
                        supply_points=supply_block(), temps=" ".join(str(t) for t in TEMPS))
     deck_path = os.path.join(run_dir, "trim.sp")
     with open(deck_path, "w") as stream:
@@ -176,6 +187,10 @@ def main():
         temps, vref = measure.parse_pairs(result.stdout, "vref_temp")
         if sorted(temps) != sorted(float(t) for t in TEMPS):
             raise measure.MeasureError(f"temperatures printed: {temps}")
+        finals, drifts = measure.parse_pairs(result.stdout, "drift_mv")
+        unsettled = [(v, d) for v, d in zip(finals, drifts) if abs(d) > DRIFT_MV]
+        if unsettled:
+            raise measure.MeasureError(f"Vref still moving at the end of a start: {unsettled[0][1]:.3f} mV in 10 us")
         measure.check_range(temps, vref, PLAUSIBLE_V, "Vref")
         measure.check_range(SUPPLIES_V, [figures[f"vref_at_{int(round(s * 100))}"] / 1000 for s in SUPPLIES_V],
                             PLAUSIBLE_V, "Vref")

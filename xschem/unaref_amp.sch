@@ -92,11 +92,13 @@ C {lab_pin.sym} 1200 -190 0 1 {name=l36 sig_type=std_logic lab=xz}
 C {lab_pin.sym} 1180 -220 0 0 {name=l37 sig_type=std_logic lab=vss}
 T {500 kOhm nulling resistor, zero near the second pole. res_high_po, because
 the behavioural res_xhigh_po left node xz singular in gmin stepping.} 1240 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -380 0 0 {name=CF model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -380 0 0 {name=CF model=cap_mim_m3_1 W=34 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -410 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1500 -350 0 1 {name=l39 sig_type=std_logic lab=d1}
-T {Equal to CC, into the diode side. The mirror cancels the supply current that CC
-injects into x1, because out rides on vdd. Without it PSRR at 1 kHz is 34 dB.} 1540 -400 0 0 0.2 0.2 {}
+T {Near CC, into the diode side. The mirror cancels the supply current that CC
+injects into x1, because out rides on vdd. Without it PSRR at 1 kHz is 34 dB.
+34 x 32 is 6 % above CC: PSRR at ss_cold peaks there and falls to 29 dB at
+32 x 32 or 35 x 32, so this cancellation has little margin.} 1540 -400 0 0 0.2 0.2 {}
 T {power-down} 1200 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -40 0 0 {name=MPD L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -70 0 1 {name=l40 sig_type=std_logic lab=x1}
@@ -104,19 +106,30 @@ C {lab_pin.sym} 1180 -40 0 0 {name=l41 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1220 -10 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 -40 0 1 {name=l43 sig_type=std_logic lab=vss}
 T {holds the second stage off so it never fights the pg pull-up} 1260 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -140 0 0 {name=MK1 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -170 0 1 {name=l48 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1480 -140 0 0 {name=l49 sig_type=std_logic lab=kick_n}
-C {lab_pin.sym} 1520 -110 0 1 {name=l50 sig_type=std_logic lab=km}
-C {lab_pin.sym} 1520 -140 0 1 {name=l51 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -40 0 0 {name=MK2 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -70 0 1 {name=l52 sig_type=std_logic lab=km}
-C {lab_pin.sym} 1480 -40 0 0 {name=l53 sig_type=std_logic lab=kick_n}
-C {lab_pin.sym} 1520 -10 0 1 {name=l54 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 1520 -40 0 1 {name=l55 sig_type=std_logic lab=vdd}
-T {Start-up charges x1 with about 0.3 uA from two 0.42/20 in series. A pull on pg
-would leave x1 low at release, and the loop then drops back into the state with
-both PNPs off before x1 catches up.} 1560 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -340 0 0 {name=MK1 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -370 0 1 {name=lk1a sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1480 -340 0 0 {name=lk1b sig_type=std_logic lab=kick_n}
+C {lab_pin.sym} 1520 -310 0 1 {name=lk1c sig_type=std_logic lab=k1}
+C {lab_pin.sym} 1520 -340 0 1 {name=lk1d sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -240 0 0 {name=MK2 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -270 0 1 {name=lk2a sig_type=std_logic lab=k1}
+C {lab_pin.sym} 1480 -240 0 0 {name=lk2b sig_type=std_logic lab=kick_n}
+C {lab_pin.sym} 1520 -210 0 1 {name=lk2c sig_type=std_logic lab=k2}
+C {lab_pin.sym} 1520 -240 0 1 {name=lk2d sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -140 0 0 {name=MK3 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -170 0 1 {name=lk3a sig_type=std_logic lab=k2}
+C {lab_pin.sym} 1480 -140 0 0 {name=lk3b sig_type=std_logic lab=kick_n}
+C {lab_pin.sym} 1520 -110 0 1 {name=lk3c sig_type=std_logic lab=k3}
+C {lab_pin.sym} 1520 -140 0 1 {name=lk3d sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -40 0 0 {name=MK4 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -70 0 1 {name=lk4a sig_type=std_logic lab=k3}
+C {lab_pin.sym} 1480 -40 0 0 {name=lk4b sig_type=std_logic lab=kick_n}
+C {lab_pin.sym} 1520 -10 0 1 {name=lk4c sig_type=std_logic lab=x1}
+C {lab_pin.sym} 1520 -40 0 1 {name=lk4d sig_type=std_logic lab=vdd}
+T {Start-up charges x1 with about 0.15 uA from four 0.42/20 in series, less
+than the first stage can sink, so the loop itself stops the rise once the
+PNPs conduct. A pull on pg, or a stronger charge, overshoots, and the loop
+then rings back into the state with both PNPs off.} 1560 -100 0 0 0.2 0.2 {}
 T {estimated wire loads} 2100 -120 0 0 0.3 0.3 {}
 C {capa.sym} 2100 -40 0 0 {name=CW1 m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 2100 -70 0 1 {name=l44 sig_type=std_logic lab=x1}

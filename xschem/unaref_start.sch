@@ -54,12 +54,13 @@ C {lab_pin.sym} 320 -280 0 1 {name=l12 sig_type=std_logic lab=rr}
 C {lab_pin.sym} 280 -250 0 0 {name=l13 sig_type=std_logic lab=s}
 C {lab_pin.sym} 320 -220 0 1 {name=l14 sig_type=std_logic lab=hm}
 C {lab_pin.sym} 320 -250 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -150 0 0 {name=MH2 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -150 0 0 {name=MH2 L=19 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -180 0 1 {name=l68 sig_type=std_logic lab=hm}
 C {lab_pin.sym} 280 -150 0 0 {name=l69 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 320 -120 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 -150 0 1 {name=l71 sig_type=std_logic lab=vss}
-T {hysteresis: about I/24 from rr while s is high, so release waits for about 1.35 Vbe1/R2} 360 -160 0 0 0.2 0.2 {}
+T {hysteresis: about I/24 from rr while s is high, so release waits for about 1.35 Vbe1/R2.
+L = 19, because the kit's nfet_01v8 at exactly 0.42/20 fails every operating point at ss, -40 C.} 360 -160 0 0 0.2 0.2 {}
 T {comparator, A against rr} 700 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -400 0 0 {name=MC0 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -430 0 1 {name=l16 sig_type=std_logic lab=vdd}
