@@ -14,7 +14,7 @@ cload  vref 0 1p
 set num_threads=1
 * The offset is read at the end of a real start, because Newton from a guess
 * can land on a false solution of the behavioural res_xhigh_po.
-tran 0.25u 70u
+tran 0.25u 70u uic
 let last = length(v(vref)) - 1
 let vos_mv = (v(xref.p)[last] - v(xref.ax)[last]) * 1000
 echo "vos_mv = $&vos_mv"

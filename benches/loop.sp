@@ -38,7 +38,7 @@ set num_threads=1
 * Operating points come from a 10 us supply ramp and 70 us of settling, the
 * way the part starts. Newton from a guess can land on a false solution of
 * the behavioural res_xhigh_po with the R1 string below ground.
-optran 0 0 0 250n 80u 10u
+optran 0 0 0 100n 80u 10u
 op
 print v(pg) v(pga) v(vref) v(p) v(ax) v(xstart.s) v(xamp.x1) v(pc)
 ac dec 40 1 100meg

@@ -5,7 +5,8 @@ unaref main run: Vref against temperature and trim code
 * make run prepends the kit library and the netlists.
 .options itl1=400 itl2=400
 
-vsup   supply 0 dc 1.8
+vlevel level  0     dc 1.8
+bsup   supply 0     v = v(level) * min(1, max(0, (time - 1u) / 10u))
 rsup   supply vdd   1
 vpd    pdsrc  0     dc 0
 rpd    pdsrc  pd    1k
@@ -24,10 +25,9 @@ cload  vref 0 1p
 
 .control
 set num_threads=1
-* Operating points come from a 10 us supply ramp and 70 us of settling, the
-* way the part starts. Newton from a guess can land on a false solution of
-* the behavioural res_xhigh_po with the R1 string below ground.
-optran 0 0 0 250n 80u 10u
+* Every point is a real start, a 10 us supply ramp and 60 us of settling,
+* because Newton from a guess can land on a false solution of the
+* behavioural res_xhigh_po with the R1 string below ground.
 option temp=27
 
 * every code at 27 C
@@ -49,8 +49,8 @@ foreach code $code_list
   alter vt2 dc=$&level2
   alter vt3 dc=$&level3
   alter vt4 dc=$&level4
-  op
-  let vnow = v(vref)
+  tran 0.25u 70u uic
+  let vnow = v(vref)[length(v(vref)) - 1]
   echo "code_vref $code $&vnow"
 end
 
@@ -60,9 +60,11 @@ alter vt1 dc=0
 alter vt2 dc=0
 alter vt3 dc=0
 alter vt4 dc=1.8
-dc temp 27 125 3.5
-wrdata main_hot.txt v(vref)
-dc temp 27 -40 -3.35
-wrdata main_cold.txt v(vref)
+foreach tval -40 -25 -10 5 20 27 35 50 65 80 95 110 125
+  option temp=$tval
+  tran 0.25u 70u uic
+  let vnow = v(vref)[length(v(vref)) - 1]
+  echo "temp_vref $tval $&vnow"
+end
 .endc
 .end

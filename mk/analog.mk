@@ -46,6 +46,5 @@ run: netlists
 	  for cell in $(LEAF_CELLS); do echo ".include $(abspath $(BUILD))/xschem/$$cell.spice"; done; \
 	  echo ".include $(abspath $(TOP_SPICE))"; \
 	  tail -n +2 benches/main.sp; } > $(RUN_DIR)/main.sp
-	rm -f $(RUN_DIR)/main_hot.txt $(RUN_DIR)/main_cold.txt
 	cd $(RUN_DIR) && ngspice -b main.sp > main.log 2>&1 || { tail -n 30 main.log; exit 1; }
 	$(PYTHON) scripts/main_report.py $(RUN_DIR)

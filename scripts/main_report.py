@@ -37,10 +37,10 @@ def main():
         sys.exit("usage: main_report.py RUN_DIR")
     run_dir = sys.argv[1]
     try:
-        codes = read_codes(os.path.join(run_dir, "main.log"))
-        hot_t, hot_v = measure.read_sweep(os.path.join(run_dir, "main_hot.txt"))
-        cold_t, cold_v = measure.read_sweep(os.path.join(run_dir, "main_cold.txt"))
-        temps, vref = cold_t[::-1] + hot_t[1:], cold_v[::-1] + hot_v[1:]
+        log_path = os.path.join(run_dir, "main.log")
+        codes = read_codes(log_path)
+        with open(log_path) as stream:
+            temps, vref = measure.parse_pairs(stream.read(), "temp_vref")
         measure.check_range(temps, vref, (0.3, 0.9), "Vref")
         tc_ppm = measure.box_tc_ppm(temps, vref, -40, 125)
     except measure.MeasureError as error:

@@ -157,3 +157,12 @@ def test_trim_bench_needs_signoff_environment():
                             capture_output=True, text=True, env=environment, cwd=ROOT)
     assert result.returncode != 0
     assert "missing SIGNOFF_HEADER" in result.stderr
+
+
+def test_parse_pairs_keeps_order_and_rejects_garbled_lines():
+    text = "vref_temp -40 0.599\nnoise\nvref_temp 27 0.600\nvref_temp 125 0.598\n"
+    assert measure.parse_pairs(text, "vref_temp") == ([-40.0, 27.0, 125.0], [0.599, 0.600, 0.598])
+    with pytest.raises(measure.MeasureError, match="garbled"):
+        measure.parse_pairs(text + "vref_temp 5\n", "vref_temp")
+    with pytest.raises(measure.MeasureError, match="need at least 3"):
+        measure.parse_pairs("vref_temp 27 0.6\n", "vref_temp")
