@@ -46,14 +46,21 @@ following changes were made:
 - The nulling resistor RZ is res_high_po, a linear model, because the
   behavioural body left node xz singular in gmin stepping.
 - The AC benches find their operating point by ngspice's transient
-  operating point (optran, a 10 us supply ramp and 70 us of settling, no
-  Newton from a guess), which is the way the part itself starts.
-- ngspice's DC temperature sweep and the transient operating point still
-  gave false points in some mismatch samples (Vref at 1.6 V at one
-  temperature). The trim and amp benches therefore take every point from a
-  real start, a 10 us ramp and 60 us of settling, and the trim bench fails
-  with a message when Vref still moves by more than 0.1 mV over the last
-  10 us or lies outside 0.3 to 0.9 V, instead of reporting a figure from it.
+  operating point (optran, a 10 us supply ramp and 70 us of settling at a
+  100 ns step, no Newton from a guess), which is the way the part itself
+  starts. At a 250 ns step it once stopped with a timestep too small on the
+  Tian probe.
+- ngspice's DC temperature sweep, its transient operating point and a start
+  that follows another in the same session still gave false points in
+  mismatch samples (Vref at 1.6 V at one temperature, or hundreds of volts).
+  Even the operating point at zero supply can be false: in one sample the
+  Q2 emitters sat at 0.70 V with no supply, and the start that followed
+  ended at 1.6 V. The trim bench therefore runs every point as a start of
+  its own in a fresh ngspice, with the same header and netlist and so the
+  same mismatch draw. It checks node e2 and node P at t = 0 and starts
+  again from exact zero (uic) when either is above 50 mV, and it fails with a
+  message when Vref still moves by more than 0.1 mV over the last 10 us or
+  lies outside 0.3 to 0.9 V, instead of reporting a figure from it.
 
 4. Start-up rings through the state with both PNPs off
 ======================================================

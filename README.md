@@ -54,7 +54,34 @@ The ports are given in the table below.
 
 ## Results
 
-RESULTS_TABLE
+The results below come from `signoff run signoff/unaref.toml` on the
+schematic (xschem netlists with estimated wire loads, decoder as synthesised
+sky130_fd_sc_hd cells at transistor level) at the corners tt (1.8 V, 27 C),
+ss_cold (ss, resistors and capacitors high, 1.62 V, -40 C) and ff_hot (ff,
+low, 1.98 V, 125 C), and over 30 fixed-seed mismatch samples at tt where a
+row asks for them. No figure comes from a model or an extracted layout yet.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Vref after trim, 1.62 to 1.98 V, 27 C | 597 to 603 mV | 600.56 mV | ss_cold | met, every corner |
+| Vref after trim, mismatch | 597 to 603 mV | 601.84 mV (598.43 least) | sample 5 | met, 30 samples |
+| box-method TC after trim | 100 ppm/C | 35.7 ppm/C | ff_hot | met, every corner (stretch 40 met) |
+| box-method TC after trim, mismatch | 100 ppm/C | 132.0 ppm/C | sample 15 | missed in 3 of 30, pending |
+| PSRR at 1 kHz, 1 pF | 40 dB | 34.5 dB (60.4 dB at tt) | ss_cold | missed at ss_cold, pending |
+| loop phase margin | 50 deg | 62.0 deg | tt | met, every corner |
+| settling after a 10 us ramp to 1.62 V | 200 us | 35.9 us | ss_cold, -40 C | met |
+| Vref at the end of start-up | 550 to 650 mV | 598.2 mV | ff_hot, -40 C | met |
+| supply current, 1.8 V, 27 C | 10 uA | 4.90 uA | tt | met (stretch 5 uA met) |
+| amplifier offset sigma | 2 mV | 1.45 mV | 30 samples | met |
+| model against transistors | 1.5 mV | | | no model yet, pending |
+| decoder bench, reset test, flow | | | | not built yet, pending |
+
+The project's own rows hold the headroom at tt and ss_cold (mirror Vsd
+398 mV, cascode 436 mV, amplifier tail 272 mV, tap switch 7.3 kOhm at ss_cold)
+and power-down at tt, -40 and 125 C (50 nA with pd high, restart to 598.7 mV
+within 58 us after pd is released). The main run (`make run`) gives 3.14 to
+3.19 mV steps from 549.4 mV at code 0 to 647.4 mV at code 31, and 14.6 ppm/C
+at code 16, tt.
 
 ## Use
 
