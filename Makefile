@@ -24,13 +24,18 @@ clean:
 SIGNOFF_CONFIGS := $(sort $(wildcard signoff/*.toml))
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: pytest signoff
+.PHONY: deps pytest signoff
 test: pytest signoff
 
-pytest: all
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+
+pytest: deps all
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff: all
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 	@for config in $(SIGNOFF_CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \

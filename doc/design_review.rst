@@ -38,7 +38,7 @@ reported in the README and, where a row misses, in ``signoff/pending``.
      - R3/R2 from the PNP fit (1.2357 V, ratio 0.4856), set to 0.4889
        (R3 = 528 kOhm) where the whole circuit is flattest at 600 mV.
      - ``make pnp``, tc_trimmed (trim)
-     - Covered by trim
+     - Covered by trim: 14.5 to 35.7 ppm/C at the three corners
    * - DR2
      - At 1.62 V, ss, -40 C a pfet_01v8 mirror leaves pg near 0.16 V and no
        room for the cascode gate.
@@ -46,7 +46,7 @@ reported in the README and, where a row misses, in ``signoff/pending``.
      - lvt mirror and cascodes, lvt input pair 60/4 in weak inversion in its
        own well.
      - op_*_headroom (oppoint, tt and ss_cold)
-     - Covered by oppoint
+     - Covered by oppoint: every margin met at ss_cold (tail 272 mV)
    * - DR3
      - With pg near ground, ripple on the mirror Vsg reaches Vref with a gain
        of 3.4, and the loop allows only 28 to 31 dB at 1 kHz.
@@ -54,7 +54,7 @@ reported in the README and, where a row misses, in ``signoff/pending``.
      - pg follows vdd through a lvt diode load, and 2 pF from vdd to d1
        cancels the Miller injection (51 dB at tt, 34 dB without it).
      - psrr_1khz, pg_follow_db (psrr)
-     - Covered by psrr
+     - Open: 60.4 dB at tt, 34.5 dB at ss_cold (pending)
    * - DR4
      - A tap switch at ss_cold has 0.84 V of drive. Its Ron puts a pole in the
        P input alone and the margin falls below 50 deg.
@@ -62,7 +62,7 @@ reported in the README and, where a row misses, in ``signoff/pending``.
      - nfet_01v8_lvt 2/0.15 switches (0.68 kOhm at tt) and an always-on copy
        in the A input.
      - op_tap_ron (oppoint), phase_margin (loop)
-     - Covered by oppoint and loop
+     - Covered by oppoint (7.3 kOhm at ss_cold) and loop (62 deg or more)
    * - DR5
      - A start-up released on mirror current cannot tell whether the PNPs
        conduct, so an offset of the wrong sign leaves the core off or hung.
@@ -72,7 +72,7 @@ reported in the README and, where a row misses, in ``signoff/pending``.
        never rings back into the state with both PNPs off. The locked row
        holds the final Vref within 550 to 650 mV.
      - startup_settle, startup_final (startup, -40 and 125 C)
-     - Covered by startup. Mismatch samples not built.
+     - Covered by startup (35.9 us worst). Mismatch samples not run yet.
    * - DR6
      - The offset gain depends on the tap, and XTI follows the Is draw, an
        untrimmable tilt. At 0.7 mV offset the top code reaches 100 ppm/C.
@@ -80,7 +80,7 @@ reported in the README and, where a row misses, in ``signoff/pending``.
      - Offset target 0.5 mV sigma, an XTI line in the error budget, yield from
        long model populations.
      - tc_trimmed_mismatch, amp_offset_sigma (amp), yield run
-     - Open. First-cut offset and legs are above target, no yield run.
+     - Open. Offset 1.45 mV sigma (amp bench); 3 of 30 samples above 100 ppm/C; no yield run.
    * - DR7
      - ngspice drops the res_xhigh_po TC (tc1 -2.47e-3 /K, tc2 2.7e-6), so a
        design tuned in simulation is near 55 ppm/C in silicon.
@@ -95,7 +95,7 @@ reported in the README and, where a row misses, in ``signoff/pending``.
      - Moderate
      - s = NOR(comparator output, pd) holds the start-up off in power-down.
      - pd_current (supply, -40 and 125 C)
-     - Covered by supply
+     - Covered by supply: 50 nA or less with pd high
    * - DR9
      - A model fitted at one current misses the beta ratio of Q1 and a Q2
        unit, 0.8 to 1.4 mV of the 1.5 mV allowed.
@@ -111,7 +111,7 @@ reported in the README and, where a row misses, in ``signoff/pending``.
      - The bias leg that makes nb is not cascoded, and the start-up pulls pc
        low while it charges x1, so every cascode conducts again.
      - pd_restart_final, pd_restart_settle (supply, -40 and 125 C)
-     - Covered by supply
+     - Covered by supply: back to 598.7 mV within 58 us at -40 and 125 C
    * - SR2
      - A replica PNP with no R2 beside it conducts at -40 C while R2a and R2b
        carry all the core current, so the start-up lets go too early.
@@ -121,7 +121,7 @@ reported in the README and, where a row misses, in ``signoff/pending``.
        A sink of I/24 on rr while the start-up is on holds the release to
        I = 1.35 Vbe1/R2, at every temperature, well after Q1 conducts.
      - startup_final, pd_restart_final
-     - Covered by startup and supply
+     - Covered by startup and supply at every corner and both ends
    * - SR3
      - Ratios centred on the TC-free simulation leave silicon near 100 ppm/C
        once the mismatch tilts are added.

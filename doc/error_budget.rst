@@ -97,7 +97,8 @@ The load devices run at nearly the gm/I of the pair (ratio 0.93). As 2/8
 devices they added 1.79 mV at the input to the 0.99 mV of the pair, 2.04 mV
 in all, at the 2 mV limit of the specification's amp_offset_sigma row, so
 each load is now two 4/8 devices in series (about 0.9 mV at the input, 1.34 mV
-in all by hand). The amp bench measures the sigma over 30 samples. The R1
+in all by hand). The amp bench gives 1.45 mV sigma over 30 samples at tt
+(signoff run, schematic). The R1
 segments are 2 to 4 um long at W = 5.73 um and match to about 1 % each, which
 moves a 3 mV step by less than 0.05 mV.
 
@@ -193,10 +194,11 @@ figure and sets the ratio.
 =========
 
 The budget is kept current as the design proceeds, and a hand figure is
-replaced by the run that measures it once that run exists. The simulated
-figures come from first hand-runs at tt, not from signoff runs. Still hand
-estimates are every mismatch sigma and sensitivity (until the amp bench and
-the mismatch samples of the trim bench run), the line regulation (until the
-trim bench runs at 1.62 and 1.98 V), the spread over process corners (until
-ss_cold and ff_hot run), the base current and leakage terms, and the silicon
-TC (until the model is built).
+replaced by the run that measures it once that run exists. The signoff run
+of the schematic at tt, ss_cold and ff_hot with 30 mismatch samples gives
+the trimmed output within 598.4 to 601.8 mV, a TC of 14.5 to 35.7 ppm/C at
+the corners and 12.6 to 132.0 ppm/C over the samples (3 of 30 above
+100 ppm/C), and an amplifier offset of 1.45 mV sigma, in line with the
+first-cut column of section 7. Still hand estimates are the sensitivities,
+the mirror and resistor sigmas, the base current and leakage terms and the
+silicon TC (until the model is built).

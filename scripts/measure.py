@@ -43,17 +43,23 @@ def read_sweep(path):
         fields = line.split()
         if len(fields) != 2:
             raise MeasureError(f"{path}:{number}: expected two columns, got {len(fields)}")
-        try:
-            x, y = float(fields[0]), float(fields[1])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number: {line.strip()}")
-        if not (math.isfinite(x) and math.isfinite(y)):
-            raise MeasureError(f"{path}:{number}: not finite: {line.strip()}")
+        x, y = number_pair(fields, f"{path}:{number}")
         xs.append(x)
         ys.append(y)
     if len(xs) < 3:
         raise MeasureError(f"{path}: {len(xs)} points, need at least 3")
     return xs, ys
+
+
+def number_pair(fields, where):
+    """Two finite numbers from two text fields."""
+    try:
+        x, y = float(fields[0]), float(fields[1])
+    except ValueError:
+        raise MeasureError(f"{where}: not a number: {' '.join(fields)}")
+    if not (math.isfinite(x) and math.isfinite(y)):
+        raise MeasureError(f"{where}: not finite: {' '.join(fields)}")
+    return x, y
 
 
 def box_tc_ppm(temps, values, start, stop):
@@ -123,12 +129,7 @@ def parse_pairs(text, tag):
         if fields and fields[0] == tag:
             if len(fields) != 3:
                 raise MeasureError(f"garbled {tag} line: {line.strip()}")
-            try:
-                x, y = float(fields[1]), float(fields[2])
-            except ValueError:
-                raise MeasureError(f"garbled {tag} line: {line.strip()}")
-            if not (math.isfinite(x) and math.isfinite(y)):
-                raise MeasureError(f"not finite: {line.strip()}")
+            x, y = number_pair(fields[1:], f"garbled {tag} line")
             xs.append(x)
             ys.append(y)
     if len(xs) < 3:
