@@ -29,29 +29,6 @@ current.
         bias and power-down --> pg, pc, amplifier, start-up
 ```
 
-## Blocks
-
-The cells are listed in the table below.
-
-| Cell | Source | Contents |
-|---|---|---|
-| unaref_core | `xschem/unaref_core.sch`, typed out by `scripts/gen_core.py` | Q1, Q2 (x8), R1 tap string and 32 tap switches, R2a, R2b, R3, mirror legs A, B and OUT |
-| unaref_amp | `xschem/unaref_amp.sch` | two-stage Miller error amplifier, pg one mirror Vsg below vdd |
-| unaref_bias | `xschem/unaref_bias.sch` | cascode gate pc, amplifier tail bias, power-down |
-| unaref_start | `xschem/unaref_start.sch` | start-up, released once Q1 clamps node A |
-| unaref_trimdec | `rtl/unaref_trimdec.sv`, synthesised to sky130_fd_sc_hd | trim[4:0] and pd to one-hot sel[31:0] |
-| unaref | `spice/unaref.spice` | top level with estimated wire loads |
-
-The ports are given in the table below.
-
-| Port | Direction | Description |
-|---|---|---|
-| vdd | supply | 1.62 to 1.98 V |
-| vss | ground | |
-| vref | output | 600 mV, up to 1 pF, no DC load |
-| pd | input | power-down, active high |
-| trim0 to trim4 | input | trim code, static, code 16 is nominal |
-
 ## Results
 
 The results below come from `signoff run signoff/unaref.toml` on the
@@ -82,6 +59,29 @@ and power-down at tt, -40 and 125 C (50 nA with pd high, restart to 598.7 mV
 within 58 us after pd is released). The main run (`make run`) gives 3.14 to
 3.19 mV steps from 549.4 mV at code 0 to 647.4 mV at code 31, and 14.6 ppm/C
 at code 16, tt.
+
+## Blocks
+
+The cells are listed in the table below.
+
+| Cell | Source | Contents |
+|---|---|---|
+| unaref_core | `xschem/unaref_core.sch`, typed out by `scripts/gen_core.py` | Q1, Q2 (x8), R1 tap string and 32 tap switches, R2a, R2b, R3, mirror legs A, B and OUT |
+| unaref_amp | `xschem/unaref_amp.sch` | two-stage Miller error amplifier, pg one mirror Vsg below vdd |
+| unaref_bias | `xschem/unaref_bias.sch` | cascode gate pc, amplifier tail bias, power-down |
+| unaref_start | `xschem/unaref_start.sch` | start-up, released once Q1 clamps node A |
+| unaref_trimdec | `rtl/unaref_trimdec.sv`, synthesised to sky130_fd_sc_hd | trim[4:0] and pd to one-hot sel[31:0] |
+| unaref | `spice/unaref.spice` | top level with estimated wire loads |
+
+The ports are given in the table below.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V |
+| vss | ground | |
+| vref | output | 600 mV, up to 1 pF, no DC load |
+| pd | input | power-down, active high |
+| trim0 to trim4 | input | trim code, static, code 16 is nominal |
 
 ## Use
 
