@@ -6,7 +6,7 @@ unaref design review
 =====================
 
 The plan (the unaref architecture) was reviewed before any circuit was drawn,
-in three independent passes by reviewers who had no part in it. They worked
+in three independent passes that had no part in writing it. The passes worked
 concrete cases against the unaref specification by reading and hand
 calculation, and simulated nothing. The nine faults found (DR1 to DR9 in the
 design review of the plan) were fixed in the plan. A second review of the
