@@ -60,7 +60,10 @@ following changes were made:
   same mismatch draw. It checks node e2 and node P at t = 0 and starts
   again from exact zero (uic) when either is above 50 mV, and it fails with a
   message when Vref still moves by more than 0.1 mV over the last 10 us or
-  lies outside 0.3 to 0.9 V, instead of reporting a figure from it.
+  lies outside 0.3 to 0.9 V, instead of reporting a figure from it. The
+  main run (make run) ran its 41 starts in one ngspice session until it
+  stopped at 110 C with a timestep too small on the supply source, so it now
+  uses the trim bench's starts too.
 
 4. Start-up rings through the state with both PNPs off
 ======================================================

@@ -41,10 +41,4 @@ RUN_DIR := $(BUILD)/run/tt
 
 run: netlists
 	@mkdir -p $(RUN_DIR)
-	{ echo "unaref main run at tt"; \
-	  echo ".lib $(KIT_LIB) tt"; \
-	  for cell in $(LEAF_CELLS); do echo ".include $(abspath $(BUILD))/xschem/$$cell.spice"; done; \
-	  echo ".include $(abspath $(TOP_SPICE))"; \
-	  tail -n +2 benches/main.sp; } > $(RUN_DIR)/main.sp
-	cd $(RUN_DIR) && ngspice -b main.sp > main.log 2>&1 || { tail -n 30 main.log; exit 1; }
-	$(PYTHON) scripts/main_report.py $(RUN_DIR)
+	$(PYTHON) scripts/main_run.py $(RUN_DIR) $(KIT_LIB) $(BUILD)

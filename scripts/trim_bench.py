@@ -74,8 +74,9 @@ echo "drift_mv = $&drift"
 class Point:
     """One start of the part at a code, temperature and supply, in its own ngspice."""
 
-    def __init__(self, run_dir, header, netlist, top):
+    def __init__(self, run_dir, header, netlist, top, prefix="point"):
         self.run_dir, self.header, self.netlist, self.top = run_dir, header, netlist, top
+        self.prefix = prefix
         self.count = 0
 
     def __call__(self, code, temp, supply):
@@ -91,7 +92,7 @@ class Point:
 
     def start(self, code, temp, supply, uic):
         self.count += 1
-        name = f"point{self.count:02d}"
+        name = f"{self.prefix}{self.count:02d}"
         sources = "\n".join(
             f"vt{bit}    t{bit}src  0 dc {1.8 if code >> bit & 1 else 0}\nrt{bit}    t{bit}src  trim{bit} 1k"
             for bit in range(5))

@@ -166,3 +166,11 @@ def test_parse_pairs_keeps_order_and_rejects_garbled_lines():
         measure.parse_pairs(text + "vref_temp 5\n", "vref_temp")
     with pytest.raises(measure.MeasureError, match="need at least 3"):
         measure.parse_pairs("vref_temp 27 0.6\n", "vref_temp")
+
+
+def test_main_run_names_missing_inputs(tmp_path):
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "main_run.py"), str(tmp_path / "run"),
+                             str(tmp_path / "nokit.lib.spice"), str(tmp_path / "build")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "missing" in result.stderr and "nokit.lib.spice" in result.stderr

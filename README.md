@@ -57,8 +57,8 @@ The project's own rows hold the headroom at tt and ss_cold (mirror Vsd
 398 mV, cascode 436 mV, amplifier tail 272 mV, tap switch 7.3 kOhm at ss_cold)
 and power-down at tt, -40 and 125 C (50 nA with pd high, restart to 598.7 mV
 within 58 us after pd is released). The main run (`make run`) gives 3.14 to
-3.19 mV steps from 549.4 mV at code 0 to 647.4 mV at code 31, and 14.6 ppm/C
-at code 16, tt.
+3.19 mV steps from 549.4 mV at code 0 to 647.4 mV at code 31, and 14.7 ppm/C
+at code 16, tt, with every point a start of its own.
 
 ## Blocks
 
