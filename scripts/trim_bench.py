@@ -13,9 +13,16 @@ and its transient operating point, and a start that follows another in the
 same session, all landed on false solutions of the behavioural res_xhigh_po.
 Each point reads the same header and netlist, so it draws the same mismatch
 (same seed, same parse order). Figures are printed as "name = value".
+
+ngspice drops the temperature coefficient of the res_xhigh_po body, so the
+bench also runs the temperature sweep on a copy of the netlist in which the
+body of every res_xhigh_po is scaled to its value at that temperature with the
+kit's tc1 and tc2 (tc_silicon_ppm). Length and mult are scaled inversely, which
+keeps w l mult and so every mismatch draw.
 """
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -31,8 +38,19 @@ STEP_V     = 0.003
 STEP_S     = "0.25u"
 STOP_S     = "70u"
 LATE_S     = "60u"
+LONG_STOP  = "200u"
+LONG_LATE  = "190u"
+RETRY_STEP = "0.1u"
 DRIFT_MV   = 0.1
 TIMEOUT_S  = 1800
+
+# res_xhigh_po body temperature coefficients of the kit model card
+TC1_BASE   = -1.47e-3
+TC1_PER_RS = -5e-7
+TC2        = 2.7e-6
+TNOM_C     = 25.0
+SHEET_RS   = {"nom": 2000.0, "typical": 2000.0, "high": 2300.0, "low": 1700.0}
+LENGTH_CUT = 0.0592
 
 # A point outside this window is a false DC solution of the behavioural
 # resistors, not a reference output, so the run fails instead of reporting it.
@@ -79,25 +97,49 @@ class Point:
         self.prefix = prefix
         self.count = 0
 
-    def __call__(self, code, temp, supply):
+    def __call__(self, code, temp, supply, netlist=None):
         """Start from the zero-supply operating point, or from exact zero (uic) when
         that operating point is false: nodes of the R1 string are charged with
         the supply still at zero."""
-        value = self.start(code, temp, supply, uic=False)
+        netlist = netlist or self.netlist
+        value = self.start(code, temp, supply, uic=False, netlist=netlist)
         if value is None:
-            value = self.start(code, temp, supply, uic=True)
+            value = self.start(code, temp, supply, uic=True, netlist=netlist)
             if value is None:
                 raise measure.MeasureError(f"code {code}, {temp} C, {supply} V: false start with uic too")
         return value
 
-    def start(self, code, temp, supply, uic):
+    def start(self, code, temp, supply, uic, netlist):
+        """One start. A start that ngspice stops with a timestep too small is run
+        once more at a finer step, because the supply edge at 125 C can stop it,
+        and one that is still moving at 70 us is run once more for 200 us."""
+        figures, name = self.run(code, temp, supply, uic, netlist, STEP_S, STOP_S, LATE_S)
+        if max(abs(figures["start_e2"]), abs(figures["start_p"])) > FALSE_START_V:
+            return None
+        if abs(figures["drift_mv"]) > DRIFT_MV:
+            figures, name = self.run(code, temp, supply, uic, netlist, STEP_S, LONG_STOP, LONG_LATE)
+        if abs(figures["drift_mv"]) > DRIFT_MV:
+            raise measure.MeasureError(f"{name} (code {code}, {temp} C, {supply} V): Vref still moves "
+                                       f"{figures['drift_mv']:.3f} mV in the last 10 us")
+        measure.check_range([temp], [figures["point"]], PLAUSIBLE_V, "Vref")
+        return figures["point"]
+
+    def run(self, code, temp, supply, uic, netlist, step, stop, late):
+        result, name = self.simulate(code, temp, supply, uic, netlist, step, stop, late)
+        if result.returncode != 0 and "Timestep too small" in result.stdout + result.stderr:
+            result, name = self.simulate(code, temp, supply, uic, netlist, RETRY_STEP, stop, late)
+        if result.returncode != 0:
+            raise measure.MeasureError(f"{name}: ngspice exited {result.returncode}, see {name}.log")
+        return measure.parse_figures(result.stdout, ["point", "drift_mv", "start_e2", "start_p"]), name
+
+    def simulate(self, code, temp, supply, uic, netlist, step, stop, late):
         self.count += 1
         name = f"{self.prefix}{self.count:02d}"
         sources = "\n".join(
-            f"vt{bit}    t{bit}src  0 dc {1.8 if code >> bit & 1 else 0}\nrt{bit}    t{bit}src  trim{bit} 1k"
+            f"vt{bit}    t{bit}src  0 dc {supply if code >> bit & 1 else 0}\nrt{bit}    t{bit}src  trim{bit} 1k"
             for bit in range(5))
-        deck = DECK.format(header=self.header, netlist=self.netlist, top=self.top, supply=supply,
-                           trim_sources=sources, temp=temp, step=STEP_S, stop=STOP_S, late=LATE_S,
+        deck = DECK.format(header=self.header, netlist=netlist, top=self.top, supply=supply,
+                           trim_sources=sources, temp=temp, step=step, stop=stop, late=late,
                            uic=" uic" if uic else "")
         with open(os.path.join(self.run_dir, name + ".sp"), "w") as stream:
             stream.write(deck)
@@ -108,21 +150,74 @@ class Point:
             raise measure.MeasureError(f"{name}: ngspice did not finish in {TIMEOUT_S} s")
         with open(os.path.join(self.run_dir, name + ".log"), "w") as stream:
             stream.write(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise measure.MeasureError(f"{name}: ngspice exited {result.returncode}, see {name}.log")
-        figures = measure.parse_figures(result.stdout, ["point", "drift_mv", "start_e2", "start_p"])
-        if max(abs(figures["start_e2"]), abs(figures["start_p"])) > FALSE_START_V:
-            return None
-        if abs(figures["drift_mv"]) > DRIFT_MV:
-            raise measure.MeasureError(f"{name} (code {code}, {temp} C, {supply} V): Vref still moves "
-                                       f"{figures['drift_mv']:.3f} mV in the last 10 us")
-        measure.check_range([temp], [figures["point"]], PLAUSIBLE_V, "Vref")
-        return figures["point"]
+        return result, name
 
 
-def choose_code(point):
+# ------------------------------------------------------------------------------
+# Resistor temperature coefficient restored
+# ------------------------------------------------------------------------------
+RESISTOR_LINE = re.compile(r"^x\S+\s.*\bsky130_fd_pr__res_xhigh_po(_\dp\d\d)?\b", re.IGNORECASE)
+LENGTH_PARAM  = re.compile(r"\bl\s*=\s*([-+0-9.eE]+)", re.IGNORECASE)
+MULT_PARAM    = re.compile(r"\bmult\s*=\s*([-+0-9.eE]+)", re.IGNORECASE)
+
+
+def sheet_resistance(header_text):
+    """Sheet resistance of res_xhigh_po at the corner, from the header's parameter file."""
+    found = re.findall(r"parameters_res_(\w+)\.spice", header_text)
+    if len(found) != 1 or found[0] not in SHEET_RS:
+        raise measure.MeasureError(f"header names resistor corner {found or 'none'}, expected one of {sorted(SHEET_RS)}")
+    return SHEET_RS[found[0]]
+
+
+def body_factor(temp, sheet_ohm):
+    delta = temp - TNOM_C
+    return 1.0 + (TC1_BASE + TC1_PER_RS * sheet_ohm) * delta + TC2 * delta * delta
+
+
+def scale_resistors(netlist_text, factor):
+    """Netlist with every res_xhigh_po body scaled by factor; w l mult kept."""
+    lines = netlist_text.splitlines()
+    joined, count = [], 0
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    out = []
+    for line in joined:
+        if RESISTOR_LINE.match(line):
+            length = LENGTH_PARAM.search(line)
+            mult = MULT_PARAM.search(line)
+            if not length or not mult:
+                raise measure.MeasureError(f"res_xhigh_po line without l or mult: {line.strip()}")
+            new_length = LENGTH_CUT + (float(length.group(1)) - LENGTH_CUT) * factor
+            new_mult = float(mult.group(1)) / factor
+            line = LENGTH_PARAM.sub(f"l={new_length:.6g}", line, count=1)
+            line = MULT_PARAM.sub(f"mult={new_mult:.8g}", line, count=1)
+            count += 1
+        out.append(line)
+    if count == 0:
+        raise measure.MeasureError("the netlist holds no res_xhigh_po")
+    return "\n".join(out) + "\n"
+
+
+def silicon_netlists(run_dir, netlist, header, temps):
+    """One netlist copy for each temperature, with the body TC restored."""
+    with open(header) as stream:
+        sheet_ohm = sheet_resistance(stream.read())
+    with open(netlist) as stream:
+        text = stream.read()
+    paths = {}
+    for temp in temps:
+        path = os.path.join(run_dir, f"silicon_{'m' if temp < 0 else ''}{abs(temp)}c.spice")
+        with open(path, "w") as stream:
+            stream.write(scale_resistors(text, body_factor(temp, sheet_ohm)))
+        paths[temp] = path
+    return paths
+
+
+def choose_code(point, v16):
     """Code 16, the code that the 3 mV step predicts, and its neighbour across the target."""
-    v16 = point(16, 27, 1.8)
     code = min(31, max(0, int(math.floor(16 + (TARGET_V - v16) / STEP_V + 0.5))))
     readings = {16: v16}
     if code not in readings:
@@ -160,19 +255,27 @@ def main():
     point = Point(run_dir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], top)
 
     try:
-        code, chosen = choose_code(point)
+        untrimmed = point(16, 27, 1.8)
+        code, chosen = choose_code(point, untrimmed)
         supplies = [chosen if supply == 1.8 else point(code, 27, supply) for supply in SUPPLIES_V]
         sweep = [chosen if (temp == 27 and vdd == 1.8) else point(code, temp, vdd) for temp in TEMPS]
         tc_ppm = measure.box_tc_ppm(list(TEMPS), sweep, TEMP_START, TEMP_STOP)
-    except measure.MeasureError as error:
+        silicon = silicon_netlists(run_dir, os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"], TEMPS)
+        silicon_sweep = [point(code, temp, vdd, netlist=silicon[temp]) for temp in TEMPS]
+        tc_silicon_ppm = measure.box_tc_ppm(list(TEMPS), silicon_sweep, TEMP_START, TEMP_STOP)
+    except (measure.MeasureError, OSError) as error:
         sys.exit(f"trim_bench: {error}")
 
     print(f"code = {code}")
+    print(f"vref_untrimmed_mv = {untrimmed * 1000:.4f}")
     for value in supplies:
         print(f"vref_mv = {value * 1000:.4f}")
     print(f"tc_ppm = {tc_ppm:.3f}")
+    print(f"tc_silicon_ppm = {tc_silicon_ppm:.3f}")
     for temp, value in zip(TEMPS, sweep):
         print(f"vref_{'m' if temp < 0 else ''}{abs(temp)}c_mv = {value * 1000:.4f}")
+    for temp, value in zip(TEMPS, silicon_sweep):
+        print(f"vref_silicon_{'m' if temp < 0 else ''}{abs(temp)}c_mv = {value * 1000:.4f}")
 
 
 if __name__ == "__main__":

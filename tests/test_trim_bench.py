@@ -1,0 +1,82 @@
+# ------------------------------------------------------------------------------
+# test_trim_bench.py  Resistor TC restoration of the trim bench
+# ------------------------------------------------------------------------------
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import measure  # noqa: E402
+import trim_bench  # noqa: E402
+
+NETLIST = """.subckt unaref_core a b vss
+XR2A_0 n1 a vss sky130_fd_pr__res_xhigh_po_2p85 l=75.3721 mult=1 m=1
+XR1S0 t1 b vss sky130_fd_pr__res_xhigh_po_5p73 l=3.9166
++ mult=1 m=1
+XRZ xz out vss sky130_fd_pr__res_high_po w=0.35 l=536.7 mult=1 m=1
+XM1 d g s b sky130_fd_pr__pfet_01v8_lvt l=20 w=4 mult=1 m=1
+.ends
+"""
+
+
+# ------------------------------------------------------------------------------
+# Body factor
+# ------------------------------------------------------------------------------
+def test_body_factor_at_the_kit_figures():
+    # tc1 = -1.47e-3 - 5e-7 * 2000 = -2.47e-3 /K, tc2 = 2.7e-6, tnom 25 C
+    assert trim_bench.body_factor(125, 2000.0) == pytest.approx(1 - 0.247 + 0.027, rel=1e-9)
+    assert trim_bench.body_factor(-40, 2000.0) == pytest.approx(1 + 2.47e-3 * 65 + 2.7e-6 * 65 ** 2, rel=1e-9)
+    assert trim_bench.body_factor(25, 2300.0) == 1.0
+
+
+def test_body_factor_falls_with_temperature_and_sheet():
+    assert trim_bench.body_factor(125, 2300.0) < trim_bench.body_factor(125, 1700.0) < 1.0
+
+
+def test_sheet_resistance_from_the_header():
+    header = ".include /kit/continuous/parameters_res_high.spice\n"
+    assert trim_bench.sheet_resistance(header) == 2300.0
+    assert trim_bench.sheet_resistance(header.replace("high", "low")) == 1700.0
+
+
+def test_header_without_resistor_corner_fails():
+    with pytest.raises(measure.MeasureError):
+        trim_bench.sheet_resistance(".include models.spice\n")
+    with pytest.raises(measure.MeasureError):
+        trim_bench.sheet_resistance(".include parameters_res_odd.spice\n")
+
+
+# ------------------------------------------------------------------------------
+# Netlist scaling
+# ------------------------------------------------------------------------------
+def parameters(text, name):
+    line = next(line for line in text.splitlines() if line.startswith(name + " "))
+    fields = dict(field.split("=") for field in line.split() if "=" in field)
+    return float(fields["l"]), float(fields["mult"])
+
+
+def test_bodies_scale_and_area_stays():
+    scaled = trim_bench.scale_resistors(NETLIST, 0.8)
+    length, mult = parameters(scaled, "XR2A_0")
+    assert length - 0.0592 == pytest.approx((75.3721 - 0.0592) * 0.8, rel=1e-6)
+    assert mult == pytest.approx(1 / 0.8, rel=1e-6)
+    length, mult = parameters(scaled, "XR1S0")
+    assert length - 0.0592 == pytest.approx((3.9166 - 0.0592) * 0.8, rel=1e-6)
+
+
+def test_other_devices_are_untouched():
+    scaled = trim_bench.scale_resistors(NETLIST, 0.5)
+    assert parameters(scaled, "XRZ") == (536.7, 1.0)
+    assert parameters(scaled, "XM1") == (20.0, 1.0)
+
+
+def test_netlist_without_xhigh_fails():
+    with pytest.raises(measure.MeasureError):
+        trim_bench.scale_resistors(".subckt x a b\nXM1 d g s b sky130_fd_pr__pfet_01v8_lvt l=1 w=1\n.ends\n", 0.9)
+
+
+def test_resistor_without_length_fails():
+    with pytest.raises(measure.MeasureError):
+        trim_bench.scale_resistors("XR1 a b vss sky130_fd_pr__res_xhigh_po_2p85 mult=1\n", 0.9)
