@@ -64,6 +64,11 @@ proc tag {name layer x y} {
     if {$index >= 0} {port make [expr {$index + 1}]}
 }
 
+# the unused gate contact of a switch, grown outwards to the metal1 minimum area
+proc pad_gate {x edge side} {
+    rect metal1 [expr {$x - 0.145}] $edge [expr {$x + 0.145}] [expr {$edge + $side * 0.4}]
+}
+
 # substrate tie ring on the centre lines of the box
 proc subring {x0 y0 x1 y1} {
     box values [ongrid $x0]um [ongrid $y0]um [ongrid $x1]um [ongrid $y1]um
@@ -156,6 +161,7 @@ for {set k 0} {$k <= $count} {incr k} {
     rect metal1 [expr {$cx + $sx - 0.1}] [expr {$cy - 0.2}] [expr {$cx + 1.45}] [expr {$cy + 0.2}]
     set gy [expr {$cy + $side * ($ww / 2.0 + 1.6)}]
     rect metal1 [expr {$cx - 0.13}] [expr {$cy + $side * ($ww / 2.0 + 0.21)}] [expr {$cx + 0.13}] $gy
+    pad_gate $cx [expr {$cy - $side * ($ww / 2.0 + 0.16)}] [expr {-$side}]
     via1 $tx($k) $cy
     via1 $tx($k) $ty($k)
     m2v $tx($k) $cy $ty($k)
@@ -495,6 +501,7 @@ rect metal1 [expr {$msa_x - 1.45}] [expr {$msa_y - 0.2}] [expr {$msa_x - $sx + 0
 rect metal1 [expr {$msa_x + $sx - 0.1}] [expr {$msa_y - 0.2}] [expr {$msa_x + 1.45}] [expr {$msa_y + 0.2}]
 set msa_gate [expr {$msa_y + [size MSA w] / 2.0 + 1.6}]
 rect metal1 [expr {$msa_x - 0.13}] [expr {$msa_y + [size MSA w] / 2.0 + 0.21}] [expr {$msa_x + 0.13}] $msa_gate
+pad_gate $msa_x [expr {$msa_y - [size MSA w] / 2.0 - 0.16}] -1
 via1 [expr {$msa_x - 1.45}] $msa_y
 via2 [expr {$msa_x - 1.45}] $msa_y
 m3h $msa_y $lane(a) [expr {$msa_x - 1.45}]
