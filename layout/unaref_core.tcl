@@ -278,6 +278,13 @@ foreach {center_x center_y n length} [list $r2x $r2y $r2n $r2l $r3x $r3y $r3n $r
     }
 }
 
+# string ring up to the R2 ring
+set r2_ring_low [ring_y $r2y $r2l -1]
+mcon $ring_x0 $ring_y
+rect metal1 [expr {$ring_x0 - 0.8}] [expr {$ring_y - 0.2}] [expr {$ring_x0 + 0.2}] [expr {$ring_y + 0.2}]
+rect metal1 [expr {$ring_x0 - 0.8}] [expr {$ring_y - 0.2}] [expr {$ring_x0 - 0.4}] [expr {$r2_ring_low + 0.115}]
+rect metal1 [expr {$ring_x0 - 0.8}] [expr {$r2_ring_low - 0.115}] [expr {$ring_x0 + 1.0}] [expr {$r2_ring_low + 0.115}]
+
 # join the two rings
 foreach side {-1 1} {
     set y2 [ring_y $r2y $r2l $side]
@@ -337,6 +344,16 @@ for {set row 0} {$row < 3} {incr row} {
         }
     }
 }
+# collector rings tied to the R3 ring on the left and the R1B ring on the right
+set r3_ring_high [ring_y $r3y $r3l 1]
+mcon [expr {$pnp_x + 0.38}] $r3_ring_high
+rect metal1 [expr {$r3x + $r3w - 1.0}] [expr {$r3_ring_high - 0.115}] [expr {$pnp_x + 0.58}] [expr {$r3_ring_high + 0.115}]
+set tie_y [expr {$pnp_y + $pnp_pitch + 3.35}]
+set r1b_ring_x [expr {$r1b_x - $r1b_w / 2.0 - 0.8}]
+mcon [expr {$pnp_x + $pnp_size - 0.38}] $tie_y
+mcon $r1b_ring_x $tie_y
+rect metal1 [expr {$pnp_x + $pnp_size - 0.58}] [expr {$tie_y - 0.2}] [expr {$r1b_ring_x + 0.2}] [expr {$tie_y + 0.2}]
+
 set e2_join [expr {$pnp_x + $pnp_size + 1.0}]
 m3h $e2_bottom [expr {$pnp_x + 2.0}] $e2_join
 m3h $e2_top [expr {$pnp_x + 2.0}] $r1b_x
