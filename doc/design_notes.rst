@@ -142,3 +142,39 @@ the same range. CF is now 34 by 32 um. The cancellation has little margin,
 and a robust fix (more first-stage transconductance, so that the Miller
 current needs a smaller input error, or a first stage whose output is
 referred to vdd) belongs to the corners-and-mismatch work.
+
+11. Layout helper named like a Magic command
+============================================
+
+The first run of the layout script stopped inside the kit's device
+generators with "wrong # args" 90 times. The script's grid-rounding helper
+was called snap, which replaced Magic's own snap command that the generators
+call. The helper is now ongrid.
+
+12. Mirror risers of the two rows met in the bus channel
+========================================================
+
+The first extraction shorted vdd to pg, pc and vref. Both mirror rows used the
+same offsets for their metal2 risers, and the units above and below one
+another belong to different legs, so a riser going down from the upper row to
+one bus overlapped a riser going up from the lower row to another. The lower
+row now reaches its gates, rings, stack nodes and leg nodes at other x
+positions, and the dummy units are shorted in metal1 on their own instead of
+being wired to the buses.
+
+13. Via cut lost at the minimum via size
+========================================
+
+LVS then found 34 resistors where the schematic has 35, because switch MS16
+was open and R1S15 and R1S16 merged in series. The via1 on the t16 join had
+been painted at exactly 0.26 um, the rule minimum, and Magic placed no cut in
+it at that position because the cut grid did not fit. Vias are now painted
+with margin (via1 0.32 um, via2 0.34 um, mcon 0.23 um).
+
+14. Unused gate contacts below the metal1 minimum area
+======================================================
+
+The first DRC run gave 33 KLayout and 99 Magic errors of met1.6. The
+generator draws a gate contact on both sides of each tap switch, and the
+unused one is 0.29 by 0.23 um of metal1, 0.067 um2. It is now grown by
+0.4 um outwards, away from source and drain.
