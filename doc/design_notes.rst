@@ -167,8 +167,9 @@ being wired to the buses.
 
 LVS then found 34 resistors where the schematic has 35, because switch MS16
 was open and R1S15 and R1S16 merged in series. The via1 on the t16 join had
-been painted at exactly 0.26 um, the rule minimum, and Magic placed no cut in
-it at that position because the cut grid did not fit. Vias are now painted
+been painted at exactly 0.26 um, the rule minimum, and the GDS held no cut
+there, most likely because Magic's cut grid did not fit the area at that
+position. Vias are now painted
 with margin (via1 0.32 um, via2 0.34 um, mcon 0.23 um).
 
 14. Unused gate contacts below the metal1 minimum area

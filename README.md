@@ -36,7 +36,8 @@ schematic (xschem netlists with estimated wire loads, decoder as synthesised
 sky130_fd_sc_hd cells at transistor level) at the corners tt (1.8 V, 27 C),
 ss_cold (ss, resistors and capacitors high, 1.62 V, -40 C) and ff_hot (ff,
 low, 1.98 V, 125 C), and over 30 fixed-seed mismatch samples at tt where a
-row asks for them. No figure comes from a model or an extracted layout yet.
+row asks for them. No figure in the table comes from a model or an extracted layout yet. The drawn
+core is signed off alone in `signoff/unaref_core.toml` (see `doc/layout.rst`).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -111,3 +112,4 @@ The build needs ngspice, xschem, Yosys and the sky130A PDK under `PDK_ROOT`
 | `doc/error_budget.rst` | accuracy, spread and TC budgets |
 | `doc/design_review.rst` | faults found in the plan and the runs that cover them |
 | `doc/design_notes.rst` | design failures met so far, with cause and fix |
+| `doc/layout.rst` | floorplan, ports and verification of the drawn core |
