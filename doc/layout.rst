@@ -89,10 +89,10 @@ mirror units D     6       source, drain, gate and ring of each device joined in
                            (vdd)
 =================  ======  ===========================================================
 
-The substrate rings of the R2 and R3 arrays, the tap string, R1B and the PNP
-collectors are joined to vss in metal. The generator rings of the 33 nfet
-switches reach vss only through the substrate, and the cascodes' n-tap rings
-only through the common n-well.
+The substrate rings of the R2 and R3 arrays, the tap string, R1B, the PNP
+collectors and every nfet switch are joined to vss in metal. Each switch ring
+is strapped to the string ring, and the MSA ring to the R2 ring. The cascodes'
+n-tap rings reach vdd only through the common n-well.
 
 2. Ports
 ========
@@ -125,7 +125,7 @@ Check                               Result
 ==================================  ============================================
 DRC, KLayout deck and Magic         0 errors
 LVS                                 match, shorted dummies dropped
-extraction                          1446 fF of wiring capacitance
+extraction                          1447 fF of wiring capacitance
 area (unaref_core.area_um2)         37,875 um2
 planted fault pnp_emitter_via       caught by LVS
 ==================================  ============================================

@@ -1,9 +1,7 @@
 # ------------------------------------------------------------------------------
 # unaref_core.tcl  Magic layout of the unaref core
 # ------------------------------------------------------------------------------
-# Run with magic -dnull -noconsole -rcfile sky130A.magicrc. Devices come from
-# the kit's own generators, sizes from the generated device table, and every
-# wire below is drawn here. Lengths are in um.
+# Lengths are in um.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here unaref_core_devices.tcl]
@@ -162,6 +160,11 @@ for {set k 0} {$k <= $count} {incr k} {
     set gy [expr {$cy + $side * ($ww / 2.0 + 1.6)}]
     rect metal1 [expr {$cx - 0.13}] [expr {$cy + $side * ($ww / 2.0 + 0.21)}] [expr {$cx + 0.13}] $gy
     pad_gate $cx [expr {$cy - $side * ($ww / 2.0 + 0.16)}] [expr {-$side}]
+    set tie_x [expr {$cx + 0.6}]
+    set ring_side [expr {$cy - $side * ($ww / 2.0 + 0.785)}]
+    mcon $tie_x $ring_side
+    mcon $tie_x [expr {$side * $ring_y}]
+    rect metal1 [expr {$tie_x - 0.2}] $ring_side [expr {$tie_x + 0.2}] [expr {$side * $ring_y}]
     via1 $tx($k) $cy
     via1 $tx($k) $ty($k)
     m2v $tx($k) $cy $ty($k)
@@ -519,6 +522,10 @@ rect metal1 [expr {$msa_x + $sx - 0.1}] [expr {$msa_y - 0.2}] [expr {$msa_x + 1.
 set msa_gate [expr {$msa_y + [size MSA w] / 2.0 + 1.6}]
 rect metal1 [expr {$msa_x - 0.13}] [expr {$msa_y + [size MSA w] / 2.0 + 0.21}] [expr {$msa_x + 0.13}] $msa_gate
 pad_gate $msa_x [expr {$msa_y - [size MSA w] / 2.0 - 0.16}] -1
+set tie_y [expr {$msa_y - 1.3}]
+mcon [expr {$msa_x + 0.79}] $tie_y
+mcon [expr {$ring_x0 + 0.21}] $tie_y
+rect metal1 [expr {$msa_x + 0.59}] [expr {$tie_y - 0.2}] [expr {$ring_x0 + 0.41}] [expr {$tie_y + 0.2}]
 via1 [expr {$msa_x - 1.45}] $msa_y
 via2 [expr {$msa_x - 1.45}] $msa_y
 m3h $msa_y $lane(a) [expr {$msa_x - 1.45}]
