@@ -27,6 +27,8 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# Contacts are painted above their rule minimum, because at exactly the minimum
+# Magic can leave a via without a cut where its cut grid does not fit.
 proc via1 {x y} {
     rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
