@@ -187,13 +187,16 @@ def scale_resistors(netlist_text, factor):
     for line in joined:
         if RESISTOR_LINE.match(line):
             length = LENGTH_PARAM.search(line)
-            mult = MULT_PARAM.search(line)
-            if not length or not mult:
-                raise measure.MeasureError(f"res_xhigh_po line without l or mult: {line.strip()}")
+            if not length:
+                raise measure.MeasureError(f"res_xhigh_po line without l: {line.strip()}")
             new_length = LENGTH_CUT + (float(length.group(1)) - LENGTH_CUT) * factor
-            new_mult = float(mult.group(1)) / factor
             line = LENGTH_PARAM.sub(f"l={new_length:.6g}", line, count=1)
-            line = MULT_PARAM.sub(f"mult={new_mult:.8g}", line, count=1)
+            # Magic's extraction writes no mult, which then defaults to 1.
+            mult = MULT_PARAM.search(line)
+            if mult:
+                line = MULT_PARAM.sub(f"mult={float(mult.group(1)) / factor:.8g}", line, count=1)
+            else:
+                line += f" mult={1.0 / factor:.8g}"
             count += 1
         out.append(line)
     if count == 0:

@@ -80,3 +80,10 @@ def test_netlist_without_xhigh_fails():
 def test_resistor_without_length_fails():
     with pytest.raises(measure.MeasureError):
         trim_bench.scale_resistors("XR1 a b vss sky130_fd_pr__res_xhigh_po_2p85 mult=1\n", 0.9)
+
+
+def test_extracted_line_without_mult_gets_one():
+    scaled = trim_bench.scale_resistors("X1 n1 n2 vss sky130_fd_pr__res_xhigh_po_2p85 l=75.37\n", 0.8)
+    length, mult = parameters(scaled, "X1")
+    assert length - 0.0592 == pytest.approx((75.37 - 0.0592) * 0.8, rel=1e-6)
+    assert mult == pytest.approx(1.25, rel=1e-6)
