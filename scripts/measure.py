@@ -135,3 +135,30 @@ def parse_pairs(text, tag):
     if len(xs) < 3:
         raise MeasureError(f"{len(xs)} {tag} lines, need at least 3")
     return xs, ys
+
+
+def window(times, values, origin, until=None):
+    """Samples from origin on, and up to until when it is given."""
+    if len(times) != len(values):
+        raise MeasureError("time and value lists differ in length")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError("time is not monotonic")
+    kept = [(t, v) for t, v in zip(times, values) if t >= origin and (until is None or t <= until)]
+    if len(kept) < 3:
+        raise MeasureError(f"{len(kept)} points between {origin:g} and {until} s, need at least 3")
+    return kept
+
+
+def peak_after(times, values, origin, until=None):
+    """Largest value from origin on."""
+    return max(v for _, v in window(times, values, origin, until))
+
+
+def low_after_rise(times, values, level, origin, until=None):
+    """Lowest value after the first upward crossing of level from origin on."""
+    kept = window(times, values, origin, until)
+    first = next((index for index in range(1, len(kept))
+                  if kept[index - 1][1] < level <= kept[index][1]), None)
+    if first is None:
+        raise MeasureError(f"the signal never reaches {level:g} after {origin:g} s")
+    return min(v for _, v in kept[first:])

@@ -174,3 +174,86 @@ def test_main_run_names_missing_inputs(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "missing" in result.stderr and "nokit.lib.spice" in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Start-up peak and fall-back
+# ------------------------------------------------------------------------------
+def piecewise(points, step=1e-7):
+    """Linear segments through (time, value) points, sampled every step."""
+    times, values = [], []
+    stop = points[-1][0]
+    count = int(round(stop / step)) + 1
+    for index in range(count):
+        t = index * step
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= t <= t1:
+                values.append(v0 + (v1 - v0) * (t - t0) / (t1 - t0))
+                break
+        times.append(t)
+    return times, values
+
+
+def test_peak_of_an_overshoot():
+    times, values = piecewise([(0, 0), (10e-6, 0), (20e-6, 0.75), (40e-6, 0.6), (100e-6, 0.6)])
+    assert measure.peak_after(times, values, 0.0) == pytest.approx(0.75, abs=1e-6)
+
+
+def test_peak_ignores_what_comes_before_the_origin():
+    times, values = piecewise([(0, 0.9), (5e-6, 0.9), (10e-6, 0.6), (100e-6, 0.6)])
+    assert measure.peak_after(times, values, 20e-6) == pytest.approx(0.6, abs=1e-6)
+
+
+def test_fall_back_after_the_first_rise_is_caught():
+    times, values = piecewise([(0, 0), (10e-6, 0.4), (20e-6, 0.01), (40e-6, 0.6), (100e-6, 0.6)])
+    assert measure.low_after_rise(times, values, 0.3, 0.0) == pytest.approx(0.01, abs=1e-6)
+
+
+def test_clean_rise_keeps_the_low_at_the_level():
+    times, values = piecewise([(0, 0), (30e-6, 0.6), (100e-6, 0.6)])
+    assert measure.low_after_rise(times, values, 0.3, 0.0) == pytest.approx(0.3, abs=0.003)
+
+
+def test_falling_edge_is_not_a_rise():
+    # running at 0.6 V, supply dip to zero, clean recovery
+    times, values = piecewise([(0, 0.6), (10e-6, 0.6), (20e-6, 0.0), (50e-6, 0.0), (80e-6, 0.6), (150e-6, 0.6)])
+    assert measure.low_after_rise(times, values, 0.3, 0.0) >= 0.3
+
+
+def test_signal_that_never_rises_is_refused():
+    times, values = piecewise([(0, 0), (100e-6, 0.01)])
+    with pytest.raises(measure.MeasureError, match="never reaches"):
+        measure.low_after_rise(times, values, 0.3, 0.0)
+
+
+def run_settle(path, *extra):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "settle.py"), str(path),
+                           "--name", "settle_us", "--peak", "peak_mv", "--low", "low_mv", *extra],
+                          capture_output=True, text=True, env={**os.environ, "SIGNOFF_DIR": ""})
+
+
+def test_settle_script_prints_peak_and_low_in_mv(tmp_path):
+    times, values = piecewise([(0, 0), (10e-6, 0.4), (20e-6, 0.05), (40e-6, 0.7), (60e-6, 0.6), (300e-6, 0.6)])
+    path = tmp_path / "wave.txt"
+    path.write_text("".join(f"{t:.9e} {v:.9e}\n" for t, v in zip(times, values)))
+    result = run_settle(path)
+    assert result.returncode == 0, result.stderr
+    figures = measure.parse_figures(result.stdout, ["settle_us", "peak_mv", "low_mv"])
+    assert figures["peak_mv"] == pytest.approx(700, abs=0.01)
+    assert figures["low_mv"] == pytest.approx(50, abs=0.01)
+
+
+def test_settle_script_fails_on_garbled_waveform(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 0\n1e-6 0.3\n2e-6 0,6\n3e-6 0.6\n")
+    result = run_settle(path)
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
+
+
+def test_settle_script_fails_when_vref_never_starts(tmp_path):
+    times, values = piecewise([(0, 0), (100e-6, 0.002)])
+    path = tmp_path / "wave.txt"
+    path.write_text("".join(f"{t:.9e} {v:.9e}\n" for t, v in zip(times, values)))
+    result = run_settle(path)
+    assert result.returncode != 0
