@@ -13,9 +13,19 @@ cload  vref 0 1p
 
 .control
 set num_threads=1
+save v(vref) v(xref.xstart.s) v(xref.kick_n) v(xref.pc)
 tran 0.2u 400u
 wrdata startup_vref.txt v(vref)
-let final_mv = v(vref)[length(v(vref)) - 1] * 1000
+
+* start-up state at the end
+let last = length(v(vref)) - 1
+let final_mv = v(vref)[last] * 1000
+let s_end_v = v(xref.xstart.s)[last]
+let kick_n_end_v = v(xref.kick_n)[last]
+let pc_end_v = v(xref.pc)[last]
 echo "vref_final_mv = $&final_mv"
+echo "s_end_v = $&s_end_v"
+echo "kick_n_end_v = $&kick_n_end_v"
+echo "pc_end_v = $&pc_end_v"
 .endc
 .end

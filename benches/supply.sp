@@ -24,6 +24,7 @@ cload  vref 0 1p
 
 .control
 set num_threads=1
+save v(vref) i(vsup) v(xref.xstart.s) v(xref.kick_n) v(xref.pc)
 tran 0.2u 900u
 meas tran supply_avg avg i(vsup) from=300u to=400u
 meas tran pd_avg avg i(vsup) from=450u to=500u
@@ -31,8 +32,17 @@ let idd_ua = -supply_avg * 1e6
 let idd_pd_ua = -pd_avg * 1e6
 echo "idd_ua = $&idd_ua"
 echo "idd_pd_ua = $&idd_pd_ua"
-let restart_mv = v(vref)[length(v(vref)) - 1] * 1000
-echo "vref_restart_mv = $&restart_mv"
 wrdata supply_vref.txt v(vref)
+
+* start-up state at the end
+let last = length(v(vref)) - 1
+let restart_mv = v(vref)[last] * 1000
+let s_end_v = v(xref.xstart.s)[last]
+let kick_n_end_v = v(xref.kick_n)[last]
+let pc_end_v = v(xref.pc)[last]
+echo "vref_restart_mv = $&restart_mv"
+echo "s_end_v = $&s_end_v"
+echo "kick_n_end_v = $&kick_n_end_v"
+echo "pc_end_v = $&pc_end_v"
 .endc
 .end

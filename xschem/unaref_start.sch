@@ -4,141 +4,344 @@ K {}
 V {}
 S {}
 E {}
-T {unaref_start: start-up, released once Q1 clamps node A} -400 -560 0 0 0.4 0.4 {}
-T {rr carries a quarter of a leg into 0.9 x 4 x R2, so it reads 0.9 I R2. While the PNPs are off node A is I R2, above rr,
-and the start-up charges the amplifier output stage and pulls pc low. Once Q1 clamps A at Vbe1, rr passes A and the start-up lets go.} -400 -520 0 0 0.2 0.2 {}
-C {iopin.sym} -400 -440 0 0 {name=p_vdd lab=vdd}
-C {iopin.sym} -400 -420 0 0 {name=p_vss lab=vss}
-C {iopin.sym} -400 -400 0 0 {name=p_pg lab=pg}
-C {iopin.sym} -400 -380 0 0 {name=p_pc lab=pc}
-C {ipin.sym} -400 -360 0 0 {name=p_pt lab=pt}
-C {ipin.sym} -400 -340 0 0 {name=p_a lab=a}
-C {ipin.sym} -400 -320 0 0 {name=p_pd lab=pd}
-C {ipin.sym} -400 -300 0 0 {name=p_nb lab=nb}
-C {opin.sym} -400 -280 0 0 {name=p_kick_n lab=kick_n}
-T {resistor replica leg} 0 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -400 0 0 {name=MR1a L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -580 -430 0 1 {name=lra1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -620 -400 0 0 {name=lra2 sig_type=std_logic lab=pg}
-C {lab_pin.sym} -580 -370 0 1 {name=lra3 sig_type=std_logic lab=rm1}
-C {lab_pin.sym} -580 -400 0 1 {name=lra4 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -450 -400 0 0 {name=MR1b L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -430 -430 0 1 {name=lrb1 sig_type=std_logic lab=rm1}
-C {lab_pin.sym} -470 -400 0 0 {name=lrb2 sig_type=std_logic lab=pg}
-C {lab_pin.sym} -430 -370 0 1 {name=lrb3 sig_type=std_logic lab=rm2}
-C {lab_pin.sym} -430 -400 0 1 {name=lrb4 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -400 0 0 {name=MR1c L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -280 -430 0 1 {name=lrc1 sig_type=std_logic lab=rm2}
-C {lab_pin.sym} -320 -400 0 0 {name=lrc2 sig_type=std_logic lab=pg}
-C {lab_pin.sym} -280 -370 0 1 {name=lrc3 sig_type=std_logic lab=rm3}
-C {lab_pin.sym} -280 -400 0 1 {name=lrc4 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -150 -400 0 0 {name=MR1d L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -130 -430 0 1 {name=lrd1 sig_type=std_logic lab=rm3}
-C {lab_pin.sym} -170 -400 0 0 {name=lrd2 sig_type=std_logic lab=pg}
-C {lab_pin.sym} -130 -370 0 1 {name=lrd3 sig_type=std_logic lab=rm}
-C {lab_pin.sym} -130 -400 0 1 {name=lrd4 sig_type=std_logic lab=vdd}
-T {four 4/20 in series: a quarter of a leg with the legs' own width, so narrow-width
-shift cannot move the ratio at low current} -600 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MR2 L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -330 0 1 {name=l5 sig_type=std_logic lab=rm}
-C {lab_pin.sym} -20 -300 0 0 {name=l6 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 20 -270 0 1 {name=l7 sig_type=std_logic lab=rr}
-C {lab_pin.sym} 20 -300 0 1 {name=l8 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_xhigh_po.sym} 20 -150 0 0 {name=RR W=1 L=1835.1 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 20 -180 0 1 {name=l9 sig_type=std_logic lab=rr}
-C {lab_pin.sym} 20 -120 0 1 {name=l10 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 0 -150 0 0 {name=l11 sig_type=std_logic lab=vss}
-T {3.888 MOhm = 0.9 x 4 x R2: fires below 1.11 Vbe1/R2} 60 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -250 0 0 {name=MH L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -280 0 1 {name=l12 sig_type=std_logic lab=rr}
-C {lab_pin.sym} 280 -250 0 0 {name=l13 sig_type=std_logic lab=s}
-C {lab_pin.sym} 320 -220 0 1 {name=l14 sig_type=std_logic lab=hm}
-C {lab_pin.sym} 320 -250 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -150 0 0 {name=MH2 L=19 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -180 0 1 {name=l68 sig_type=std_logic lab=hm}
-C {lab_pin.sym} 280 -150 0 0 {name=l69 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 320 -120 0 1 {name=l70 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 -150 0 1 {name=l71 sig_type=std_logic lab=vss}
-T {hysteresis: about I/24 from rr while s is high, so release waits for about 1.35 Vbe1/R2.
-L = 19, because the kit's nfet_01v8 at exactly 0.42/20 fails every operating point at ss, -40 C.} 360 -160 0 0 0.2 0.2 {}
-T {comparator, A against rr} 700 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -400 0 0 {name=MC0 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 -430 0 1 {name=l16 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 680 -400 0 0 {name=l17 sig_type=std_logic lab=pt}
-C {lab_pin.sym} 720 -370 0 1 {name=l18 sig_type=std_logic lab=ct}
-C {lab_pin.sym} 720 -400 0 1 {name=l19 sig_type=std_logic lab=vdd}
-T {1/1: about 30 nA tail from pt} 760 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -300 0 0 {name=MC1 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 -330 0 1 {name=l20 sig_type=std_logic lab=ct}
-C {lab_pin.sym} 680 -300 0 0 {name=l21 sig_type=std_logic lab=a}
-C {lab_pin.sym} 720 -270 0 1 {name=l22 sig_type=std_logic lab=cx}
-C {lab_pin.sym} 720 -300 0 1 {name=l23 sig_type=std_logic lab=ct}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -300 0 0 {name=MC2 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1020 -330 0 1 {name=l24 sig_type=std_logic lab=ct}
-C {lab_pin.sym} 980 -300 0 0 {name=l25 sig_type=std_logic lab=rr}
-C {lab_pin.sym} 1020 -270 0 1 {name=l26 sig_type=std_logic lab=cd}
-C {lab_pin.sym} 1020 -300 0 1 {name=l27 sig_type=std_logic lab=ct}
-T {4/1 pair: 200 mV of margin either side, matching is not needed} 1060 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -150 0 0 {name=MC4 L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 -180 0 1 {name=l28 sig_type=std_logic lab=cx}
-C {lab_pin.sym} 680 -150 0 0 {name=l29 sig_type=std_logic lab=cd}
-C {lab_pin.sym} 720 -120 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 720 -150 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -150 0 0 {name=MC3 L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -180 0 1 {name=l32 sig_type=std_logic lab=cd}
-C {lab_pin.sym} 980 -150 0 0 {name=l33 sig_type=std_logic lab=cd}
-C {lab_pin.sym} 1020 -120 0 1 {name=l34 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 -150 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -150 0 0 {name=MX L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 -180 0 1 {name=l36 sig_type=std_logic lab=cx}
-C {lab_pin.sym} 1280 -150 0 0 {name=l37 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1320 -120 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1320 -150 0 1 {name=l39 sig_type=std_logic lab=vss}
-T {clears cx in power-down, so start-up fires on release} 1360 -160 0 0 0.2 0.2 {}
-T {s = nor(cx, pd)} 0 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 80 0 0 {name=MS1 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 50 0 1 {name=l40 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 80 0 0 {name=l41 sig_type=std_logic lab=cx}
-C {lab_pin.sym} 20 110 0 1 {name=l42 sig_type=std_logic lab=sm}
-C {lab_pin.sym} 20 80 0 1 {name=l43 sig_type=std_logic lab=vdd}
-T {L = 4 limits the through current while cx slews} 60 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 180 0 0 {name=MS2 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 150 0 1 {name=l44 sig_type=std_logic lab=sm}
-C {lab_pin.sym} -20 180 0 0 {name=l45 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 20 210 0 1 {name=l46 sig_type=std_logic lab=s}
-C {lab_pin.sym} 20 180 0 1 {name=l47 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 180 0 0 {name=MS3 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 150 0 1 {name=l48 sig_type=std_logic lab=s}
-C {lab_pin.sym} 280 180 0 0 {name=l49 sig_type=std_logic lab=cx}
-C {lab_pin.sym} 320 210 0 1 {name=l50 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 180 0 1 {name=l51 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 180 0 0 {name=MS4 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 150 0 1 {name=l52 sig_type=std_logic lab=s}
-C {lab_pin.sym} 480 180 0 0 {name=l53 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 520 210 0 1 {name=l54 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 180 0 1 {name=l55 sig_type=std_logic lab=vss}
-T {kick and pc pull-down} 800 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 80 0 0 {name=MS5 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 50 0 1 {name=l56 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 780 80 0 0 {name=l57 sig_type=std_logic lab=s}
-C {lab_pin.sym} 820 110 0 1 {name=l58 sig_type=std_logic lab=kick_n}
-C {lab_pin.sym} 820 80 0 1 {name=l59 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 180 0 0 {name=MS6 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 150 0 1 {name=l72 sig_type=std_logic lab=kick_n}
-C {lab_pin.sym} 780 180 0 0 {name=l73 sig_type=std_logic lab=s}
-C {lab_pin.sym} 820 210 0 1 {name=l74 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 180 0 1 {name=l75 sig_type=std_logic lab=vss}
-T {kick_n gates the amplifier's x1 charge current} 860 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 80 0 0 {name=MU2 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 50 0 1 {name=l60 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 1080 80 0 0 {name=l61 sig_type=std_logic lab=s}
-C {lab_pin.sym} 1120 110 0 1 {name=l62 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1120 80 0 1 {name=l63 sig_type=std_logic lab=vss}
-T {pc too: after power-down every cascode gate sits at vdd} 1160 70 0 0 0.2 0.2 {}
-T {estimated wire loads} 1400 0 0 0 0.3 0.3 {}
-C {capa.sym} 1400 80 0 0 {name=CW1 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1400 50 0 1 {name=l64 sig_type=std_logic lab=s}
-C {lab_pin.sym} 1400 110 0 1 {name=l65 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 80 0 0 {name=CW2 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1500 50 0 1 {name=l66 sig_type=std_logic lab=rr}
-C {lab_pin.sym} 1500 110 0 1 {name=l67 sig_type=std_logic lab=vss}
+T {unaref_start: start-up with its own bias, kick and node A push} -1700 -760 0 0 0.4 0.4 {}
+T {A bias from a resistor to vdd runs a comparator and a current detector that work with the core at zero current.
+While the core carries less than about 4 times the bias current, kick_n pushes the amplifier and pc is pulled low.
+While node A lies above rr (0.97 I R2), a small current into node A carries the loop through the state with both PNPs off.} -1700 -720 0 0 0.2 0.2 {}
+C {iopin.sym} -1700 -620 0 0 {name=p_vdd lab=vdd}
+C {iopin.sym} -1700 -600 0 0 {name=p_vss lab=vss}
+C {ipin.sym} -1700 -580 0 0 {name=p_pg lab=pg}
+C {iopin.sym} -1700 -560 0 0 {name=p_pc lab=pc}
+C {iopin.sym} -1700 -540 0 0 {name=p_a lab=a}
+C {ipin.sym} -1700 -520 0 0 {name=p_pd lab=pd}
+C {opin.sym} -1700 -500 0 0 {name=p_kick_n lab=kick_n}
+T {power-down and bias} -1700 -460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1600 -300 0 0 {name=MI1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1580 -330 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1580 -300 0 1 {name=l2 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -1600 -180 0 0 {name=MI2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1580 -150 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1580 -180 0 1 {name=l4 sig_type=std_logic lab=vss}
+N -1620 -300 -1640 -300 {lab=pd}
+N -1640 -300 -1640 -180 {lab=pd}
+N -1640 -180 -1620 -180 {lab=pd}
+N -1640 -300 -1660 -300 {lab=pd}
+C {lab_pin.sym} -1660 -300 0 0 {name=l5 sig_type=std_logic lab=pd}
+N -1580 -270 -1580 -240 {lab=pdb}
+N -1580 -240 -1580 -210 {lab=pdb}
+N -1580 -240 -1520 -240 {lab=pdb}
+C {lab_pin.sym} -1520 -240 0 1 {name=l6 sig_type=std_logic lab=pdb}
+T {pd inverter} -1700 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1400 -300 0 0 {name=MBP L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -1380 -330 0 1 {name=l7 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1380 -300 0 1 {name=l8 sig_type=std_logic lab=vdd}
+N -1420 -300 -1420 -250 {lab=pb}
+N -1420 -250 -1380 -250 {lab=pb}
+N -1380 -270 -1380 -250 {lab=pb}
+N -1380 -250 -1380 -230 {lab=pb}
+N -1380 -250 -1320 -250 {lab=pb}
+C {lab_pin.sym} -1320 -250 0 1 {name=l9 sig_type=std_logic lab=pb}
+T {2/4 lvt diode: pb, the mirror gate of every bias current here} -1300 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -1380 -200 0 0 {name=RB1 L=540 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -1380 -120 0 0 {name=RB2 L=540 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -1380 -40 0 0 {name=RB3 L=540 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -1380 40 0 0 {name=RB4 L=540 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -1380 120 0 0 {name=RB5 L=540 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -1380 200 0 0 {name=RB6 L=540 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -1380 280 0 0 {name=RB7 L=540 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -1380 360 0 0 {name=RB8 L=540 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+N -1380 -170 -1380 -150 {}
+N -1380 -90 -1380 -70 {}
+N -1380 -10 -1380 10 {}
+N -1380 70 -1380 90 {}
+N -1380 150 -1380 170 {}
+N -1380 230 -1380 250 {}
+N -1380 310 -1380 330 {}
+C {lab_pin.sym} -1400 -200 0 0 {name=l10 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1400 -120 0 0 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1400 -40 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1400 40 0 0 {name=l13 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1400 120 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1400 200 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1400 280 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1400 360 0 0 {name=l17 sig_type=std_logic lab=vss}
+T {8 x 540 um at 0.35 um, 31.9 MOhm at tt:
+27 nA at ss_cold to 58 nA at ff_hot.
+res_xhigh_po tracks R3, so the bias
+follows the core current over the
+resistor corners.} -1340 -110 0 0 0.2 0.2 {}
+N -1380 390 -1380 420 {lab=rb}
+C {sky130_fd_pr/nfet_01v8.sym} -1400 450 0 0 {name=MBS L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1420 450 0 0 {name=l18 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} -1380 480 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1380 450 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {cuts the bias current in power-down} -1340 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1300 -400 0 0 {name=MBU L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1320 -400 0 0 {name=l21 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} -1280 -430 0 1 {name=l22 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1280 -400 0 1 {name=l23 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1280 -370 0 1 {name=l24 sig_type=std_logic lab=pb}
+T {pb to vdd in power-down: every bias mirror off} -1240 -410 0 0 0.2 0.2 {}
+T {replica leg} -1040 -500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -400 0 0 {name=MR1 L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -320 0 0 {name=MR2 L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -240 0 0 {name=MR3 L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -160 0 0 {name=MR4 L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -80 0 0 {name=MR5 L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 0 0 0 {name=MR6 L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 80 0 0 {name=MR7 L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 160 0 0 {name=MR8 L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -980 -430 0 1 {name=l25 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -980 -400 0 1 {name=l26 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -980 -320 0 1 {name=l27 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -980 -240 0 1 {name=l28 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -980 -160 0 1 {name=l29 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -980 -80 0 1 {name=l30 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -980 0 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -980 80 0 1 {name=l32 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -980 160 0 1 {name=l33 sig_type=std_logic lab=vdd}
+N -980 -370 -980 -350 {}
+N -980 -290 -980 -270 {}
+N -980 -210 -980 -190 {}
+N -980 -130 -980 -110 {}
+N -980 -50 -980 -30 {}
+N -980 30 -980 50 {}
+N -980 110 -980 130 {}
+N -1020 -400 -1020 -320 {lab=pg}
+N -1020 -320 -1020 -240 {lab=pg}
+N -1020 -240 -1020 -160 {lab=pg}
+N -1020 -160 -1020 -80 {lab=pg}
+N -1020 -80 -1020 0 {lab=pg}
+N -1020 0 -1020 80 {lab=pg}
+N -1020 80 -1020 160 {lab=pg}
+N -1020 -400 -1060 -400 {lab=pg}
+C {lab_pin.sym} -1060 -400 0 0 {name=l34 sig_type=std_logic lab=pg}
+T {eight 4/20 in series: an eighth of a leg (0.14 uA)
+at the legs' own width, so narrow-width shift
+cannot move the ratio at low current} -1220 -470 0 0 0.2 0.2 {}
+N -980 190 -980 210 {lab=rm}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 240 0 0 {name=MRC L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -1020 240 0 0 {name=l35 sig_type=std_logic lab=pc}
+C {lab_pin.sym} -980 240 0 1 {name=l36 sig_type=std_logic lab=vdd}
+T {4/2 cascode at pc, as in the legs} -1200 260 0 0 0.2 0.2 {}
+N -980 270 -980 285 {lab=rr}
+N -980 285 -980 300 {lab=rr}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -980 330 0 0 {name=RR1 L=283.8 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -980 410 0 0 {name=RR2 L=283.8 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -980 490 0 0 {name=RR3 L=283.8 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -980 570 0 0 {name=RR4 L=283.8 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+N -980 360 -980 380 {}
+N -980 440 -980 460 {}
+N -980 520 -980 540 {}
+C {lab_pin.sym} -980 600 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1000 330 0 0 {name=l38 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1000 410 0 0 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1000 490 0 0 {name=l40 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1000 570 0 0 {name=l41 sig_type=std_logic lab=vss}
+T {4 x 283.8 um at 0.35 um: 8.37 MOhm = 0.97 x 8 x R2,
+so rr = 0.97 I R2. Below the PNPs' turn-on node A is I R2
+and lies above rr, once Q1 clamps A at Vbe1, rr passes it.} -940 460 0 0 0.2 0.2 {}
+N -980 285 -900 285 {lab=rr}
+N -900 285 -540 285 {lab=rr}
+C {capa.sym} -900 315 0 0 {name=CW2 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} -900 345 0 0 {name=l42 sig_type=std_logic lab=vss}
+T {wire load} -880 320 0 0 0.2 0.2 {}
+T {comparator, node A against rr} -840 -500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -200 0 0 {name=MC0 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -620 -200 0 0 {name=l43 sig_type=std_logic lab=pb}
+C {lab_pin.sym} -580 -230 0 1 {name=l44 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -580 -200 0 1 {name=l45 sig_type=std_logic lab=vdd}
+T {tail 2/4: the bias current} -560 -240 0 0 0.2 0.2 {}
+N -580 -170 -580 -150 {lab=ct}
+N -680 -150 -660 -150 {lab=ct}
+N -660 -150 -580 -150 {lab=ct}
+N -580 -150 -480 -150 {lab=ct}
+N -480 -150 -460 -150 {lab=ct}
+N -680 -150 -680 -130 {lab=ct}
+N -480 -150 -480 -130 {lab=ct}
+N -680 -100 -660 -100 {lab=ct}
+N -660 -100 -660 -150 {lab=ct}
+N -480 -100 -460 -100 {lab=ct}
+N -460 -100 -460 -150 {lab=ct}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -100 0 0 {name=MC1 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -720 -100 0 0 {name=l46 sig_type=std_logic lab=a}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -100 0 0 {name=MC2 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N -540 285 -540 -100 {lab=rr}
+N -540 -100 -520 -100 {lab=rr}
+C {lab_pin.sym} -480 -70 0 1 {name=l47 sig_type=std_logic lab=vss}
+T {4/1 lvt pair in its own well: works from
+A = rr = 0 V up to Vbe1 at 1.62 V, -40 C} -440 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -800 -220 0 0 {name=MCN L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -820 -220 0 0 {name=l48 sig_type=std_logic lab=pb}
+C {lab_pin.sym} -780 -250 0 1 {name=l49 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -780 -220 0 1 {name=l50 sig_type=std_logic lab=vdd}
+N -780 -190 -780 -170 {lab=nbs}
+N -780 -170 -780 -150 {lab=nbs}
+N -820 -120 -820 -170 {lab=nbs}
+N -820 -170 -780 -170 {lab=nbs}
+N -780 -170 -740 -170 {lab=nbs}
+C {lab_pin.sym} -740 -170 0 1 {name=l51 sig_type=std_logic lab=nbs}
+C {sky130_fd_pr/nfet_01v8.sym} -800 -120 0 0 {name=MC3 L=4 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -780 -90 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -780 -120 0 1 {name=l53 sig_type=std_logic lab=vss}
+T {nbs: the bias current in an 8/4 diode} -1000 -280 0 0 0.2 0.2 {}
+N -680 -70 -680 -50 {lab=cx}
+N -680 -50 -680 -30 {lab=cx}
+N -800 -50 -680 -50 {lab=cx}
+N -800 -50 -800 -30 {lab=cx}
+N -680 -50 -580 -50 {lab=cx}
+N -580 -50 -580 -30 {lab=cx}
+N -580 -50 -380 -50 {lab=cx}
+C {sky130_fd_pr/nfet_01v8.sym} -700 0 0 0 {name=MC4 L=4 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -720 0 0 0 {name=l54 sig_type=std_logic lab=nbs}
+C {lab_pin.sym} -680 30 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -680 0 0 1 {name=l56 sig_type=std_logic lab=vss}
+T {5/4 sinks 0.625 of the tail from cx,
+so with A = rr, or the pair starved,
+cx is low and the start-up fires} -700 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -820 0 0 0 {name=MC5 L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -840 0 0 0 {name=l57 sig_type=std_logic lab=nbs}
+C {lab_pin.sym} -800 0 0 1 {name=l58 sig_type=std_logic lab=vss}
+N -800 30 -800 60 {lab=ch}
+C {sky130_fd_pr/nfet_01v8.sym} -820 90 0 0 {name=MC5S L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -840 90 0 0 {name=l59 sig_type=std_logic lab=s}
+C {lab_pin.sym} -800 120 0 1 {name=l60 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -800 90 0 1 {name=l61 sig_type=std_logic lab=vss}
+T {hysteresis: 1/4 adds 0.125 of the tail while s is high,
+so release needs rr above A by about 3 nkT/q} -900 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -600 0 0 0 {name=MX L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -620 0 0 0 {name=l62 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -580 30 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -580 0 0 1 {name=l64 sig_type=std_logic lab=vss}
+T {cx low in power-down, so the first
+decision after release is to fire} -600 70 0 0 0.2 0.2 {}
+T {gain stage} -400 -260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -360 -120 0 0 {name=MGL L=4 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -380 -120 0 0 {name=l65 sig_type=std_logic lab=pb}
+C {lab_pin.sym} -340 -150 0 1 {name=l66 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -340 -120 0 1 {name=l67 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -360 0 0 0 {name=MG L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -380 -50 -380 0 {lab=cx}
+C {lab_pin.sym} -340 30 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -340 0 0 1 {name=l69 sig_type=std_logic lab=vss}
+N -340 -90 -340 -60 {lab=cy}
+N -340 -60 -340 -30 {lab=cy}
+N -340 -60 -240 -60 {lab=cy}
+N -240 -60 -240 -30 {lab=cy}
+N -240 -60 -140 -60 {lab=cy}
+T {cx rises only to the tail node, so an nfet with
+a weak 0.5/4 load gives cy from rail to rail} -420 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -260 0 0 0 {name=MGX L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 0 0 0 {name=l70 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -240 30 0 1 {name=l71 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -240 0 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {cy low in power-down} -260 110 0 0 0.2 0.2 {}
+T {s, high while node A lies above rr} -160 -260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -120 -120 0 0 {name=MK1 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -100 -150 0 1 {name=l73 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -100 -120 0 1 {name=l74 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -120 0 0 0 {name=MK2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -100 30 0 1 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -100 0 0 1 {name=l76 sig_type=std_logic lab=vss}
+N -140 -120 -140 -60 {lab=cy}
+N -140 -60 -140 0 {lab=cy}
+N -100 -90 -100 -60 {lab=sn}
+N -100 -60 -100 -30 {lab=sn}
+N -100 -60 -20 -60 {lab=sn}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -120 0 0 {name=MS1 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -150 0 1 {name=l77 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -120 0 1 {name=l78 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MS2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 30 0 1 {name=l79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 0 0 1 {name=l80 sig_type=std_logic lab=vss}
+N -20 -120 -20 -60 {lab=sn}
+N -20 -60 -20 0 {lab=sn}
+N 20 -90 20 -60 {lab=s}
+N 20 -60 20 -30 {lab=s}
+N 20 -60 100 -60 {lab=s}
+C {lab_pin.sym} 100 -60 0 1 {name=l81 sig_type=std_logic lab=s}
+C {capa.sym} 100 -30 0 0 {name=CW1 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 100 0 0 1 {name=l82 sig_type=std_logic lab=vss}
+T {lvt pull-ups: 0.6 V or more of drive at ss, -40 C, 1.62 V} -160 60 0 0 0.2 0.2 {}
+T {wire load} 120 -20 0 0 0.2 0.2 {}
+T {push on node A} 200 -260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -120 0 0 {name=MJ L=8 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 -120 0 0 {name=l83 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 260 -150 0 1 {name=l84 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 -120 0 1 {name=l85 sig_type=std_logic lab=vdd}
+N 260 -90 260 -30 {lab=jm}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 0 0 0 {name=MJS L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 0 0 0 {name=l86 sig_type=std_logic lab=s}
+C {lab_pin.sym} 260 30 0 1 {name=l87 sig_type=std_logic lab=a}
+C {lab_pin.sym} 260 0 0 1 {name=l88 sig_type=std_logic lab=vss}
+T {1/8: about a quarter of the bias current (7 to 15 nA)
+into node A gives 8 mV or more of A - P while both PNPs
+are off, above 4 sigma of amplifier offset} 180 60 0 0 0.2 0.2 {}
+T {nfet switch like the copy switch in the A path: at low
+supply, while that switch is off, node A cannot be pushed
+above vdd less one threshold} 180 130 0 0 0.2 0.2 {}
+T {kick while the core current is low} 380 -340 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -200 0 0 {name=MZ1 L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 400 -200 0 0 {name=l89 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 440 -230 0 1 {name=l90 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 440 -200 0 1 {name=l91 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -120 0 0 {name=MZ2 L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 -120 0 1 {name=l92 sig_type=std_logic lab=vdd}
+N 400 -200 400 -120 {lab=pg}
+N 440 -170 440 -150 {}
+T {two 1/20: I/8, no cascode} 300 -300 0 0 0.2 0.2 {}
+N 440 -90 440 -60 {lab=kx}
+N 440 -60 440 -30 {lab=kx}
+N 440 -60 520 -60 {lab=kx}
+C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=MZS L=4 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 400 0 0 0 {name=l93 sig_type=std_logic lab=nbs}
+C {lab_pin.sym} 440 30 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 0 0 1 {name=l95 sig_type=std_logic lab=vss}
+T {4/4 sinks half the bias current: kx is low
+until the core carries about 4 times the bias
+current, 10 to 20 % of its working current} 380 60 0 0 0.2 0.2 {}
+N 520 -200 520 -60 {lab=kx}
+N 520 -60 520 0 {lab=kx}
+N 520 -200 540 -200 {lab=kx}
+N 520 0 540 0 {lab=kx}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -200 0 0 {name=MN1 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 580 -230 0 1 {name=l96 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 -200 0 1 {name=l97 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -120 0 0 {name=MN2 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 540 -120 0 0 {name=l98 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 580 -120 0 1 {name=l99 sig_type=std_logic lab=vdd}
+N 580 -170 580 -150 {lab=kq}
+C {sky130_fd_pr/nfet_01v8.sym} 560 0 0 0 {name=MN3 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 30 0 1 {name=l100 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 0 0 1 {name=l101 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 680 0 0 0 {name=MN4 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 0 0 0 {name=l102 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 700 30 0 1 {name=l103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 0 0 1 {name=l104 sig_type=std_logic lab=vss}
+N 580 -90 580 -60 {lab=kp}
+N 580 -60 580 -30 {lab=kp}
+N 580 -60 700 -60 {lab=kp}
+N 700 -60 700 -30 {lab=kp}
+N 700 -60 800 -60 {lab=kp}
+T {kp = nor(kx, pd), lvt pull-ups so that
+kx has no dead band at ss, -40 C} 540 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 -120 0 0 {name=MN5 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 840 -150 0 1 {name=l105 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 840 -120 0 1 {name=l106 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 820 0 0 0 {name=MN6 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 840 30 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 840 0 0 1 {name=l108 sig_type=std_logic lab=vss}
+N 800 -120 800 -60 {lab=kp}
+N 800 -60 800 0 {lab=kp}
+N 800 0 800 140 {lab=kp}
+N 840 -90 840 -60 {lab=kick_n}
+N 840 -60 840 -30 {lab=kick_n}
+N 840 -60 920 -60 {lab=kick_n}
+C {lab_pin.sym} 920 -60 0 1 {name=l109 sig_type=std_logic lab=kick_n}
+T {kick_n low gates the amplifier's push} 880 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 140 0 0 {name=MU2 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 840 110 0 1 {name=l110 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 840 170 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 840 140 0 1 {name=l112 sig_type=std_logic lab=vss}
+T {pc low with the kick: after power-down
+every cascode gate sits at vdd} 880 130 0 0 0.2 0.2 {}
