@@ -83,43 +83,28 @@ C {lab_pin.sym} -1280 -400 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1280 -370 0 1 {name=l24 sig_type=std_logic lab=pb}
 T {pb to vdd in power-down: every bias mirror off} -1240 -410 0 0 0.2 0.2 {}
 T {replica leg} -1040 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -400 0 0 {name=MR1 L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -320 0 0 {name=MR2 L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -240 0 0 {name=MR3 L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -160 0 0 {name=MR4 L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -80 0 0 {name=MR5 L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 0 0 0 {name=MR6 L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 80 0 0 {name=MR7 L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 160 0 0 {name=MR8 L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -400 0 0 {name=MR1 L=20 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -320 0 0 {name=MR2 L=20 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -240 0 0 {name=MR3 L=20 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -160 0 0 {name=MR4 L=20 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -980 -430 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -980 -400 0 1 {name=l26 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -980 -320 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -980 -240 0 1 {name=l28 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -980 -160 0 1 {name=l29 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -980 -80 0 1 {name=l30 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -980 0 0 1 {name=l31 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -980 80 0 1 {name=l32 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -980 160 0 1 {name=l33 sig_type=std_logic lab=vdd}
 N -980 -370 -980 -350 {}
 N -980 -290 -980 -270 {}
 N -980 -210 -980 -190 {}
-N -980 -130 -980 -110 {}
-N -980 -50 -980 -30 {}
-N -980 30 -980 50 {}
-N -980 110 -980 130 {}
 N -1020 -400 -1020 -320 {lab=pg}
 N -1020 -320 -1020 -240 {lab=pg}
 N -1020 -240 -1020 -160 {lab=pg}
-N -1020 -160 -1020 -80 {lab=pg}
-N -1020 -80 -1020 0 {lab=pg}
-N -1020 0 -1020 80 {lab=pg}
-N -1020 80 -1020 160 {lab=pg}
 N -1020 -400 -1060 -400 {lab=pg}
 C {lab_pin.sym} -1060 -400 0 0 {name=l34 sig_type=std_logic lab=pg}
-T {eight 4/20 in series: an eighth of a leg (0.14 uA)
-at the legs' own width, so narrow-width shift
-cannot move the ratio at low current} -1220 -470 0 0 0.2 0.2 {}
-N -980 190 -980 210 {lab=rm}
+T {four 2/20 in series: an eighth of a leg (0.14 uA)
+with half the old replica's gate area on pg.
+At 2 um the narrow-width shift moves rr by a few
+percent at low current, inside the release margin} -1240 -480 0 0 0.2 0.2 {}
+N -980 -130 -980 210 {lab=rm}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 240 0 0 {name=MRC L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -1020 240 0 0 {name=l35 sig_type=std_logic lab=pc}
 C {lab_pin.sym} -980 240 0 1 {name=l36 sig_type=std_logic lab=vdd}
