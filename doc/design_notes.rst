@@ -142,3 +142,109 @@ the same range. CF is now 34 by 32 um. The cancellation has little margin,
 and a robust fix (more first-stage transconductance, so that the Miller
 current needs a smaller input error, or a first stage whose output is
 referred to vdd) belongs to the corners-and-mismatch work.
+
+11. Comparator pair starved at zero current
+============================================
+
+The first detector with its own bias kept the old comparator's nfet diode
+load. At ss, -40 C, with node A and rr both at 0 V, the lvt pair's common
+source sat about 0.5 V above ground while the diode needed about 0.75 V, so
+the rr side carried nothing, cx rose to 0.58 V and the start-up never fired
+(Vref stayed at 3 mV). The rr side of the pair now drains to ground, and cx
+is loaded by a fixed sink of 0.625 of the tail, taken from the start-up's own
+bias. A pair that is balanced, or starved, therefore reads as fire.
+
+12. Narrow mirror device moved the hysteresis past the tail
+============================================================
+
+With the nfet bias branch mirrored from pb by a 1/4 device against the 2/4
+diode, it carried 17.9 nA instead of 13.4 nA at ss, -40 C. The sink on cx,
+with its hysteresis part switched in, then exceeded the whole tail, and s
+never released (Vref settled at 604.5 mV with the push on node A still on).
+Every device on pb is now 2/4 like the diode except the two small loads, and
+the ratios are set in the nfet sinks at W of 1 um or more.
+
+13. A kick held until Q1 conducts overshoots
+=============================================
+
+Once the detector had its own bias it fired from the start of the ramp, and
+the kick, held until rr passed node A, gave a peak of 904 mV at ss, -40 C.
+Near the end the core current doubled about every 2 us, so moving the release
+(rr from 0.9 to 1.1 I R2, less hysteresis) changed the peak by less than
+10 mV. The kick now stops once the core carries about four times the
+start-up's bias current (10 to 20 % of its working current). From there to
+the turn-on of Q1 a small current into node A (now about a third of the
+bias current, 8 to 19 nA by the mirror ratio) gives the amplifier an error of
+10 mV or more, so the loop carries itself through the state with both PNPs
+off. The peak fell to between 626 and 657 mV (note 16).
+
+14. Hang in the dead zone without the push on node A
+=====================================================
+
+With the push on node A disabled, the return from a supply dip at ss, -40 C
+ended at Vref = 115 mV. The core current was above the kick threshold, so the
+kick was off, and the amplifier sat balanced on its offset with both PNPs
+off, which is the case of DR5. The push on node A is what carries the loop
+out of that state.
+
+15. Vref follows a low supply
+=============================
+
+While the supply returned from 0.6 V, the copy switch in the A path
+(nfet_01v8_lvt, gate at vdd) was off below about 1.4 V, and the first push
+on node A, through a pfet switch, charged ax towards vdd. The comparator then
+read node A above rr and kept firing. The switch is now an nfet_01v8_lvt
+driven by s, which cannot pull ax above s less one threshold. Vref still
+followed the supply to 1.27 V at ss, -40 C during the return, and to 1.17 V
+with the push disabled, because below about 1.45 V the amplifier has no
+headroom and drives pg to ground. The start-up cannot stop this through its
+ports, so the dip and 1 ms ramp benches take their peak once the supply is
+back at the corner value.
+
+16. Overshoot left by the loop
+==============================
+
+After the kick has stopped, the core still rises from about 70 % to above
+its working current within 2 to 4 us once Q1 conducts. The error that drives
+this rise is the core's own, so the peak is set by the amplifier's
+large-signal response. Weaker pushes on node A lowered it by a few millivolts
+at ss, -40 C (686 mV at 30 nA, 651 mV at 15 nA, 642 mV at 7 nA of push at
+tt), but the push must stay above four sigma of the amplifier's offset. The
+peak rows stay open until the redesigned amplifier is in.
+
+17. Slow supply ramp at 125 C
+=============================
+
+A 1 ms ramp after 1 us of flat zero stopped ngspice at 125 C with a timestep
+too small on vsup at 1 us, also with a 0.2 us step or a 0.1 us maximum step.
+The first 0.3 V now come in 10 us, below any threshold in the part, and the
+ramp to the corner supply takes 1 ms after that.
+
+18. Replica gate area on pg
+===========================
+
+The first replica of the new start-up was an eighth leg of eight 4/20 in
+series, twice the gate area of the old quarter leg. With it the loop bench
+found its ff_hot operating point at Vref = 1.73 V with node P at -0.38 V, the
+false point of note 3, although a transient start of the same deck settled at
+602 mV within 16 us, and the margin at tt was 45.5 deg against 46.0 deg with
+the old cell. The replica is now four 2/20 in series, still an eighth of a
+leg at half the old gate area, and the bench gives 47.3 deg at tt, 56.6 deg at
+ss_cold and 49.7 deg at ff_hot. At 2 um the narrow-width shift of note 6 moves
+rr by a few percent, which the release tolerates, because at the working
+point rr exceeds node A by about 45 % at -40 C. After the bias mirrors of note 19 were
+enlarged, the ff_hot point was false again (Vref 1.73 V, node P at -0.57 V),
+so the loop bench's operating point at ff_hot still depends on the netlist.
+
+19. Bias mirrors that did not match
+===================================
+
+Over 30 mismatch samples at tt, -40 C, one start-up never let go (sample 28
+ended with s high and Vref at 615.7 mV, the push still on node A). The pb
+mirrors were 2/4 lvt devices in weak inversion at about 30 nA, where 3.9 mV
+of threshold sigma is 14 % of current for each device, and release needed the
+tail to exceed its own copy into the sink scaled by 0.75, a margin of 25 %.
+The pb devices are now 1/20, near moderate inversion, the nfet sinks are
+twice as wide, and the sink while firing is 0.7 of the tail, so the margins
+are 30 % for release and 25 % for the preference to fire, each several
+sigma.

@@ -11,6 +11,8 @@ concrete cases against the unaref specification by reading and hand
 calculation, and simulated nothing. The nine faults found (DR1 to DR9 in the
 design review of the plan) were fixed in the plan. A second review of the
 fixed plan worked three more cases (SR1 to SR3). No requirement was eased.
+The review of the first circuit found CR1 to CR8, of which the start-up
+cases CR4 and CR8 are listed here with their fix.
 
 2. Findings
 ===========
@@ -67,12 +69,17 @@ reported in the README and, where a row misses, in ``signoff/pending``.
      - A start-up released on mirror current cannot tell whether the PNPs
        conduct, so an offset of the wrong sign leaves the core off or hung.
      - Serious
-     - Release tied to Q1 holding node A (see SR2). The start-up charges
-       the amplifier's x1 with 0.3 uA instead of pulling pg, so the loop
-       never rings back into the state with both PNPs off. The locked row
-       holds the final Vref within 550 to 650 mV.
-     - startup_settle, startup_final (startup, -40 and 125 C)
-     - Covered by startup (35.9 us worst). Mismatch samples not run yet.
+     - Release tied to Q1 holding node A (see SR2). The start-up kicks the
+       amplifier only while the core carries less than about four times the
+       start-up's own bias current, then pushes 10 to 20 nA into node A
+       until Q1 clamps it, so the amplifier sees 10 mV or more of error in
+       the state with both PNPs off. The locked row holds the final Vref
+       within 550 to 650 mV.
+     - startup_settle, startup_final (startup, -40 and 125 C),
+       startup_final_mismatch, startup_settle_mismatch (30 samples)
+     - Covered by startup: 64.7 us worst (ss_cold, -40 C), final 598.1 to
+       600.0 mV. 30 samples at tt, -40 and 125 C: every sample starts and
+       lets go, final 579.4 to 620.5 mV, settled within 47.4 us
    * - DR6
      - The offset gain depends on the tap, and XTI follows the Is draw, an
        untrimmable tilt. At 0.7 mV offset the top code reaches 100 ppm/C.
@@ -93,9 +100,10 @@ reported in the README and, where a row misses, in ``signoff/pending``.
      - Power-down pulls pg to vdd, which the start-up reads as no current,
        and its pull-down fights the pull-up.
      - Moderate
-     - s = NOR(comparator output, pd) holds the start-up off in power-down.
+     - pd cuts the start-up's bias, holds kick_n high, s low and the pc
+       pull-down off, and leaves rr undriven. The start-up never acts on pg.
      - pd_current (supply, -40 and 125 C)
-     - Covered by supply: 50 nA or less with pd high
+     - Covered by supply: 56 nA or less with pd high
    * - DR9
      - A model fitted at one current misses the beta ratio of Q1 and a Q2
        unit, 0.8 to 1.4 mV of the 1.5 mV allowed.
@@ -109,18 +117,21 @@ reported in the README and, where a row misses, in ``signoff/pending``.
        never restarts.
      - Serious
      - The bias leg that makes nb is not cascoded, and the start-up pulls pc
-       low while it charges x1, so every cascode conducts again.
-     - pd_restart_final, pd_restart_settle (supply, -40 and 125 C)
-     - Covered by supply: back to 598.7 mV within 58 us at -40 and 125 C
+       low while it kicks the amplifier, so every cascode conducts again.
+     - pd_restart_final, pd_restart_settle (supply, every corner, -40 and
+       125 C)
+     - Covered by supply: back to 598.5 to 602.2 mV within 148 us (ss_cold,
+       125 C) at every corner and both ends
    * - SR2
      - A replica PNP with no R2 beside it conducts at -40 C while R2a and R2b
        carry all the core current, so the start-up lets go too early.
      - Serious
-     - A quarter leg (four 4/20 in series) into 0.9 x 4 x R2 sets
-       rr = 0.9 I R2, and a comparator fires while node A lies above rr.
-       A sink of I/24 on rr while the start-up is on holds the release to
-       I = 1.35 Vbe1/R2, at every temperature, well after Q1 conducts.
-     - startup_final, pd_restart_final
+     - An eighth leg (four 2/20 in series) into 0.97 x 8 x R2 sets
+       rr = 0.97 I R2, and a comparator with its own bias fires while node A
+       lies above rr. A sink of 0.625 of its tail on the output, 0.7 while
+       it fires, holds the release until rr exceeds node A by some tens of
+       millivolts, after Q1 conducts, at every temperature.
+     - startup_final, startup_let_go, pd_restart_final, pd_restart_let_go
      - Covered by startup and supply at every corner and both ends
    * - SR3
      - Ratios centred on the TC-free simulation leave silicon near 100 ppm/C
@@ -130,3 +141,34 @@ reported in the README and, where a row misses, in ``signoff/pending``.
        with a project row on the model's silicon TC.
      - The model's silicon TC row
      - Open. No model or row yet.
+   * - CR4
+     - Start-up peaks near 750 mV at -40 C and falls back to about 10 mV at
+       ss_cold before it starts. After pd is released it peaks near 830 mV.
+     - Serious
+     - The kick stops at 10 to 20 % of the core current and a small push on
+       node A carries the loop to the turn-on of Q1 (design notes 13 and
+       16). The rise after Q1 conducts is the loop's own and waits for the
+       redesigned amplifier.
+     - startup_peak, startup_fall_back, startup_peak_mismatch,
+       startup_fall_back_mismatch (startup), pd_restart_peak,
+       pd_restart_fall_back (supply), ramp_peak, dip_peak
+     - Open. No fall-back after 300 mV in any run or sample. Peak 623.8 to
+       664.5 mV after a 10 us ramp, 612.0 to 689.2 mV over 30 samples (43 of
+       60 above 630 mV), 631.2 to 695.5 mV after pd release (pending). Ramp
+       and dip peaks, taken once the supply is back, 602.4 mV or less
+   * - CR8
+     - The comparator's tail comes from the current it detects, and at
+       ss_cold its NOR has a dead band for cx from 0.45 to 0.75 V, so at zero
+       current it decides on leakage and offset.
+     - Serious
+     - A bias of 31.9 MOhm of res_xhigh_po from vdd (23 to 57 nA),
+       off in power-down. A balanced or starved pair reads as fire, a gain
+       stage gives a rail-to-rail cy, and the logic has lvt pull-ups. A
+       separate current detector, biased the same way, runs the kick.
+     - startup rows over 30 samples at -40 and 125 C, ramp_* (1 ms ramp),
+       dip_* (0.6 V, 1 ms return), pd_restart_* at every corner
+     - Covered: every run and sample starts and lets go (s at 0.5 mV or
+       less, kick_n at vdd at the end). Below about 1.45 V at -40 C Vref
+       follows the supply up to 1.27 V and may fall back before the supply
+       is in range (design note 15), which no row covers yet
+

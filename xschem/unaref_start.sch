@@ -32,7 +32,7 @@ N -1580 -240 -1580 -210 {lab=pdb}
 N -1580 -240 -1520 -240 {lab=pdb}
 C {lab_pin.sym} -1520 -240 0 1 {name=l6 sig_type=std_logic lab=pdb}
 T {pd inverter} -1700 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1400 -300 0 0 {name=MBP L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1400 -300 0 0 {name=MBP L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -1380 -330 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1380 -300 0 1 {name=l8 sig_type=std_logic lab=vdd}
 N -1420 -300 -1420 -250 {lab=pb}
@@ -41,7 +41,8 @@ N -1380 -270 -1380 -250 {lab=pb}
 N -1380 -250 -1380 -230 {lab=pb}
 N -1380 -250 -1320 -250 {lab=pb}
 C {lab_pin.sym} -1320 -250 0 1 {name=l9 sig_type=std_logic lab=pb}
-T {2/4 lvt diode: pb, the mirror gate of every bias current here} -1300 -310 0 0 0.2 0.2 {}
+T {1/20 lvt diode: pb, the gate of every bias mirror. Long and narrow,
+so that the mirrors work near moderate inversion and match to a few percent} -1300 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -1380 -200 0 0 {name=RB1 L=540 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -1380 -120 0 0 {name=RB2 L=540 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -1380 -40 0 0 {name=RB3 L=540 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
@@ -66,7 +67,7 @@ C {lab_pin.sym} -1400 200 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1400 280 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1400 360 0 0 {name=l17 sig_type=std_logic lab=vss}
 T {8 x 540 um at 0.35 um, 31.9 MOhm at tt:
-27 nA at ss_cold to 58 nA at ff_hot.
+23 nA at ss_cold, 37 nA at tt, 57 nA at ff_hot.
 res_xhigh_po tracks R3, so the bias
 follows the core current over the
 resistor corners.} -1340 -110 0 0 0.2 0.2 {}
@@ -132,11 +133,11 @@ C {capa.sym} -900 315 0 0 {name=CW2 m=1 value=5f footprint=1206 device="wire loa
 C {lab_pin.sym} -900 345 0 0 {name=l42 sig_type=std_logic lab=vss}
 T {wire load} -880 320 0 0 0.2 0.2 {}
 T {comparator, node A against rr} -840 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -200 0 0 {name=MC0 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -200 0 0 {name=MC0 L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -620 -200 0 0 {name=l43 sig_type=std_logic lab=pb}
 C {lab_pin.sym} -580 -230 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -580 -200 0 1 {name=l45 sig_type=std_logic lab=vdd}
-T {tail 2/4: the bias current} -560 -240 0 0 0.2 0.2 {}
+T {tail 1/20: the bias current} -560 -240 0 0 0.2 0.2 {}
 N -580 -170 -580 -150 {lab=ct}
 N -680 -150 -660 -150 {lab=ct}
 N -660 -150 -580 -150 {lab=ct}
@@ -156,7 +157,7 @@ N -540 -100 -520 -100 {lab=rr}
 C {lab_pin.sym} -480 -70 0 1 {name=l47 sig_type=std_logic lab=vss}
 T {4/1 lvt pair in its own well: works from
 A = rr = 0 V up to Vbe1 at 1.62 V, -40 C} -440 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -800 -220 0 0 {name=MCN L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -800 -220 0 0 {name=MCN L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -820 -220 0 0 {name=l48 sig_type=std_logic lab=pb}
 C {lab_pin.sym} -780 -250 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -780 -220 0 1 {name=l50 sig_type=std_logic lab=vdd}
@@ -166,10 +167,10 @@ N -820 -120 -820 -170 {lab=nbs}
 N -820 -170 -780 -170 {lab=nbs}
 N -780 -170 -740 -170 {lab=nbs}
 C {lab_pin.sym} -740 -170 0 1 {name=l51 sig_type=std_logic lab=nbs}
-C {sky130_fd_pr/nfet_01v8.sym} -800 -120 0 0 {name=MC3 L=4 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -800 -120 0 0 {name=MC3 L=4 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -780 -90 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -780 -120 0 1 {name=l53 sig_type=std_logic lab=vss}
-T {nbs: the bias current in an 8/4 diode} -1000 -280 0 0 0.2 0.2 {}
+T {nbs: the bias current in a 16/4 diode} -1000 -280 0 0 0.2 0.2 {}
 N -680 -70 -680 -50 {lab=cx}
 N -680 -50 -680 -30 {lab=cx}
 N -800 -50 -680 -50 {lab=cx}
@@ -177,14 +178,14 @@ N -800 -50 -800 -30 {lab=cx}
 N -680 -50 -580 -50 {lab=cx}
 N -580 -50 -580 -30 {lab=cx}
 N -580 -50 -380 -50 {lab=cx}
-C {sky130_fd_pr/nfet_01v8.sym} -700 0 0 0 {name=MC4 L=4 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -700 0 0 0 {name=MC4 L=4 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -720 0 0 0 {name=l54 sig_type=std_logic lab=nbs}
 C {lab_pin.sym} -680 30 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -680 0 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {5/4 sinks 0.625 of the tail from cx,
+T {10/4 sinks 0.625 of the tail from cx,
 so with A = rr, or the pair starved,
 cx is low and the start-up fires} -700 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -820 0 0 0 {name=MC5 L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -820 0 0 0 {name=MC5 L=4 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -840 0 0 0 {name=l57 sig_type=std_logic lab=nbs}
 C {lab_pin.sym} -800 0 0 1 {name=l58 sig_type=std_logic lab=vss}
 N -800 30 -800 60 {lab=ch}
@@ -192,18 +193,23 @@ C {sky130_fd_pr/nfet_01v8.sym} -820 90 0 0 {name=MC5S L=1 W=0.42 nf=1 mult=1 ad=
 C {lab_pin.sym} -840 90 0 0 {name=l59 sig_type=std_logic lab=s}
 C {lab_pin.sym} -800 120 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -800 90 0 1 {name=l61 sig_type=std_logic lab=vss}
-T {hysteresis: 1/4 adds 0.125 of the tail while s is high,
-so release needs rr above A by about 3 nkT/q} -900 200 0 0 0.2 0.2 {}
+T {hysteresis: 1.2/4 adds 0.075 of the tail while s is high.
+Release then needs 0.7 of the tail in MC1, which leaves 30 %
+for the mismatch of the mirrors (at 2/4 one sample in 30 never let go)} -900 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -600 0 0 0 {name=MX L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -620 0 0 0 {name=l62 sig_type=std_logic lab=pd}
 C {lab_pin.sym} -580 30 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -580 0 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {cx low in power-down, so the first
 decision after release is to fire} -600 70 0 0 0.2 0.2 {}
-T {gain stage} -400 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -360 -120 0 0 {name=MGL L=4 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {gain stage} -400 -300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -360 -120 0 0 {name=MGL L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -380 -120 0 0 {name=l65 sig_type=std_logic lab=pb}
-C {lab_pin.sym} -340 -150 0 1 {name=l66 sig_type=std_logic lab=vdd}
+N -340 -170 -340 -150 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -360 -200 0 0 {name=MGL2 L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -380 -200 0 0 {name=l113 sig_type=std_logic lab=pb}
+C {lab_pin.sym} -340 -230 0 1 {name=l66 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -340 -200 0 1 {name=l114 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -340 -120 0 1 {name=l67 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -360 0 0 0 {name=MG L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -380 -50 -380 0 {lab=cx}
@@ -215,7 +221,8 @@ N -340 -60 -240 -60 {lab=cy}
 N -240 -60 -240 -30 {lab=cy}
 N -240 -60 -140 -60 {lab=cy}
 T {cx rises only to the tail node, so an nfet with
-a weak 0.5/4 load gives cy from rail to rail} -420 60 0 0 0.2 0.2 {}
+a weak load (two 1/20, half the bias current)
+gives cy from rail to rail} -420 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -260 0 0 0 {name=MGX L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 0 0 0 {name=l70 sig_type=std_logic lab=pd}
 C {lab_pin.sym} -240 30 0 1 {name=l71 sig_type=std_logic lab=vss}
@@ -249,19 +256,27 @@ C {capa.sym} 100 -30 0 0 {name=CW1 m=1 value=5f footprint=1206 device="wire load
 C {lab_pin.sym} 100 0 0 1 {name=l82 sig_type=std_logic lab=vss}
 T {lvt pull-ups: 0.6 V or more of drive at ss, -40 C, 1.62 V} -160 60 0 0 0.2 0.2 {}
 T {wire load} 120 -20 0 0 0.2 0.2 {}
-T {push on node A} 200 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -120 0 0 {name=MJ L=8 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {push on node A} 200 -380 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -120 0 0 {name=MJ L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -120 0 0 {name=l83 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 260 -150 0 1 {name=l84 sig_type=std_logic lab=vdd}
+N 260 -170 260 -150 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -200 0 0 {name=MJ2 L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 -200 0 0 {name=l115 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 260 -200 0 1 {name=l116 sig_type=std_logic lab=vdd}
+N 260 -250 260 -230 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -280 0 0 {name=MJ3 L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 -280 0 0 {name=l117 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 260 -310 0 1 {name=l84 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 -280 0 1 {name=l118 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 -120 0 1 {name=l85 sig_type=std_logic lab=vdd}
 N 260 -90 260 -30 {lab=jm}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 0 0 0 {name=MJS L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 0 0 0 {name=l86 sig_type=std_logic lab=s}
 C {lab_pin.sym} 260 30 0 1 {name=l87 sig_type=std_logic lab=a}
 C {lab_pin.sym} 260 0 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {1/8: about a quarter of the bias current (7 to 15 nA)
-into node A gives 8 mV or more of A - P while both PNPs
-are off, above 4 sigma of amplifier offset} 180 60 0 0 0.2 0.2 {}
+T {three 1/20 in series: about a third of the bias current
+(8 to 19 nA) into node A gives 10 mV or more of A - P while
+both PNPs are off, above 4 sigma of amplifier offset} 180 60 0 0 0.2 0.2 {}
 T {nfet switch like the copy switch in the A path: at low
 supply, while that switch is off, node A cannot be pushed
 above vdd less one threshold} 180 130 0 0 0.2 0.2 {}
@@ -278,11 +293,11 @@ T {two 1/20: I/8, no cascode} 300 -300 0 0 0.2 0.2 {}
 N 440 -90 440 -60 {lab=kx}
 N 440 -60 440 -30 {lab=kx}
 N 440 -60 520 -60 {lab=kx}
-C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=MZS L=4 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=MZS L=4 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 400 0 0 0 {name=l93 sig_type=std_logic lab=nbs}
 C {lab_pin.sym} 440 30 0 1 {name=l94 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 0 0 1 {name=l95 sig_type=std_logic lab=vss}
-T {4/4 sinks half the bias current: kx is low
+T {8/4 sinks half the bias current: kx is low
 until the core carries about 4 times the bias
 current, 10 to 20 % of its working current} 380 60 0 0 0.2 0.2 {}
 N 520 -200 520 -60 {lab=kx}

@@ -25,7 +25,7 @@ current.
         | error amplifier  |<-- A           |
         | two-stage Miller |<-- P <-- tap switches <-- sel[31:0]
         +------------------+                           |
-        start-up --> x1, pc                    trim decoder <-- trim[4:0], pd
+        start-up --> kick_n, A, pc             trim decoder <-- trim[4:0], pd
         bias and power-down --> pg, pc, amplifier, start-up
 ```
 
@@ -45,18 +45,23 @@ row asks for them. No figure comes from a model or an extracted layout yet.
 | box-method TC after trim | 100 ppm/C | 35.7 ppm/C | ff_hot | met, every corner (stretch 40 met) |
 | box-method TC after trim, mismatch | 100 ppm/C | 132.0 ppm/C | sample 15 | missed in 3 of 30, pending |
 | PSRR at 1 kHz, 1 pF | 40 dB | 34.5 dB (60.4 dB at tt) | ss_cold | missed at ss_cold, pending |
-| loop phase margin | 50 deg | 62.0 deg | tt | met, every corner |
-| settling after a 10 us ramp to 1.62 V | 200 us | 35.9 us | ss_cold, -40 C | met |
-| Vref at the end of start-up | 550 to 650 mV | 598.2 mV | ff_hot, -40 C | met |
-| supply current, 1.8 V, 27 C | 10 uA | 4.90 uA | tt | met (stretch 5 uA met) |
+| loop phase margin | 50 deg | 46.9 deg (56.6 at ss_cold) | tt | missed at tt, not measured at ff_hot, pending |
+| settling after a 10 us ramp to 1.62 V | 200 us | 64.7 us | ss_cold, -40 C | met, also 30 samples at -40 and 125 C |
+| Vref at the end of start-up | 550 to 650 mV | 598.1 mV | ff_hot, -40 C | met, 579.4 to 620.5 mV over 30 samples |
+| supply current, 1.8 V, 27 C | 10 uA | 4.87 uA | tt | met (stretch 5 uA met) |
 | amplifier offset sigma | 2 mV | 1.45 mV | 30 samples | met |
 | model against transistors | 1.5 mV | | | no model yet, pending |
 | decoder bench, reset test, flow | | | | not built yet, pending |
 
 The project's own rows hold the headroom at tt and ss_cold (mirror Vsd
 398 mV, cascode 436 mV, amplifier tail 272 mV, tap switch 7.3 kOhm at ss_cold)
-and power-down at tt, -40 and 125 C (50 nA with pd high, restart to 598.7 mV
-within 58 us after pd is released). The main run (`make run`) gives 3.14 to
+and power-down at tt, -40 and 125 C (56 nA with pd high). Start-up rows
+cover a 10 us ramp, a 1 ms ramp, a dip to 0.6 V with a 1 ms return and the
+release of pd at every corner and at -40 and 125 C. Every run starts and
+settles within 148 us (pd release at ss_cold, 125 C), with no fall-back once
+Vref has passed 300 mV. The peak is not yet held to 630 mV: it reaches
+664.5 mV after a 10 us ramp (ss_cold, -40 C) and 695.5 mV after pd release
+(ff_hot, -40 C), pending the redesigned amplifier. The main run (`make run`) gives 3.14 to
 3.19 mV steps from 549.4 mV at code 0 to 647.4 mV at code 31, and 14.7 ppm/C
 at code 16, tt, with every point a start of its own.
 
@@ -69,7 +74,7 @@ The cells are listed in the table below.
 | unaref_core | `xschem/unaref_core.sch`, typed out by `scripts/gen_core.py` | Q1, Q2 (x8), R1 tap string and 32 tap switches, R2a, R2b, R3, mirror legs A, B and OUT |
 | unaref_amp | `xschem/unaref_amp.sch` | two-stage Miller error amplifier, pg one mirror Vsg below vdd |
 | unaref_bias | `xschem/unaref_bias.sch` | cascode gate pc, amplifier tail bias, power-down |
-| unaref_start | `xschem/unaref_start.sch` | start-up, released once Q1 clamps node A |
+| unaref_start | `xschem/unaref_start.sch` | start-up with its own bias: kick while the core current is low, push on node A until Q1 clamps it |
 | unaref_trimdec | `rtl/unaref_trimdec.sv`, synthesised to sky130_fd_sc_hd | trim[4:0] and pd to one-hot sel[31:0] |
 | unaref | `spice/unaref.spice` | top level with estimated wire loads |
 
