@@ -11,7 +11,7 @@ xcore  vdd vss pg pc vref ax p
 +      sel0  sel1  sel2  sel3  sel4  sel5  sel6  sel7  sel8  sel9  sel10 sel11
 +      sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23
 +      sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 unaref_core
-xamp   vdd vss p ax pg pc pt pd kick_n unaref_amp
+xamp   vdd vss p ax pg pc pt pd kick_n nb unaref_amp
 xbias  vdd vss pg pc pt pd nb unaref_bias
 xstart vdd vss pg pc pt ax pd nb kick_n unaref_start
 

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {unaref_amp: two-stage Miller error amplifier, output pg follows vdd} -400 -560 0 0 0.4 0.4 {}
-T {P rising lowers x1, cuts the second stage and lifts pg, so inp is P and inn is A} -400 -520 0 0 0.25 0.25 {}
+T {unaref_amp: folded-cascode first stage, pfet second stage} -400 -560 0 0 0.4 0.4 {}
+T {P rising lowers x1, turns MQ on and lifts pg} -400 -520 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -440 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -400 -420 0 0 {name=p_vss lab=vss}
 C {ipin.sym} -400 -400 0 0 {name=p_inp lab=inp}
@@ -15,125 +15,148 @@ C {ipin.sym} -400 -340 0 0 {name=p_pc lab=pc}
 C {ipin.sym} -400 -320 0 0 {name=p_pt lab=pt}
 C {ipin.sym} -400 -300 0 0 {name=p_pd lab=pd}
 C {ipin.sym} -400 -280 0 0 {name=p_kick_n lab=kick_n}
+C {ipin.sym} -400 -260 0 0 {name=p_nb lab=nb}
 T {tail} 0 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MT L=1 W=14 nf=1 mult=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MT L=1 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 sig_type=std_logic lab=pt}
 C {lab_pin.sym} 20 -370 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {14/1: 4x the pt diode, 0.4 uA, weak inversion so Vsd can fall to 0.1 V} 60 -410 0 0 0.2 0.2 {}
-T {input pair in its own well} 0 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -220 0 0 {name=M1 L=4 W=60 nf=6 mult=1 ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -250 0 1 {name=l5 sig_type=std_logic lab=tail}
-C {lab_pin.sym} -20 -220 0 0 {name=l6 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 20 -190 0 1 {name=l7 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 20 -220 0 1 {name=l8 sig_type=std_logic lab=tail}
-T {60/4: 240 um2 for about 1 mV sigma, L = 4 keeps Vsd with hot Vbe} 60 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -220 0 0 {name=M2 L=4 W=60 nf=6 mult=1 ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 -250 0 1 {name=l9 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 280 -220 0 0 {name=l10 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 320 -190 0 1 {name=l11 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 320 -220 0 1 {name=l12 sig_type=std_logic lab=tail}
-T {load mirror} 0 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -60 0 0 {name=MN1A L=8 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -90 0 1 {name=lm1aa sig_type=std_logic lab=d1}
-C {lab_pin.sym} -20 -60 0 0 {name=lm1ab sig_type=std_logic lab=d1}
-C {lab_pin.sym} 20 -30 0 1 {name=lm1ac sig_type=std_logic lab=n1}
-C {lab_pin.sym} 20 -60 0 1 {name=lm1ad sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 40 0 0 {name=MN1B L=8 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 10 0 1 {name=lm1ba sig_type=std_logic lab=n1}
-C {lab_pin.sym} -20 40 0 0 {name=lm1bb sig_type=std_logic lab=d1}
-C {lab_pin.sym} 20 70 0 1 {name=lm1bc sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 40 0 1 {name=lm1bd sig_type=std_logic lab=vss}
-T {two 4/8 lvt in series per side: 64 um2 for the offset, and Vgs low enough
-that the pair stays saturated at 125 C} 60 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -60 0 0 {name=MN2A L=8 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 -90 0 1 {name=lm2aa sig_type=std_logic lab=x1}
-C {lab_pin.sym} 280 -60 0 0 {name=lm2ab sig_type=std_logic lab=d1}
-C {lab_pin.sym} 320 -30 0 1 {name=lm2ac sig_type=std_logic lab=n2}
-C {lab_pin.sym} 320 -60 0 1 {name=lm2ad sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 40 0 0 {name=MN2B L=8 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 10 0 1 {name=lm2ba sig_type=std_logic lab=n2}
-C {lab_pin.sym} 280 40 0 0 {name=lm2bb sig_type=std_logic lab=d1}
-C {lab_pin.sym} 320 70 0 1 {name=lm2bc sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 40 0 1 {name=lm2bd sig_type=std_logic lab=vss}
-T {second stage and its diode load} 700 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -400 0 0 {name=MD L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 -430 0 1 {name=l21 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 680 -400 0 0 {name=l22 sig_type=std_logic lab=out}
-C {lab_pin.sym} 720 -370 0 1 {name=l23 sig_type=std_logic lab=md}
-C {lab_pin.sym} 720 -400 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {1/20: a quarter of a core leg, so pg sits one mirror Vsg below vdd} 760 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -300 0 0 {name=MDC L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 -330 0 1 {name=l25 sig_type=std_logic lab=md}
-C {lab_pin.sym} 680 -300 0 0 {name=l26 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 720 -270 0 1 {name=l27 sig_type=std_logic lab=out}
-C {lab_pin.sym} 720 -300 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {1/2: cascode like the core legs} 760 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -60 0 0 {name=MN3A L=8 W=5.6 nf=1 mult=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 -90 0 1 {name=lm3aa sig_type=std_logic lab=out}
-C {lab_pin.sym} 680 -60 0 0 {name=lm3ab sig_type=std_logic lab=x1}
-C {lab_pin.sym} 720 -30 0 1 {name=lm3ac sig_type=std_logic lab=n3}
-C {lab_pin.sym} 720 -60 0 1 {name=lm3ad sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 40 0 0 {name=MN3B L=8 W=5.6 nf=1 mult=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 10 0 1 {name=lm3ba sig_type=std_logic lab=n3}
-C {lab_pin.sym} 680 40 0 0 {name=lm3bb sig_type=std_logic lab=x1}
-C {lab_pin.sym} 720 70 0 1 {name=lm3bc sig_type=std_logic lab=vss}
-C {lab_pin.sym} 720 40 0 1 {name=lm3bd sig_type=std_logic lab=vss}
-T {two 5.6/8 in series: the load density at 0.28 uA, so no systematic offset} 760 -70 0 0 0.2 0.2 {}
-T {compensation} 1200 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -380 0 0 {name=CC model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -410 0 1 {name=l33 sig_type=std_logic lab=xz}
-C {lab_pin.sym} 1200 -350 0 1 {name=l34 sig_type=std_logic lab=x1}
-T {2 pF Miller} 1240 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 -220 0 0 {name=RZ W=0.35 L=536.7 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 -250 0 1 {name=l35 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1200 -190 0 1 {name=l36 sig_type=std_logic lab=xz}
-C {lab_pin.sym} 1180 -220 0 0 {name=l37 sig_type=std_logic lab=vss}
-T {500 kOhm nulling resistor, zero near the second pole. res_high_po, because
-the behavioural res_xhigh_po left node xz singular in gmin stepping.} 1240 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -380 0 0 {name=CF model=cap_mim_m3_1 W=34 L=32 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1500 -410 0 1 {name=l38 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1500 -350 0 1 {name=l39 sig_type=std_logic lab=d1}
-T {Near CC, into the diode side. The mirror cancels the supply current that CC
-injects into x1, because out rides on vdd. Without it PSRR at 1 kHz is 34 dB.
-34 x 32 is 6 % above CC: PSRR at ss_cold peaks there and falls to 29 dB at
-32 x 32 or 35 x 32, so this cancellation has little margin.} 1540 -400 0 0 0.2 0.2 {}
-T {power-down} 1200 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -40 0 0 {name=MPD L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -70 0 1 {name=l40 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 1180 -40 0 0 {name=l41 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1220 -10 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 -40 0 1 {name=l43 sig_type=std_logic lab=vss}
-T {holds the second stage off so it never fights the pg pull-up} 1260 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -340 0 0 {name=MK1 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -370 0 1 {name=lk1a sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1480 -340 0 0 {name=lk1b sig_type=std_logic lab=kick_n}
-C {lab_pin.sym} 1520 -310 0 1 {name=lk1c sig_type=std_logic lab=k1}
-C {lab_pin.sym} 1520 -340 0 1 {name=lk1d sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -240 0 0 {name=MK2 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -270 0 1 {name=lk2a sig_type=std_logic lab=k1}
-C {lab_pin.sym} 1480 -240 0 0 {name=lk2b sig_type=std_logic lab=kick_n}
-C {lab_pin.sym} 1520 -210 0 1 {name=lk2c sig_type=std_logic lab=k2}
-C {lab_pin.sym} 1520 -240 0 1 {name=lk2d sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -140 0 0 {name=MK3 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -170 0 1 {name=lk3a sig_type=std_logic lab=k2}
-C {lab_pin.sym} 1480 -140 0 0 {name=lk3b sig_type=std_logic lab=kick_n}
-C {lab_pin.sym} 1520 -110 0 1 {name=lk3c sig_type=std_logic lab=k3}
-C {lab_pin.sym} 1520 -140 0 1 {name=lk3d sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -40 0 0 {name=MK4 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -70 0 1 {name=lk4a sig_type=std_logic lab=k3}
-C {lab_pin.sym} 1480 -40 0 0 {name=lk4b sig_type=std_logic lab=kick_n}
-C {lab_pin.sym} 1520 -10 0 1 {name=lk4c sig_type=std_logic lab=x1}
-C {lab_pin.sym} 1520 -40 0 1 {name=lk4d sig_type=std_logic lab=vdd}
-T {Start-up charges x1 with about 0.15 uA from four 0.42/20 in series, less
-than the first stage can sink, so the loop itself stops the rise once the
-PNPs conduct. A pull on pg, or a stronger charge, overshoots, and the loop
-then rings back into the state with both PNPs off.} 1560 -100 0 0 0.2 0.2 {}
-T {estimated wire loads} 2100 -120 0 0 0.3 0.3 {}
-C {capa.sym} 2100 -40 0 0 {name=CW1 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2100 -70 0 1 {name=l44 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 2100 -10 0 1 {name=l45 sig_type=std_logic lab=vss}
-C {capa.sym} 2200 -40 0 0 {name=CW2 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2200 -70 0 1 {name=l46 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 2200 -10 0 1 {name=l47 sig_type=std_logic lab=vss}
+T {7/1: 1.4x the pt diode of the bias, 0.2 uA} 0 -300 0 0 0.2 0.2 {}
+T {input pair, own well} 900 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -400 0 0 {name=M1 L=8 W=120 nf=12 mult=1 ad=17.4 as=17.4 pd=123.48 ps=123.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 -430 0 1 {name=l5 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 880 -400 0 0 {name=l6 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 920 -370 0 1 {name=l7 sig_type=std_logic lab=f1}
+C {lab_pin.sym} 920 -400 0 1 {name=l8 sig_type=std_logic lab=tail}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -400 0 0 {name=M2 L=8 W=120 nf=12 mult=1 ad=17.4 as=17.4 pd=123.48 ps=123.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1120 -430 0 1 {name=l9 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1080 -400 0 0 {name=l10 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 1120 -370 0 1 {name=l11 sig_type=std_logic lab=f2}
+C {lab_pin.sym} 1120 -400 0 1 {name=l12 sig_type=std_logic lab=tail}
+T {120/8: 960 um2 each for 0.35 mV sigma, L = 8 keeps Vsg up when hot} 900 -300 0 0 0.2 0.2 {}
+T {fold sinks} 1800 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -400 0 0 {name=MS1A L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -430 0 1 {name=l13 sig_type=std_logic lab=f1}
+C {lab_pin.sym} 1780 -400 0 0 {name=l14 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1820 -370 0 1 {name=l15 sig_type=std_logic lab=ms11}
+C {lab_pin.sym} 1820 -400 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -400 0 0 {name=MS1B L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -430 0 1 {name=l17 sig_type=std_logic lab=ms11}
+C {lab_pin.sym} 1980 -400 0 0 {name=l18 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 2020 -370 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 -400 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -400 0 0 {name=MS2A L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -430 0 1 {name=l21 sig_type=std_logic lab=f2}
+C {lab_pin.sym} 2180 -400 0 0 {name=l22 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 2220 -370 0 1 {name=l23 sig_type=std_logic lab=ms21}
+C {lab_pin.sym} 2220 -400 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -400 0 0 {name=MS2B L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -430 0 1 {name=l25 sig_type=std_logic lab=ms21}
+C {lab_pin.sym} 2380 -400 0 0 {name=l26 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 2420 -370 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2420 -400 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {2 x 4/20 in series: low gm/I and 160 um2, so the sinks add little offset} 1800 -300 0 0 0.2 0.2 {}
+T {fold cascodes} 2700 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -400 0 0 {name=MC1 L=2 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 -430 0 1 {name=l29 sig_type=std_logic lab=pm}
+C {lab_pin.sym} 2680 -400 0 0 {name=l30 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 2720 -370 0 1 {name=l31 sig_type=std_logic lab=f1}
+C {lab_pin.sym} 2720 -400 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -400 0 0 {name=MC2 L=2 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 -430 0 1 {name=l33 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 2880 -400 0 0 {name=l34 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 2920 -370 0 1 {name=l35 sig_type=std_logic lab=f2}
+C {lab_pin.sym} 2920 -400 0 1 {name=l36 sig_type=std_logic lab=vss}
+T {8/2 on nb: wide, so f1 and f2 sit near 0.2 V and the pair keeps its Vsd hot} 2700 -300 0 0 0.2 0.2 {}
+T {pfet load mirror} 3600 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 -400 0 0 {name=MP1A L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3620 -430 0 1 {name=l37 sig_type=std_logic lab=mp11}
+C {lab_pin.sym} 3580 -400 0 0 {name=l38 sig_type=std_logic lab=pm}
+C {lab_pin.sym} 3620 -370 0 1 {name=l39 sig_type=std_logic lab=pm}
+C {lab_pin.sym} 3620 -400 0 1 {name=l40 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3800 -400 0 0 {name=MP1B L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3820 -430 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3780 -400 0 0 {name=l42 sig_type=std_logic lab=pm}
+C {lab_pin.sym} 3820 -370 0 1 {name=l43 sig_type=std_logic lab=mp11}
+C {lab_pin.sym} 3820 -400 0 1 {name=l44 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 -400 0 0 {name=MP2A L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4020 -430 0 1 {name=l45 sig_type=std_logic lab=mp21}
+C {lab_pin.sym} 3980 -400 0 0 {name=l46 sig_type=std_logic lab=pm}
+C {lab_pin.sym} 4020 -370 0 1 {name=l47 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 4020 -400 0 1 {name=l48 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 -400 0 0 {name=MP2B L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4220 -430 0 1 {name=l49 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4180 -400 0 0 {name=l50 sig_type=std_logic lab=pm}
+C {lab_pin.sym} 4220 -370 0 1 {name=l51 sig_type=std_logic lab=mp21}
+C {lab_pin.sym} 4220 -400 0 1 {name=l52 sig_type=std_logic lab=vdd}
+T {2 x 4/20 in series: x1 is referred to vdd, strong inversion for the offset} 3600 -300 0 0 0.2 0.2 {}
+T {second stage} 4500 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4500 -400 0 0 {name=MQ L=2 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4520 -430 0 1 {name=l53 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4480 -400 0 0 {name=l54 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 4520 -370 0 1 {name=l55 sig_type=std_logic lab=out}
+C {lab_pin.sym} 4520 -400 0 1 {name=l56 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4700 -400 0 0 {name=MN2 L=16 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4720 -430 0 1 {name=l57 sig_type=std_logic lab=out}
+C {lab_pin.sym} 4680 -400 0 0 {name=l58 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 4720 -370 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4720 -400 0 1 {name=l60 sig_type=std_logic lab=vss}
+T {16/2 lvt in weak inversion for gm, 2/16 sink at twice the nb leg} 4500 -300 0 0 0.2 0.2 {}
+T {start-up kick} 5400 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5400 -400 0 0 {name=MKA L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5420 -430 0 1 {name=l61 sig_type=std_logic lab=mk1}
+C {lab_pin.sym} 5380 -400 0 0 {name=l62 sig_type=std_logic lab=kick_n}
+C {lab_pin.sym} 5420 -370 0 1 {name=l63 sig_type=std_logic lab=kd}
+C {lab_pin.sym} 5420 -400 0 1 {name=l64 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 -400 0 0 {name=MKB L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5620 -430 0 1 {name=l65 sig_type=std_logic lab=mk2}
+C {lab_pin.sym} 5580 -400 0 0 {name=l66 sig_type=std_logic lab=kick_n}
+C {lab_pin.sym} 5620 -370 0 1 {name=l67 sig_type=std_logic lab=mk1}
+C {lab_pin.sym} 5620 -400 0 1 {name=l68 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 5800 -400 0 0 {name=MKC L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5820 -430 0 1 {name=l69 sig_type=std_logic lab=mk3}
+C {lab_pin.sym} 5780 -400 0 0 {name=l70 sig_type=std_logic lab=kick_n}
+C {lab_pin.sym} 5820 -370 0 1 {name=l71 sig_type=std_logic lab=mk2}
+C {lab_pin.sym} 5820 -400 0 1 {name=l72 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 6000 -400 0 0 {name=MKD L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6020 -430 0 1 {name=l73 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5980 -400 0 0 {name=l74 sig_type=std_logic lab=kick_n}
+C {lab_pin.sym} 6020 -370 0 1 {name=l75 sig_type=std_logic lab=mk3}
+C {lab_pin.sym} 6020 -400 0 1 {name=l76 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 -240 0 0 {name=MKN L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5420 -270 0 1 {name=l77 sig_type=std_logic lab=kd}
+C {lab_pin.sym} 5380 -240 0 0 {name=l78 sig_type=std_logic lab=kd}
+C {lab_pin.sym} 5420 -210 0 1 {name=l79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5420 -240 0 1 {name=l80 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 5600 -240 0 0 {name=MKP L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5620 -270 0 1 {name=l81 sig_type=std_logic lab=pm}
+C {lab_pin.sym} 5580 -240 0 0 {name=l82 sig_type=std_logic lab=kd}
+C {lab_pin.sym} 5620 -210 0 1 {name=l83 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5620 -240 0 1 {name=l84 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 5800 -240 0 0 {name=MKG L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5820 -270 0 1 {name=l85 sig_type=std_logic lab=out}
+C {lab_pin.sym} 5780 -240 0 0 {name=l86 sig_type=std_logic lab=kd}
+C {lab_pin.sym} 5820 -210 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5820 -240 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 -240 0 0 {name=MPD L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6020 -270 0 1 {name=l89 sig_type=std_logic lab=kd}
+C {lab_pin.sym} 5980 -240 0 0 {name=l90 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 6020 -210 0 1 {name=l91 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6020 -240 0 1 {name=l92 sig_type=std_logic lab=vss}
+T {0.15 uA from four 0.42/20 pulls pm (x1 up) and pg, so the loop starts with no bias} 5400 -140 0 0 0.2 0.2 {}
+T {compensation} 6300 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6300 -380 0 0 {name=CC model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
+C {lab_pin.sym} 6300 -410 0 1 {name=lc1 sig_type=std_logic lab=xz}
+C {lab_pin.sym} 6300 -350 0 1 {name=lc2 sig_type=std_logic lab=x1}
+C {sky130_fd_pr/res_high_po.sym} 6300 -220 0 0 {name=RZ W=0.35 L=536.7 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 6300 -250 0 1 {name=lc3 sig_type=std_logic lab=out}
+C {lab_pin.sym} 6300 -190 0 1 {name=lc4 sig_type=std_logic lab=xz}
+C {lab_pin.sym} 6280 -220 0 0 {name=lc5 sig_type=std_logic lab=vss}
+T {Cc 6 pF from pg to x1: above the pg pole of the 8 pF mirror gates, the second stage is a diode and pg follows vdd. RZ 500 kOhm res_high_po puts the zero in the left half plane.} 6360 -400 0 0 0.2 0.2 {}
+C {capa.sym} 6300 -60 0 0 {name=CW1 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 6300 -90 0 1 {name=lc6 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 6300 -30 0 1 {name=lc7 sig_type=std_logic lab=vss}
+C {capa.sym} 6400 -60 0 0 {name=CW2 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 6400 -90 0 1 {name=lc8 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 6400 -30 0 1 {name=lc9 sig_type=std_logic lab=vss}
