@@ -35,12 +35,27 @@ iinj   0  pga dc 0 ac 0
 
 .control
 set num_threads=1
-* Operating points come from a 10 us supply ramp and 70 us of settling, the
+* Operating points come from a 10 us supply ramp and 240 us of settling, the
 * way the part starts. Newton from a guess can land on a false solution of
 * the behavioural res_xhigh_po with the R1 string below ground.
-optran 0 0 0 100n 80u 10u
+optran 0 0 0 100n 250u 10u
 op
-print v(pg) v(pga) v(vref) v(p) v(ax) v(xstart.s) v(xamp.x1) v(pc)
+print v(pg) v(vref) v(p) v(ax) v(xamp.x1) v(pc)
+
+* working state
+* A point outside the working state stops the run with an error, so that no
+* figure is judged from it.
+let vref_v = v(vref)
+let e2_v = v(xcore.e2)
+let b_v = v(xcore.b)
+let kick_v = v(kick_n)
+echo "state: vref $&vref_v e2 $&e2_v b $&b_v kick_n $&kick_v"
+if (vref_v < 0.3) | (vref_v > 0.9) | (e2_v < 0.2) | (b_v < e2_v) | (kick_v < 0.5 * v(vdd))
+  echo "ERROR: operating point is not the working state"
+  quit 1
+end
+
+* return ratio
 ac dec 40 1 100meg
 let node_v = v(pga)
 alter @vprobe[acmag]=0
