@@ -12,10 +12,10 @@ itap   0 xref.p dc 0 ac 1
 
 .control
 set num_threads=1
-* Operating points come from a 10 us supply ramp and 240 us of settling, the
+* Operating points come from a 10 us supply ramp and 490 us of settling, the
 * way the part starts. Newton from a guess can land on a false solution of
 * the behavioural res_xhigh_po with the R1 string below ground.
-optran 0 0 0 100n 250u 10u
+optran 0 0 0 100n 500u 10u
 op
 
 * working state
