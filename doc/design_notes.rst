@@ -142,3 +142,77 @@ the same range. CF is now 34 by 32 um. The cancellation has little margin,
 and a robust fix (more first-stage transconductance, so that the Miller
 current needs a smaller input error, or a first stage whose output is
 referred to vdd) belongs to the corners-and-mismatch work.
+
+11. Input pair in triode when hot
+=================================
+
+The lvt input pair loses most of its Vsg at 125 C (65 mV for a 120/8 device
+at 0.1 uA at ff, against 0.49 V at ss and -40 C), so its source sits only a
+little above Vbe1 = 0.46 V. Any nfet diode load at its drain (0.34 V for a
+wide lvt device, 0.5 V and more for the long strong-inversion loads that
+the offset needs) leaves the pair at tens of millivolts of Vsd. The first
+stage is now a folded cascode. The pair drains into two sinks on nb
+(nfet_01v8, 2 x 4/20 in series) and wide cascodes (8/2) with their gate on
+nb as well, so the fold nodes sit one cascode Vgs below nb, near 0.15 V at
+tt, and the load mirror is a pfet pair at the top. The pair keeps about
+0.3 V of Vsd at ff and 125 C by design, and the sinks stay saturated
+because the cascodes track them.
+
+12. Miller capacitor to a ground-referenced node
+================================================
+
+The CF cancellation of note 10 needed a few percent of matching. The second
+stage is now a pfet common source (MQ) from vdd with an nfet sink, and the
+Miller capacitor CC runs from pg to x1, which sits on the pfet load mirror
+and so is referred to vdd. Above the pg pole MQ acts as a diode and pg
+follows vdd with no matched injection. A 1.62 to 1.98 V step in 1 us now
+moves Vref by 6.1 mV at ss_cold
+(``signoff sim signoff/unaref.toml linestep --corner ss_cold``), against
++344/-407 mV with the cancellation.
+
+13. Second stage unstable with the mirror gates on pg
+=====================================================
+
+With 2 pF of Miller capacitance and a 4/40 second stage at 0.14 uA, every
+start at tt ended in a relaxation cycle of about 40 us between 0.05 and
+1.4 V of Vref. The second pole is gm of MQ over the 8 pF of mirror gates
+on pg, near 25 kHz, and the loop crossed over above it. MQ now runs in
+weak inversion at 0.28 uA (MN2 2/16 on nb), and CC is 55 by 55 um (about
+6 pF). The loop bench gives 20.4 kHz and 86 deg at tt
+(``signoff sim signoff/unaref.toml loop --corner tt``).
+
+14. pfet second stage cannot start from zero bias
+=================================================
+
+The kick of the first cut charged x1, whose nfet second stage pulled pg
+down without any bias. With a pfet second stage a high x1 only turns MQ
+off, and its sink hangs on nb, which is zero in the zero-current state, so
+the loop stayed there with the kick on. The four 0.42/20 kick devices now
+feed an nfet diode (MKN) that is mirrored twice: MKP draws the kick
+current from pm, which the load mirror turns into the same current into
+x1, and MKG pulls pg down with the same current. The loop starts with no
+bias and overrides both once the PNPs conduct. At ss and -40 C the start
+takes 179 us, close to the 200 us of startup_settle, because 0.15 uA
+charges 14 pF on pg.
+
+15. lvt second stage cannot turn off when hot
+=============================================
+
+At ff, 1.98 V and 125 C the part settled at Vref = 483 mV with P 18.7 mV
+below A and x1 at 1.82 V. x1 cannot rise above vdd less the Vsd of the load
+mirror, and an lvt MQ still conducts more than the MN2 sink at 0.16 V of
+Vsg when hot, so pg could not fall to the working level. MQ is now a
+pfet_01v8 (standard threshold), which is off at that Vsg. As 16/2 it made
+every transient at ff, 1.98 V and 125 C stall near 1 us, at the start of
+the supply ramp, while 16/4 and the lvt device ran. It is 16/4.
+
+16. AC operating point at ss_cold
+=================================
+
+With the folded first stage the psrr bench at ss_cold reads 8 to 16 dB
+from 10 Hz up, although the operating point before and after the AC run
+is the working state and the line-step transient at the same corner moves
+Vref by only 1.08 mV for 0.36 V (about 50 dB). In the AC solution pg moves
+4.6 % more than vdd while P - A moves by 0.6 mV per volt, so the loop holds
+its inputs and the current changes by a path that the transient does not
+show. The cause is not found yet, and psrr_1khz at ss_cold stays open.

@@ -51,10 +51,11 @@ reported in the README and, where a row misses, in ``signoff/pending``.
      - With pg near ground, ripple on the mirror Vsg reaches Vref with a gain
        of 3.4, and the loop allows only 28 to 31 dB at 1 kHz.
      - Serious
-     - pg follows vdd through a lvt diode load, and 2 pF from vdd to d1
-       cancels the Miller injection (51 dB at tt, 34 dB without it).
-     - psrr_1khz, pg_follow_db (psrr)
-     - Open: 60.4 dB at tt, 34.5 dB at ss_cold (pending)
+     - pfet common-source second stage (MQ) from vdd, CC from pg to x1 on
+       the pfet load mirror, so pg follows vdd by construction (see CR3).
+     - psrr_1khz, psrr_margin, pg_follow_db (psrr)
+     - Open: 47.7 dB at tt, 58.9 dB at ff_hot; ss_cold reads 8 to 16 dB in
+       AC while the line step gives about 50 dB (design note 16)
    * - DR4
      - A tap switch at ss_cold has 0.84 V of drive. Its Ron puts a pole in the
        P input alone and the margin falls below 50 deg.
@@ -104,6 +105,39 @@ reported in the README and, where a row misses, in ``signoff/pending``.
        takes the systematic offset from the amp bench.
      - model_agreement
      - Open. No model or model bench yet.
+   * - CR1
+     - At fs, 1.62 V and 125 C the input pair sat at 54 and 73 mV of Vsd
+       and Vref rose to 649 mV. The headroom rows ran only at tt and ss_cold.
+     - Serious
+     - Folded-cascode first stage. The pair drains into nb sinks under wide
+       cascodes on nb, so its drains sit near 0.15 V at every corner.
+     - op_pair_headroom (150 mV), op_sink_headroom, op_tail_headroom
+       (oppoint, every corner at -40 and 125 C)
+     - Pair Vsd 328 mV or more, sinks 123 mV or more, tail 290 mV or more
+       at ss_cold and ff_hot at both ends and tt at 125 C. tt at -40 C
+       lands on a false point (CR2)
+   * - CR2
+     - The transient operating point of the psrr bench at ff_hot landed on
+       Vref = 1.82 V with the R1 string below ground, and a figure was
+       printed from it.
+     - Serious
+     - psrr, loop, oppoint, amp and linestep check Vref (0.3 to 0.9 V), e2
+       above 0.2 V, b above e2 and kick_n released, and otherwise stop with
+       an error, which signoff counts as a run with no value. The amplifier
+       no longer stalls at ff_hot (design note 15). The optran point at tt
+       and -40 C still lands on the R1 string below ground.
+     - The benches themselves
+     - Open: oppoint at tt, -40 C fails its check
+   * - CR3
+     - The Miller capacitor tied pg to a ground-referenced x1. 34.5 dB at
+       1 kHz at ss_cold rested on the CF window, and a 1 us step of 0.36 V
+       moved Vref by +344/-407 mV.
+     - Serious
+     - CF removed. x1 sits on a pfet load mirror, MQ is a pfet from vdd and
+       CC (6 pF) with RZ runs from pg to x1.
+     - psrr_margin, line_step (linestep), phase_margin (loop)
+     - Line step 6.1 mV at ss_cold. Phase margin 86, 87 and 78 deg at tt,
+       ss_cold and ff_hot
    * - SR1
      - After power-down the cascode gate pc stays at vdd and the reference
        never restarts.

@@ -77,30 +77,35 @@ XTI of Q1, +0.05            0                4.3 mV
 4. Device mismatch
 ==================
 
-The first-cut device sigmas are given below beside the plan's targets. The
-pair, the loads and the mirror are enlarged at the corners-and-mismatch step.
+The amplifier is a folded cascode. Its offset is the input pair's threshold
+mismatch plus the current errors of the fold sinks and of the pfet load
+mirror, each referred to the input through the ratio of its gm to the
+pair's gm. The devices and their sigmas are given below beside the plan's
+targets. The gm/I figures are from the operating point at tt.
 
-================  ============================  ==============================  ==============
-Element           First cut                     Sigma                           Plan target
-================  ============================  ==============================  ==============
-Input pair        pfet_01v8_lvt 60/4, 240 um2   0.70 mV each, 0.99 mV the pair  950 um2 each
-Load              nfet_01v8_lvt 2 x 4/8         0.68 mV each, 0.9 mV at input
-Amplifier offset  pair and load                 1.34 mV                         0.5 mV
-Mirror leg        pfet_01v8_lvt 4/20, 80 um2    1.22 mV, 0.55 % at 4.5 /V       0.3 %
-R2a, R2b          W 1 um, L 509.7 um            0.21 %                          W 2 um or more
-R3                W 1 um, L 249.2 um            0.29 %                          W 2 um or more
-R1lo at code 16   R1B W 1 um and 15 segments    0.62 %                          W 2 um or more
-Q1, Q2 unit       pnp_05v5_W3p40L3p40           Is 0.22 %, beta 2.5 %           kit
-================  ============================  ==============================  ==============
+================  ================================  ==============================  ==============
+Element           Device                            Sigma                           Plan target
+================  ================================  ==============================  ==============
+Input pair        pfet_01v8_lvt 120/8, 960 um2      0.35 mV each, 0.50 mV the pair  950 um2 each
+Fold sinks        nfet_01v8 2 x 4/20 in series      with the mirror, see below      low gm/I
+Load mirror       pfet_01v8_lvt 2 x 4/20 in series  0.86 mV each, at 11 /V          low gm/I
+Amplifier offset  pair, sinks and mirror            0.98 mV (30 samples)            0.5 mV
+Mirror leg        pfet_01v8_lvt 4/20, 80 um2        1.22 mV, 0.55 % at 4.5 /V       0.3 %
+R2a, R2b          W 1 um, L 509.7 um                0.21 %                          W 2 um or more
+R3                W 1 um, L 249.2 um                0.29 %                          W 2 um or more
+R1lo at code 16   R1B W 1 um and 15 segments        0.62 %                          W 2 um or more
+Q1, Q2 unit       pnp_05v5_W3p40L3p40               Is 0.22 %, beta 2.5 %           kit
+================  ================================  ==============================  ==============
 
-The load devices run at nearly the gm/I of the pair (ratio 0.93). As 2/8
-devices they added 1.79 mV at the input to the 0.99 mV of the pair, 2.04 mV
-in all, at the 2 mV limit of the specification's amp_offset_sigma row, so
-each load is now two 4/8 devices in series (about 0.9 mV at the input, 1.34 mV
-in all by hand). The amp bench gives 1.45 mV sigma over 30 samples at tt
-(signoff run, schematic). The R1
-segments are 2 to 4 um long at W = 5.73 um and match to about 1 % each, which
-moves a 3 mV step by less than 0.05 mV.
+The amp bench gives 0.98 mV sigma over 30 samples at tt
+(``signoff sim signoff/unaref.toml amp --corner tt --samples 30``), against
+1.45 mV for the first cut. The pair alone would give 0.50 mV. The rest comes
+from the load mirror and the sinks, which carry about three times the pair
+current at a gm/I near half of the pair's (11 /V against 23 /V at ss_cold),
+so each mirror device adds about as much as a pair device. Longer stacks at
+a lower fold current would bring the offset towards the 0.5 mV target. The
+R1 segments are 2 to 4 um long at W = 5.73 um and match to about 1 % each,
+which moves a 3 mV step by less than 0.05 mV.
 
 5. Accuracy at 27 C after trim
 ==============================
@@ -195,10 +200,12 @@ figure and sets the ratio.
 
 The budget is kept current as the design proceeds, and a hand figure is
 replaced by the run that measures it once that run exists. The signoff run
-of the schematic at tt, ss_cold and ff_hot with 30 mismatch samples gives
-the trimmed output within 598.4 to 601.8 mV, a TC of 14.5 to 35.7 ppm/C at
-the corners and 12.6 to 132.0 ppm/C over the samples (3 of 30 above
-100 ppm/C), and an amplifier offset of 1.45 mV sigma, in line with the
-first-cut column of section 7. Still hand estimates are the sensitivities,
+of the schematic at tt, ss_cold and ff_hot with 30 mismatch samples gave
+the first cut's trimmed output within 598.4 to 601.8 mV, a TC of 14.5 to
+35.7 ppm/C at the corners and 12.6 to 132.0 ppm/C over the samples (3 of 30
+above 100 ppm/C), and an amplifier offset of 1.45 mV sigma, in line with the
+first-cut column of section 7. The folded-cascode amplifier brings the
+offset to 0.98 mV sigma. The TC over the samples has not been run again
+with it. Still hand estimates are the sensitivities,
 the mirror and resistor sigmas, the base current and leakage terms and the
 silicon TC (until the model is built).
