@@ -31,8 +31,9 @@ groups = [
   "16/4 standard Vt: weak inversion for gm, and off with x1 near vdd when hot. 2/16 sink at twice the nb leg"),
  ("start-up kick", stack("MK", "kd", "kick_n", "vdd", "vdd", "pfet_01v8", 0.42, 20, 4) +
    [fet("MKN", "kd", "kd", "vss", "vss", "nfet_01v8", 1, 16), fet("MKP", "pm", "kd", "vss", "vss", "nfet_01v8", 1, 16),
-    fet("MKG", "out", "kd", "vss", "vss", "nfet_01v8", 1, 16), fet("MPD", "kd", "pd", "vss", "vss", "nfet_01v8", 1, 0.5)],
-  "0.15 uA from four 0.42/20 pulls pm (x1 up) and pg, so the loop starts with no bias"),
+    fet("MKG", "out", "kd", "vss", "vss", "nfet_01v8", 3, 16), fet("MPD", "kd", "pd", "vss", "vss", "nfet_01v8", 1, 0.5),
+    fet("MKR", "kd", "kick_n", "vss", "vss", "nfet_01v8", 1, 0.5)],
+  "0.15 uA from four 0.42/20, mirrored from pm (x1 up) and three times from pg, so the loop starts with no bias. MKR empties kd at release, or its decaying current drifts the offset for 100 us."),
 ]
 
 # header and pins

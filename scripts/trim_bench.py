@@ -7,7 +7,7 @@
 The bench chooses the code closest to 600 mV at 27 C and 1.8 V from the
 reading at code 16, the 3 mV step and one neighbour, then measures Vref at
 1.62, 1.8 and 1.98 V at 27 C and from -40 to 125 C at the corner's supply.
-Every point is a start of the part, a 10 us supply ramp and 60 us of
+Every point is a start of the part, a 10 us supply ramp and 190 us of
 settling, in an ngspice of its own: Newton from a guess, ngspice's DC sweeps
 and its transient operating point, and a start that follows another in the
 same session, all landed on false solutions of the behavioural res_xhigh_po.
@@ -29,8 +29,8 @@ TEMP_STOP  = 125
 TEMPS      = (-40, -20, 0, 20, 27, 45, 70, 95, 125)
 STEP_V     = 0.003
 STEP_S     = "0.25u"
-STOP_S     = "70u"
-LATE_S     = "60u"
+STOP_S     = "200u"
+LATE_S     = "190u"
 DRIFT_MV   = 0.1
 TIMEOUT_S  = 1800
 

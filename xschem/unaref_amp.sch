@@ -134,7 +134,7 @@ C {lab_pin.sym} 5620 -270 0 1 {name=l81 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 5580 -240 0 0 {name=l82 sig_type=std_logic lab=kd}
 C {lab_pin.sym} 5620 -210 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5620 -240 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5800 -240 0 0 {name=MKG L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5800 -240 0 0 {name=MKG L=16 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5820 -270 0 1 {name=l85 sig_type=std_logic lab=out}
 C {lab_pin.sym} 5780 -240 0 0 {name=l86 sig_type=std_logic lab=kd}
 C {lab_pin.sym} 5820 -210 0 1 {name=l87 sig_type=std_logic lab=vss}
@@ -144,7 +144,12 @@ C {lab_pin.sym} 6020 -270 0 1 {name=l89 sig_type=std_logic lab=kd}
 C {lab_pin.sym} 5980 -240 0 0 {name=l90 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 6020 -210 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6020 -240 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {0.15 uA from four 0.42/20 pulls pm (x1 up) and pg, so the loop starts with no bias} 5400 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 -80 0 0 {name=MKR L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5420 -110 0 1 {name=l93 sig_type=std_logic lab=kd}
+C {lab_pin.sym} 5380 -80 0 0 {name=l94 sig_type=std_logic lab=kick_n}
+C {lab_pin.sym} 5420 -50 0 1 {name=l95 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5420 -80 0 1 {name=l96 sig_type=std_logic lab=vss}
+T {0.15 uA from four 0.42/20, mirrored from pm (x1 up) and three times from pg, so the loop starts with no bias. MKR empties kd at release, or its decaying current drifts the offset for 100 us.} 5400 20 0 0 0.2 0.2 {}
 T {compensation} 6300 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 6300 -380 0 0 {name=CC model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
 C {lab_pin.sym} 6300 -410 0 1 {name=lc1 sig_type=std_logic lab=xz}
