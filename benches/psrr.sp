@@ -5,7 +5,9 @@ unaref supply rejection at 1 kHz
 .include build/spice/unaref_top.spice
 .include benches/common_pins.spice
 
-vsup   supply 0 dc {vdd} ac 1
+* 10 mV of 1 kHz ripple for the transient, 1 V for the AC run
+vsup   supply ripple dc {vdd} ac 1
+vrip   ripple 0      sin(0 0.01 1k 0)
 xref   vdd 0 vref pd trim0 trim1 trim2 trim3 trim4 unaref
 cload  vref 0 1p
 
@@ -30,15 +32,24 @@ if (vref_v < 0.3) | (vref_v > 0.9) | (e2_v < 0.2) | (b_v < e2_v) | (kick_v < 0.5
   quit 1
 end
 
-* rejection
+* rejection against frequency
 ac dec 20 10 1meg
 let rejection = -db(v(vref))
-meas ac psrr_db find rejection at=1k
+meas ac psrr_ac_db find rejection at=1k
 let follow = db(v(xref.pg))
 meas ac pg_follow_db find follow at=1k
 let ripple = db(v(vdd) - v(xref.pg))
 meas ac pg_vsg_ripple_db find ripple at=1k
 meas ac psrr_100k_db find rejection at=100k
 wrdata psrr_curve.txt rejection
+
+* rejection at 1 kHz in the time domain
+* The figure comes from the transient, because the AC solution at -40 C
+* reads up to 30 dB below it at ss (design note 16).
+tran 0.5u 2000u
+meas tran ripple_max max v(vref) from=1000u to=2000u
+meas tran ripple_min min v(vref) from=1000u to=2000u
+let psrr_db = -20 * log10((ripple_max - ripple_min) / 2 / 0.01)
+echo "psrr_db = $&psrr_db"
 .endc
 .end
