@@ -191,9 +191,9 @@ the loop stayed there with the kick on. The four 0.42/20 kick devices now
 feed an nfet diode (MKN) that is mirrored twice: MKP draws the kick
 current from pm, which the load mirror turns into the same current into
 x1, and MKG pulls pg down with the same current. The loop starts with no
-bias and overrides both once the PNPs conduct. At ss and -40 C the start
-takes 179 us, close to the 200 us of startup_settle, because 0.15 uA
-charges 14 pF on pg.
+bias and overrides both once the PNPs conduct. With a 1:1 mirror on pg the
+start at ss and -40 C took 186 us, close to the 200 us of startup_settle,
+because 0.15 uA charges 14 pF on pg (see note 17).
 
 15. lvt second stage cannot turn off when hot
 =============================================
@@ -206,13 +206,31 @@ pfet_01v8 (standard threshold), which is off at that Vsg. As 16/2 it made
 every transient at ff, 1.98 V and 125 C stall near 1 us, at the start of
 the supply ramp, while 16/4 and the lvt device ran. It is 16/4.
 
-16. AC operating point at ss_cold
-=================================
+16. AC solution at -40 C
+========================
 
-With the folded first stage the psrr bench at ss_cold reads 8 to 16 dB
-from 10 Hz up, although the operating point before and after the AC run
-is the working state and the line-step transient at the same corner moves
-Vref by only 1.08 mV for 0.36 V (about 50 dB). In the AC solution pg moves
-4.6 % more than vdd while P - A moves by 0.6 mV per volt, so the loop holds
-its inputs and the current changes by a path that the transient does not
-show. The cause is not found yet, and psrr_1khz at ss_cold stays open.
+With the folded first stage the AC run of the psrr bench at ss_cold reads
+16 to 20 dB from 10 Hz up, and 26 dB at ss, 1.8 V and -40 C, while at ss,
+1.62 V and 27 C it reads 54 dB. The operating point before and after the
+AC run is the working state, and in the AC solution P - A moves by only
+0.6 mV per volt of supply while Vref moves by 158 mV per volt, which the
+core equations do not allow. The same circuit in the time domain, from the
+same operating point, gives 47.8 dB for 10 mV of 1 kHz ripple, and the line
+step moves Vref by 1.08 mV for 0.36 V (about 50 dB). The psrr bench now takes
+psrr_db from a 1 kHz transient and keeps the AC sweep for the curve of
+rejection against frequency, whose ss_cold trace is not trusted. At tt the
+two agree within 0.1 dB (56.1 and 56.2 dB). The device whose small-signal
+model goes wrong at -40 C is not found yet, and the loop bench, which is an
+AC run too, gives 87 deg at ss_cold while the start at that corner settles
+without ringing.
+
+17. Slow drift after the start-up lets go
+=========================================
+
+After the kick was released, Vref at tt crept by 1.3 mV over 200 us. The
+kick mirror gate kd has no path to ground but its own diode, so its current
+decays slowly and keeps pulling pm and pg. MKR now shorts kd to ground
+while kick_n is high, and Vref settles within 0.1 mV by 80 us. The pg kick
+is three times the pm kick (MKG 3/16), which brings the start at ss and
+-40 C from 186 us to about 80 us. The trim bench's starts settle for 190 us
+instead of 60 us, since the part now needs about 80 us.
