@@ -5,48 +5,53 @@ unaref operating point and headroom
 .include build/spice/unaref_top.spice
 .include benches/common_pins.spice
 
-vsup   supply 0 dc {vdd}
+* Ramp from 1 us. 1 uA into P from 300 us gives the tap switch resistance.
+vsup   supply 0 pwl(0 0 1u 0 11u {vdd})
 xref   vdd 0 vref pd trim0 trim1 trim2 trim3 trim4 unaref
 cload  vref 0 1p
-itap   0 xref.p dc 0 ac 1
+itap   0 xref.p pwl(0 0 300u 0 301u 1u)
 
 .control
 set num_threads=1
-* Operating points come from a 10 us supply ramp and 490 us of settling, the
-* way the part starts. Newton from a guess can land on a false solution of
-* the behavioural res_xhigh_po with the R1 string below ground.
-optran 0 0 0 100n 500u 10u
-op
+* The point is the end of a real start. The transient operating point at tt
+* and -40 C ran into a false solution of the behavioural res_xhigh_po.
+tran 0.5u 340u
 
 * working state
 * A point outside the working state stops the run with an error, so that no
 * figure is judged from it.
-let vref_v = v(vref)
-let e2_v = v(xref.xcore.e2)
-let b_v = v(xref.xcore.b)
-let kick_v = v(xref.kick_n)
+meas tran vref_v find v(vref) at=299u
+meas tran e2_v find v(xref.xcore.e2) at=299u
+meas tran b_v find v(xref.xcore.b) at=299u
+meas tran kick_v find v(xref.kick_n) at=299u
+meas tran vdd_v find v(vdd) at=299u
 echo "state: vref $&vref_v e2 $&e2_v b $&b_v kick_n $&kick_v"
-if (vref_v < 0.3) | (vref_v > 0.9) | (e2_v < 0.2) | (b_v < e2_v) | (kick_v < 0.5 * v(vdd))
+if (vref_v < 0.3) | (vref_v > 0.9) | (e2_v < 0.2) | (b_v < e2_v) | (kick_v < 0.5 * vdd_v)
   echo "ERROR: operating point is not the working state"
   quit 1
 end
 
 * headroom
-let pg_v = v(xref.pg)
-let pc_v = v(xref.pc)
-let mirror_vsd_mv = (v(vdd) - v(xref.xcore.ma)) * 1000
-let cascode_a_vsd_mv = (v(xref.xcore.ma) - v(xref.xcore.a)) * 1000
-let cascode_out_vsd_mv = (v(xref.xcore.mo) - v(vref)) * 1000
-let tail_vsd_mv = (v(vdd) - v(xref.xamp.tail)) * 1000
-let pair_a_vsd_mv = (v(xref.xamp.tail) - v(xref.xamp.f1)) * 1000
-let pair_p_vsd_mv = (v(xref.xamp.tail) - v(xref.xamp.f2)) * 1000
+meas tran pg_v find v(xref.pg) at=299u
+meas tran pc_v find v(xref.pc) at=299u
+meas tran ma_v find v(xref.xcore.ma) at=299u
+meas tran a_v find v(xref.xcore.a) at=299u
+meas tran mo_v find v(xref.xcore.mo) at=299u
+meas tran tail_v find v(xref.xamp.tail) at=299u
+meas tran f1_v find v(xref.xamp.f1) at=299u
+meas tran f2_v find v(xref.xamp.f2) at=299u
+meas tran x1_v find v(xref.xamp.x1) at=299u
+let mirror_vsd_mv = (vdd_v - ma_v) * 1000
+let cascode_a_vsd_mv = (ma_v - a_v) * 1000
+let cascode_out_vsd_mv = (mo_v - vref_v) * 1000
+let tail_vsd_mv = (vdd_v - tail_v) * 1000
 * smaller of two values, (x + y - |x - y|) / 2
+let pair_a_vsd_mv = (tail_v - f1_v) * 1000
+let pair_p_vsd_mv = (tail_v - f2_v) * 1000
 let pair_vsd_mv = (pair_a_vsd_mv + pair_p_vsd_mv - abs(pair_a_vsd_mv - pair_p_vsd_mv)) / 2
-let sink_vds_mv = (v(xref.xamp.f1) + v(xref.xamp.f2) - abs(v(xref.xamp.f1) - v(xref.xamp.f2))) / 2 * 1000
-let load_vsd_mv = (v(vdd) - v(xref.xamp.x1)) * 1000
-let second_vds_mv = v(xref.pg) * 1000
-echo "pg_v = $&pg_v"
-echo "pc_v = $&pc_v"
+let sink_vds_mv = (f1_v + f2_v - abs(f1_v - f2_v)) / 2 * 1000
+let load_vsd_mv = (vdd_v - x1_v) * 1000
+let second_vds_mv = pg_v * 1000
 echo "mirror_vsd_mv = $&mirror_vsd_mv"
 echo "cascode_a_vsd_mv = $&cascode_a_vsd_mv"
 echo "cascode_out_vsd_mv = $&cascode_out_vsd_mv"
@@ -55,11 +60,12 @@ echo "pair_vsd_mv = $&pair_vsd_mv"
 echo "sink_vds_mv = $&sink_vds_mv"
 echo "load_vsd_mv = $&load_vsd_mv"
 echo "second_vds_mv = $&second_vds_mv"
-print v(xref.xamp.tail) v(xref.xamp.f1) v(xref.xamp.f2) v(xref.xamp.pm) v(xref.xamp.x1) v(xref.pg) v(xref.nb) v(xref.pt) v(xref.p) v(xref.ax) v(vref)
 
-ac lin 1 1 1
-let ron = abs(v(xref.p) - v(xref.xcore.t16)) / 1000
-let ron_kohm = ron
-echo "tap_ron_kohm = $&ron_kohm"
+* tap switch
+let tap_drop = v(xref.p) - v(xref.xcore.t16)
+meas tran tap_before find tap_drop at=299u
+meas tran tap_after find tap_drop at=339u
+let tap_ron_kohm = (tap_after - tap_before) / 1u / 1000
+echo "tap_ron_kohm = $&tap_ron_kohm"
 .endc
 .end
