@@ -5,11 +5,12 @@ unaref operating point and headroom
 .include build/spice/unaref_top.spice
 .include benches/common_pins.spice
 
-* Ramp from 1 us. 1 uA into P from 300 us gives the tap switch resistance.
+* Ramp from 1 us. 50 nA into P from 300 us gives the tap switch resistance;
+* at ss and -40 C the switch is near threshold, and 1 uA read 347 kOhm.
 vsup   supply 0 pwl(0 0 1u 0 11u {vdd})
 xref   vdd 0 vref pd trim0 trim1 trim2 trim3 trim4 unaref
 cload  vref 0 1p
-itap   0 xref.p pwl(0 0 300u 0 301u 1u)
+itap   0 xref.p pwl(0 0 300u 0 301u 50n)
 
 .control
 set num_threads=1
@@ -65,7 +66,7 @@ echo "second_vds_mv = $&second_vds_mv"
 let tap_drop = v(xref.p) - v(xref.xcore.t16)
 meas tran tap_before find tap_drop at=299u
 meas tran tap_after find tap_drop at=339u
-let tap_ron_kohm = (tap_after - tap_before) / 1u / 1000
+let tap_ron_kohm = (tap_after - tap_before) / 50n / 1000
 echo "tap_ron_kohm = $&tap_ron_kohm"
 .endc
 .end
