@@ -178,8 +178,9 @@ start at tt ended in a relaxation cycle of about 40 us between 0.05 and
 1.4 V of Vref. The second pole is gm of MQ over the 8 pF of mirror gates
 on pg, near 25 kHz, and the loop crossed over above it. MQ now runs in
 weak inversion at 0.28 uA (MN2 2/16 on nb), and CC is 55 by 55 um (about
-6 pF). The loop bench gives 20.4 kHz and 86 deg at tt
-(``signoff sim signoff/unaref.toml loop --corner tt``).
+6 pF). The loop bench gives 21.5 kHz and 84 deg at tt, 87 deg at ss_cold
+and 78 deg at ff_hot
+(``signoff sim signoff/unaref.toml loop --corner tt,ss_cold,ff_hot``).
 
 14. pfet second stage cannot start from zero bias
 =================================================
@@ -219,10 +220,24 @@ same operating point, gives 47.8 dB for 10 mV of 1 kHz ripple, and the line
 step moves Vref by 1.08 mV for 0.36 V (about 50 dB). The psrr bench now takes
 psrr_db from a 1 kHz transient and keeps the AC sweep for the curve of
 rejection against frequency, whose ss_cold trace is not trusted. At tt the
-two agree within 0.1 dB (56.1 and 56.2 dB). The device whose small-signal
-model goes wrong at -40 C is not found yet, and the loop bench, which is an
-AC run too, gives 87 deg at ss_cold while the start at that corner settles
-without ringing.
+two agree within 0.1 dB (56.1 and 56.2 dB). The transient gives 47.8 dB at
+ss_cold and 59.2 dB at ff_hot. The device whose small-signal model goes
+wrong at -40 C is not found yet, and the loop bench, which is an AC run too,
+gives 87 deg at ss_cold while the start at that corner settles without
+ringing.
+
+18. Transient operating point at tt and -40 C
+=============================================
+
+With the new amplifier the transient operating point (optran) of the
+oppoint bench at tt and -40 C landed on Vref = 1.66 V with e2 at -0.85 V
+and b at -1.21 V, and later stopped on arithmetic overflow in the
+res_xhigh_po bodies. The same corner starts cleanly from a supply ramp in
+the transient, so the state is a false solution of the behavioural
+resistors and not a second state of the circuit. The oppoint bench and the
+psrr figure now read the end of a real start. The tap switch resistance is
+taken from a 50 nA step into P, because a 1 uA step drove the switch at ss
+and -40 C out of its linear region (347 kOhm against 6.9 kOhm).
 
 17. Slow drift after the start-up lets go
 =========================================
