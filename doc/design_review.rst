@@ -81,7 +81,7 @@ reported in the README and, where a row misses, in ``signoff/pending``.
      - Offset target 0.5 mV sigma, an XTI line in the error budget, yield from
        long model populations.
      - tc_trimmed_mismatch, amp_offset_sigma (amp), yield run
-     - Open. Offset 1.45 mV sigma (amp bench); 3 of 30 samples above 100 ppm/C; no yield run.
+     - Open. Offset 0.97 mV sigma (amp bench, folded-cascode amplifier); the TC over samples (3 of 30 above 100 ppm/C) is from the first cut; no yield run.
    * - DR7
      - ngspice drops the res_xhigh_po TC (tc1 -2.47e-3 /K, tc2 2.7e-6), so a
        design tuned in simulation is near 55 ppm/C in silicon.

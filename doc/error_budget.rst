@@ -89,7 +89,7 @@ Element           Device                            Sigma                       
 Input pair        pfet_01v8_lvt 120/8, 960 um2      0.35 mV each, 0.50 mV the pair  950 um2 each
 Fold sinks        nfet_01v8 2 x 4/20 in series      with the mirror, see below      low gm/I
 Load mirror       pfet_01v8_lvt 2 x 4/20 in series  0.86 mV each, at 11 /V          low gm/I
-Amplifier offset  pair, sinks and mirror            0.98 mV (30 samples)            0.5 mV
+Amplifier offset  pair, sinks and mirror            0.97 mV (30 samples)            0.5 mV
 Mirror leg        pfet_01v8_lvt 4/20, 80 um2        1.22 mV, 0.55 % at 4.5 /V       0.3 %
 R2a, R2b          W 1 um, L 509.7 um                0.21 %                          W 2 um or more
 R3                W 1 um, L 249.2 um                0.29 %                          W 2 um or more
@@ -97,7 +97,7 @@ R1lo at code 16   R1B W 1 um and 15 segments        0.62 %                      
 Q1, Q2 unit       pnp_05v5_W3p40L3p40               Is 0.22 %, beta 2.5 %           kit
 ================  ================================  ==============================  ==============
 
-The amp bench gives 0.98 mV sigma over 30 samples at tt
+The amp bench gives 0.97 mV sigma over 30 samples at tt
 (``signoff sim signoff/unaref.toml amp --corner tt --samples 30``), against
 1.45 mV for the first cut. The pair alone would give 0.50 mV. The rest comes
 from the load mirror and the sinks, which carry about three times the pair
@@ -205,7 +205,7 @@ the first cut's trimmed output within 598.4 to 601.8 mV, a TC of 14.5 to
 35.7 ppm/C at the corners and 12.6 to 132.0 ppm/C over the samples (3 of 30
 above 100 ppm/C), and an amplifier offset of 1.45 mV sigma, in line with the
 first-cut column of section 7. The folded-cascode amplifier brings the
-offset to 0.98 mV sigma. The TC over the samples has not been run again
+offset to 0.97 mV sigma. The TC over the samples has not been run again
 with it. Still hand estimates are the sensitivities,
 the mirror and resistor sigmas, the base current and leakage terms and the
 silicon TC (until the model is built).
