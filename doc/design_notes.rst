@@ -249,3 +249,13 @@ while kick_n is high, and Vref settles within 0.1 mV by 80 us. The pg kick
 is three times the pm kick (MKG 3/16), which brings the start at ss and
 -40 C from 186 us to about 80 us. The trim bench's starts settle for 190 us
 instead of 60 us, since the part now needs about 80 us.
+
+19. Trim point at ss, 1.62 V and 125 C stops at the ramp
+========================================================
+
+The trim bench at ss_cold stopped at its 125 C point with a timestep too
+small on vsup#branch at 1.00005 us, the start of the supply ramp, as in
+notes 7 and 15. The startup bench at the same corner and temperature runs.
+The trim rows at ss_cold are not measured with the folded-cascode amplifier
+yet. At tt the trim bench gives 598.99 to 599.48 mV and 32.4 ppm/C, and at
+ff_hot 598.51 to 599.01 mV and 28.1 ppm/C.
