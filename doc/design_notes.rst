@@ -285,3 +285,120 @@ The pb devices are now 1/20, near moderate inversion, the nfet sinks are
 twice as wide, and the sink while firing is 0.7 of the tail, so the margins
 are 30 % for release and 25 % for the preference to fire, each several
 sigma.
+
+24. Input pair in triode when hot
+=================================
+
+The lvt input pair loses most of its Vsg at 125 C (65 mV for a 120/8 device
+at 0.1 uA at ff, against 0.49 V at ss and -40 C), so its source sits only a
+little above Vbe1 = 0.46 V. Any nfet diode load at its drain (0.34 V for a
+wide lvt device, 0.5 V and more for the long strong-inversion loads that
+the offset needs) leaves the pair at tens of millivolts of Vsd. The first
+stage is now a folded cascode. The pair drains into two sinks on nb
+(nfet_01v8, 2 x 4/20 in series) and wide cascodes (8/2) with their gate on
+nb as well, so the fold nodes sit one cascode Vgs below nb, near 0.15 V at
+tt, and the load mirror is a pfet pair at the top. The pair keeps about
+0.3 V of Vsd at ff and 125 C by design, and the sinks stay saturated
+because the cascodes track them.
+
+25. Miller capacitor to a ground-referenced node
+================================================
+
+The CF cancellation of note 10 needed a few percent of matching. The second
+stage is now a pfet common source (MQ) from vdd with an nfet sink, and the
+Miller capacitor CC runs from pg to x1, which sits on the pfet load mirror
+and so is referred to vdd. Above the pg pole MQ acts as a diode and pg
+follows vdd with no matched injection. A 1.62 to 1.98 V step in 1 us now
+moves Vref by 6.1 mV at ss_cold
+(``signoff sim signoff/unaref.toml linestep --corner ss_cold``), against
++344/-407 mV with the cancellation.
+
+26. Second stage unstable with the mirror gates on pg
+=====================================================
+
+With 2 pF of Miller capacitance and a 4/40 second stage at 0.14 uA, every
+start at tt ended in a relaxation cycle of about 40 us between 0.05 and
+1.4 V of Vref. The second pole is gm of MQ over the 8 pF of mirror gates
+on pg, near 25 kHz, and the loop crossed over above it. MQ now runs in
+weak inversion at 0.28 uA (MN2 2/16 on nb), and CC is 55 by 55 um (about
+6 pF). The loop bench gives 21.5 kHz and 84 deg at tt, 87 deg at ss_cold
+and 78 deg at ff_hot
+(``signoff sim signoff/unaref.toml loop --corner tt,ss_cold,ff_hot``).
+
+27. pfet second stage cannot start from zero bias
+=================================================
+
+The kick of the first cut charged x1, whose nfet second stage pulled pg
+down without any bias. With a pfet second stage a high x1 only turns MQ
+off, and its sink hangs on nb, which is zero in the zero-current state, so
+the loop stayed there with the kick on. The four 0.42/20 kick devices now
+feed an nfet diode (MKN) that is mirrored twice: MKP draws the kick
+current from pm, which the load mirror turns into the same current into
+x1, and MKG pulls pg down with the same current. The loop starts with no
+bias and overrides both once the PNPs conduct. With a 1:1 mirror on pg the
+start at ss and -40 C took 186 us, close to the 200 us of startup_settle,
+because 0.15 uA charges 14 pF on pg (see note 30).
+
+28. lvt second stage cannot turn off when hot
+=============================================
+
+At ff, 1.98 V and 125 C the part settled at Vref = 483 mV with P 18.7 mV
+below A and x1 at 1.82 V. x1 cannot rise above vdd less the Vsd of the load
+mirror, and an lvt MQ still conducts more than the MN2 sink at 0.16 V of
+Vsg when hot, so pg could not fall to the working level. MQ is now a
+pfet_01v8 (standard threshold), which is off at that Vsg. As 16/2 it made
+every transient at ff, 1.98 V and 125 C stall near 1 us, at the start of
+the supply ramp, while 16/4 and the lvt device ran. It is 16/4.
+
+29. AC solution at -40 C
+========================
+
+With the folded first stage the AC run of the psrr bench at ss_cold reads
+16 to 20 dB from 10 Hz up, and 26 dB at ss, 1.8 V and -40 C, while at ss,
+1.62 V and 27 C it reads 54 dB. The operating point before and after the
+AC run is the working state, and in the AC solution P - A moves by only
+0.6 mV per volt of supply while Vref moves by 158 mV per volt, which the
+core equations do not allow. The same circuit in the time domain, from the
+same operating point, gives 47.8 dB for 10 mV of 1 kHz ripple, and the line
+step moves Vref by 1.08 mV for 0.36 V (about 50 dB). The psrr bench now takes
+psrr_db from a 1 kHz transient and keeps the AC sweep for the curve of
+rejection against frequency, whose ss_cold trace is not trusted. At tt the
+two agree within 0.1 dB (56.1 and 56.2 dB). The transient gives 47.8 dB at
+ss_cold and 59.2 dB at ff_hot. The device whose small-signal model goes
+wrong at -40 C is not found yet, and the loop bench, which is an AC run too,
+gives 87 deg at ss_cold while the start at that corner settles without
+ringing.
+
+30. Slow drift after the start-up lets go
+=========================================
+
+After the kick was released, Vref at tt crept by 1.3 mV over 200 us. The
+kick mirror gate kd has no path to ground but its own diode, so its current
+decays slowly and keeps pulling pm and pg. MKR now shorts kd to ground
+while kick_n is high, and Vref settles within 0.1 mV by 80 us. The pg kick
+is three times the pm kick (MKG 3/16), which brings the start at ss and
+-40 C from 186 us to about 80 us. The trim bench's starts settle for 190 us
+instead of 60 us, since the part now needs about 80 us.
+
+31. Transient operating point at tt and -40 C
+=============================================
+
+With the new amplifier the transient operating point (optran) of the
+oppoint bench at tt and -40 C landed on Vref = 1.66 V with e2 at -0.85 V
+and b at -1.21 V, and later stopped on arithmetic overflow in the
+res_xhigh_po bodies. The same corner starts cleanly from a supply ramp in
+the transient, so the state is a false solution of the behavioural
+resistors and not a second state of the circuit. The oppoint bench and the
+psrr figure now read the end of a real start. The tap switch resistance is
+taken from a 50 nA step into P, because a 1 uA step drove the switch at ss
+and -40 C out of its linear region (347 kOhm against 6.9 kOhm).
+
+32. Trim point at ss, 1.62 V and 125 C stops at the ramp
+========================================================
+
+The trim bench at ss_cold stopped at its 125 C point with a timestep too
+small on vsup#branch at 1.00005 us, the start of the supply ramp, as in
+notes 7 and 15. The startup bench at the same corner and temperature runs.
+The trim rows at ss_cold are not measured with the folded-cascode amplifier
+yet. At tt the trim bench gives 598.99 to 599.48 mV and 32.4 ppm/C, and at
+ff_hot 598.51 to 599.01 mV and 28.1 ppm/C.

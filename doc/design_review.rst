@@ -53,10 +53,11 @@ reported in the README and, where a row misses, in ``signoff/pending``.
      - With pg near ground, ripple on the mirror Vsg reaches Vref with a gain
        of 3.4, and the loop allows only 28 to 31 dB at 1 kHz.
      - Serious
-     - pg follows vdd through a lvt diode load, and 2 pF from vdd to d1
-       cancels the Miller injection (51 dB at tt, 34 dB without it).
-     - psrr_1khz, pg_follow_db (psrr)
-     - Open: 60.4 dB at tt, 34.5 dB at ss_cold (pending)
+     - pfet common-source second stage (MQ) from vdd, CC from pg to x1 on
+       the pfet load mirror, so pg follows vdd by construction (see CR3).
+     - psrr_1khz, psrr_margin (psrr, 1 kHz transient), pg_follow_db
+     - Covered by psrr: 56.2, 47.8 and 59.2 dB at tt, ss_cold and ff_hot.
+       The AC sweep at ss_cold disagrees (design note 29)
    * - DR4
      - A tap switch at ss_cold has 0.84 V of drive. Its Ron puts a pole in the
        P input alone and the margin falls below 50 deg.
@@ -87,7 +88,7 @@ reported in the README and, where a row misses, in ``signoff/pending``.
      - Offset target 0.5 mV sigma, an XTI line in the error budget, yield from
        long model populations.
      - tc_trimmed_mismatch, amp_offset_sigma (amp), yield run
-     - Open. Offset 1.45 mV sigma (amp bench); 3 of 30 samples above 100 ppm/C; no yield run.
+     - Open. Offset 0.97 mV sigma (amp bench, folded-cascode amplifier); the TC over samples (3 of 30 above 100 ppm/C) is from the first cut; no yield run.
    * - DR7
      - ngspice drops the res_xhigh_po TC (tc1 -2.47e-3 /K, tc2 2.7e-6), so a
        design tuned in simulation is near 55 ppm/C in silicon.
@@ -112,6 +113,41 @@ reported in the README and, where a row misses, in ``signoff/pending``.
        takes the systematic offset from the amp bench.
      - model_agreement
      - Open. No model or model bench yet.
+   * - CR1
+     - At fs, 1.62 V and 125 C the input pair sat at 54 and 73 mV of Vsd
+       and Vref rose to 649 mV. The headroom rows ran only at tt and ss_cold.
+     - Serious
+     - Folded-cascode first stage. The pair drains into nb sinks under wide
+       cascodes on nb, so its drains sit near 0.15 V at every corner.
+     - op_pair_headroom (150 mV), op_sink_headroom, op_tail_headroom
+       (oppoint, every corner at -40 and 125 C)
+     - Covered by oppoint: pair Vsd 328 mV or more (ff_hot, 125 C), sinks
+       123 mV or more and tail 290 mV or more (ss_cold, -40 C)
+   * - CR2
+     - The transient operating point of the psrr bench at ff_hot landed on
+       Vref = 1.82 V with the R1 string below ground, and a figure was
+       printed from it.
+     - Serious
+     - psrr, loop, oppoint, amp and linestep check Vref (0.3 to 0.9 V), e2
+       above 0.2 V, b above e2 and kick_n released, and otherwise stop with
+       an error, which signoff counts as a run with no value. The amplifier
+       no longer stalls at ff_hot (design note 28). The psrr figure and the
+       oppoint figures come from the end of a real start, because the
+       transient operating point still landed on the R1 string below ground
+       at tt and -40 C. The AC sweeps (psrr curve, loop) still use it.
+     - The benches themselves
+     - Covered: every corner and end starts into the working state in
+       psrr, oppoint, loop, amp and linestep
+   * - CR3
+     - The Miller capacitor tied pg to a ground-referenced x1. 34.5 dB at
+       1 kHz at ss_cold rested on the CF window, and a 1 us step of 0.36 V
+       moved Vref by +344/-407 mV.
+     - Serious
+     - CF removed. x1 sits on a pfet load mirror, MQ is a pfet from vdd and
+       CC (6 pF) with RZ runs from pg to x1.
+     - psrr_margin, line_step (linestep), phase_margin (loop)
+     - Line step 6.1 mV at ss_cold. Phase margin 84, 87 and 78 deg at tt,
+       ss_cold and ff_hot
    * - SR1
      - After power-down the cascode gate pc stays at vdd and the reference
        never restarts.
