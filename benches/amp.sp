@@ -6,7 +6,7 @@ unaref error-amplifier offset in operation
 .include benches/common_pins.spice
 
 * 10 us supply ramp from 1 us
-vsup   supply 0 pwl(0 0 1u 0 11u {vdd})
+vsup   supply 0 pwl(0 1m 1u 1m 11u {vdd})
 xref   vdd 0 vref pd trim0 trim1 trim2 trim3 trim4 unaref
 cload  vref 0 1p
 

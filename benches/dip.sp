@@ -5,7 +5,7 @@ unaref supply dip to 0.6 V while running
 .include build/spice/unaref_top.spice
 .include benches/common_pins.spice
 
-vsup   supply 0 pwl(0 0 1u 0 11u {vdd} 300u {vdd} 310u 0.6 360u 0.6 1.36m {vdd})
+vsup   supply 0 pwl(0 1m 1u 1m 11u {vdd} 300u {vdd} 310u 0.6 360u 0.6 1.36m {vdd})
 xref   vdd 0 vref pd trim0 trim1 trim2 trim3 trim4 unaref
 cload  vref 0 1p
 

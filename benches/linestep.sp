@@ -7,7 +7,7 @@ unaref line step 1.62 to 1.98 V in 1 us
 
 * Ramp from 1 us to 1.62 V, settle until 300 us, step up at 300 us and back
 * at 500 us, each edge 1 us long.
-vsup   supply 0 pwl(0 0 1u 0 11u 1.62 300u 1.62 301u 1.98 500u 1.98 501u 1.62 700u 1.62)
+vsup   supply 0 pwl(0 1m 1u 1m 11u 1.62 300u 1.62 301u 1.98 500u 1.98 501u 1.62 700u 1.62)
 xref   vdd 0 vref pd trim0 trim1 trim2 trim3 trim4 unaref
 cload  vref 0 1p
 

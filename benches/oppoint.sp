@@ -7,7 +7,7 @@ unaref operating point and headroom
 
 * Ramp from 1 us. 50 nA into P from 300 us gives the tap switch resistance;
 * at ss and -40 C the switch is near threshold, and 1 uA read 347 kOhm.
-vsup   supply 0 pwl(0 0 1u 0 11u {vdd})
+vsup   supply 0 pwl(0 1m 1u 1m 11u {vdd})
 xref   vdd 0 vref pd trim0 trim1 trim2 trim3 trim4 unaref
 cload  vref 0 1p
 itap   0 xref.p pwl(0 0 300u 0 301u 50n)

@@ -6,11 +6,11 @@ unaref supply rejection at 1 kHz
 .include benches/common_pins.spice
 
 * Operating points see vsup alone, because vramp and vrip are zero at t = 0.
-* In the transient vramp removes the supply within 1 ns, holds it at zero
+* In the transient vramp takes the supply to 1 mV within 1 ns, holds it there
 * for 20 us and ramps it back in 10 us, and vrip adds 10 mV of 1 kHz ripple
 * from 320 us.
 vsup   supply ramp   dc {vdd} ac 1
-vramp  ramp   ripple pwl(0 0 1n {-vdd} 20u {-vdd} 30u 0)
+vramp  ramp   ripple pwl(0 0 1n {0.001-vdd} 20u {0.001-vdd} 30u 0)
 vrip   ripple 0      sin(0 0.01 1k 320u)
 xref   vdd 0 vref pd trim0 trim1 trim2 trim3 trim4 unaref
 cload  vref 0 1p

@@ -7,7 +7,7 @@ unaref start-up on a 1 ms supply ramp
 
 * The first 0.3 V come in 10 us: a slower start stops ngspice at 125 C with a
 * timestep too small on vsup at 1 us. Nothing in the part conducts below 0.3 V.
-vsup   supply 0 pwl(0 0 1u 0 11u 0.3 1.011m {vdd})
+vsup   supply 0 pwl(0 1m 1u 1m 11u 0.3 1.011m {vdd})
 xref   vdd 0 vref pd trim0 trim1 trim2 trim3 trim4 unaref
 cload  vref 0 1p
 

@@ -5,9 +5,9 @@ unaref start-up after a 10 us supply ramp
 .include build/spice/unaref_top.spice
 .include benches/common_pins.spice
 
-* The ramp starts at 1 us: a ramp from t = 0 stops ngspice at 125 C with
-* a timestep too small on vdd.
-vsup   supply 0 pwl(0 0 1u 0 11u {vdd})
+* The ramp starts at 1 us from 1 mV: a ramp from t = 0, or from exactly
+* zero, stops ngspice at 125 C with a timestep too small.
+vsup   supply 0 pwl(0 1m 1u 1m 11u {vdd})
 xref   vdd 0 vref pd trim0 trim1 trim2 trim3 trim4 unaref
 cload  vref 0 1p
 

@@ -6,7 +6,7 @@ unaref supply current, power-down and restart
 * then restart until 900 us.
 .include build/spice/unaref_top.spice
 
-vsup   supply 0 pwl(0 0 1u 0 11u {vdd})
+vsup   supply 0 pwl(0 1m 1u 1m 11u {vdd})
 rsup   supply vdd   1
 vpd    pdsrc  0     pwl(0 0 400u 0 400.01u {vdd} 500u {vdd} 500.01u 0)
 rpd    pdsrc  pd    1k

@@ -63,7 +63,7 @@ DECK = """unaref trim bench point
 .include {top}
 
 * supply ramp from 1 us, control pins through their source impedance
-vsup   supply 0 pwl(0 0 1u 0 11u {supply})
+vsup   supply 0 pwl(0 1m 1u 1m 11u {supply})
 rsup   supply vdd 1
 vpd    pdsrc  0 dc 0
 rpd    pdsrc  pd 1k
