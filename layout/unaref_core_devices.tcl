@@ -73,48 +73,48 @@ set devices {
     {R2B_17  res             2.85   75.37 r2b      {P r2b_17 M r2b_18 B vss} {}}
     {R2B_18  res             2.85   75.37 r2b      {P r2b_18 M r2b_19 B vss} {}}
     {R2B_19  res             2.85   75.37 r2b      {P r2b_19 M vss B vss} {}}
-    {R3_0    res             2.85   74.30 r3       {P vref M r3_1 B vss} {}}
-    {R3_1    res             2.85   74.30 r3       {P r3_1 M r3_2 B vss} {}}
-    {R3_2    res             2.85   74.30 r3       {P r3_2 M r3_3 B vss} {}}
-    {R3_3    res             2.85   74.30 r3       {P r3_3 M r3_4 B vss} {}}
-    {R3_4    res             2.85   74.30 r3       {P r3_4 M r3_5 B vss} {}}
-    {R3_5    res             2.85   74.30 r3       {P r3_5 M r3_6 B vss} {}}
-    {R3_6    res             2.85   74.30 r3       {P r3_6 M r3_7 B vss} {}}
-    {R3_7    res             2.85   74.30 r3       {P r3_7 M r3_8 B vss} {}}
-    {R3_8    res             2.85   74.30 r3       {P r3_8 M r3_9 B vss} {}}
-    {R3_9    res             2.85   74.30 r3       {P r3_9 M vss B vss} {}}
-    {R1S0    res             5.73    4.03 r1       {P b M t1 B vss} {code 0}}
-    {R1S1    res             5.73    3.94 r1       {P t1 M t2 B vss} {code 1}}
-    {R1S2    res             5.73    3.85 r1       {P t2 M t3 B vss} {code 2}}
-    {R1S3    res             5.73    3.77 r1       {P t3 M t4 B vss} {code 3}}
-    {R1S4    res             5.73    3.68 r1       {P t4 M t5 B vss} {code 4}}
-    {R1S5    res             5.73    3.60 r1       {P t5 M t6 B vss} {code 5}}
-    {R1S6    res             5.73    3.52 r1       {P t6 M t7 B vss} {code 6}}
-    {R1S7    res             5.73    3.45 r1       {P t7 M t8 B vss} {code 7}}
-    {R1S8    res             5.73    3.37 r1       {P t8 M t9 B vss} {code 8}}
-    {R1S9    res             5.73    3.30 r1       {P t9 M t10 B vss} {code 9}}
-    {R1S10   res             5.73    3.23 r1       {P t10 M t11 B vss} {code 10}}
-    {R1S11   res             5.73    3.17 r1       {P t11 M t12 B vss} {code 11}}
-    {R1S12   res             5.73    3.10 r1       {P t12 M t13 B vss} {code 12}}
-    {R1S13   res             5.73    3.04 r1       {P t13 M t14 B vss} {code 13}}
-    {R1S14   res             5.73    2.98 r1       {P t14 M t15 B vss} {code 14}}
-    {R1S15   res             5.73    2.92 r1       {P t15 M t16 B vss} {code 15}}
-    {R1S16   res             5.73    2.86 r1       {P t16 M t17 B vss} {code 16}}
-    {R1S17   res             5.73    2.80 r1       {P t17 M t18 B vss} {code 17}}
-    {R1S18   res             5.73    2.75 r1       {P t18 M t19 B vss} {code 18}}
-    {R1S19   res             5.73    2.70 r1       {P t19 M t20 B vss} {code 19}}
-    {R1S20   res             5.73    2.65 r1       {P t20 M t21 B vss} {code 20}}
-    {R1S21   res             5.73    2.60 r1       {P t21 M t22 B vss} {code 21}}
-    {R1S22   res             5.73    2.55 r1       {P t22 M t23 B vss} {code 22}}
-    {R1S23   res             5.73    2.50 r1       {P t23 M t24 B vss} {code 23}}
-    {R1S24   res             5.73    2.45 r1       {P t24 M t25 B vss} {code 24}}
-    {R1S25   res             5.73    2.41 r1       {P t25 M t26 B vss} {code 25}}
-    {R1S26   res             5.73    2.37 r1       {P t26 M t27 B vss} {code 26}}
-    {R1S27   res             5.73    2.32 r1       {P t27 M t28 B vss} {code 27}}
-    {R1S28   res             5.73    2.28 r1       {P t28 M t29 B vss} {code 28}}
-    {R1S29   res             5.73    2.24 r1       {P t29 M t30 B vss} {code 29}}
-    {R1S30   res             5.73    2.20 r1       {P t30 M t31 B vss} {code 30}}
-    {R1B     res             2.85  132.82 r1       {P t31 M e2 B vss} {}}
+    {R3_0    res             2.85   73.54 r3       {P vref M r3_1 B vss} {}}
+    {R3_1    res             2.85   73.54 r3       {P r3_1 M r3_2 B vss} {}}
+    {R3_2    res             2.85   73.54 r3       {P r3_2 M r3_3 B vss} {}}
+    {R3_3    res             2.85   73.54 r3       {P r3_3 M r3_4 B vss} {}}
+    {R3_4    res             2.85   73.54 r3       {P r3_4 M r3_5 B vss} {}}
+    {R3_5    res             2.85   73.54 r3       {P r3_5 M r3_6 B vss} {}}
+    {R3_6    res             2.85   73.54 r3       {P r3_6 M r3_7 B vss} {}}
+    {R3_7    res             2.85   73.54 r3       {P r3_7 M r3_8 B vss} {}}
+    {R3_8    res             2.85   73.54 r3       {P r3_8 M r3_9 B vss} {}}
+    {R3_9    res             2.85   73.54 r3       {P r3_9 M vss B vss} {}}
+    {R1S0    res             5.73    3.89 r1       {P b M t1 B vss} {code 0}}
+    {R1S1    res             5.73    3.80 r1       {P t1 M t2 B vss} {code 1}}
+    {R1S2    res             5.73    3.71 r1       {P t2 M t3 B vss} {code 2}}
+    {R1S3    res             5.73    3.63 r1       {P t3 M t4 B vss} {code 3}}
+    {R1S4    res             5.73    3.55 r1       {P t4 M t5 B vss} {code 4}}
+    {R1S5    res             5.73    3.47 r1       {P t5 M t6 B vss} {code 5}}
+    {R1S6    res             5.73    3.40 r1       {P t6 M t7 B vss} {code 6}}
+    {R1S7    res             5.73    3.33 r1       {P t7 M t8 B vss} {code 7}}
+    {R1S8    res             5.73    3.26 r1       {P t8 M t9 B vss} {code 8}}
+    {R1S9    res             5.73    3.19 r1       {P t9 M t10 B vss} {code 9}}
+    {R1S10   res             5.73    3.12 r1       {P t10 M t11 B vss} {code 10}}
+    {R1S11   res             5.73    3.06 r1       {P t11 M t12 B vss} {code 11}}
+    {R1S12   res             5.73    3.00 r1       {P t12 M t13 B vss} {code 12}}
+    {R1S13   res             5.73    2.94 r1       {P t13 M t14 B vss} {code 13}}
+    {R1S14   res             5.73    2.88 r1       {P t14 M t15 B vss} {code 14}}
+    {R1S15   res             5.73    2.82 r1       {P t15 M t16 B vss} {code 15}}
+    {R1S16   res             5.73    2.77 r1       {P t16 M t17 B vss} {code 16}}
+    {R1S17   res             5.73    2.71 r1       {P t17 M t18 B vss} {code 17}}
+    {R1S18   res             5.73    2.66 r1       {P t18 M t19 B vss} {code 18}}
+    {R1S19   res             5.73    2.61 r1       {P t19 M t20 B vss} {code 19}}
+    {R1S20   res             5.73    2.56 r1       {P t20 M t21 B vss} {code 20}}
+    {R1S21   res             5.73    2.51 r1       {P t21 M t22 B vss} {code 21}}
+    {R1S22   res             5.73    2.47 r1       {P t22 M t23 B vss} {code 22}}
+    {R1S23   res             5.73    2.42 r1       {P t23 M t24 B vss} {code 23}}
+    {R1S24   res             5.73    2.38 r1       {P t24 M t25 B vss} {code 24}}
+    {R1S25   res             5.73    2.33 r1       {P t25 M t26 B vss} {code 25}}
+    {R1S26   res             5.73    2.29 r1       {P t26 M t27 B vss} {code 26}}
+    {R1S27   res             5.73    2.25 r1       {P t27 M t28 B vss} {code 27}}
+    {R1S28   res             5.73    2.21 r1       {P t28 M t29 B vss} {code 28}}
+    {R1S29   res             5.73    2.17 r1       {P t29 M t30 B vss} {code 29}}
+    {R1S30   res             5.73    2.13 r1       {P t30 M t31 B vss} {code 30}}
+    {R1B     res             2.85  129.91 r1       {P t31 M e2 B vss} {}}
     {MS0     nfet_01v8_lvt   2.00    0.15 switch   {D b G sel0 S p B vss} {code 0}}
     {MS1     nfet_01v8_lvt   2.00    0.15 switch   {D t1 G sel1 S p B vss} {code 1}}
     {MS2     nfet_01v8_lvt   2.00    0.15 switch   {D t2 G sel2 S p B vss} {code 2}}

@@ -21,7 +21,7 @@ from dataclasses import dataclass, field
 # Design values
 # ------------------------------------------------------------------------------
 R2_OHM        = 1.08e6     # CTAT resistor, Vbe1/R2 near 0.6 uA
-R3_OHM        = 532.3e3    # R3/R2 = 0.4929, between the flattest kit and silicon TC
+R3_OHM        = 526.9e3    # R3/R2 = 0.4879, between the flattest kit and silicon TC
 VBE1_V        = 0.6641     # Q1 emitter at 27 C, tt, from the core bench
 VT_V          = 0.025865   # kT/q at 27 C
 SIM_SCALE     = 1.0043     # simulated over first-order Vref at code 16
@@ -36,7 +36,7 @@ KIT_WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
 W_MATCH_UM    = 2.85       # R2a, R2b, R3, R1B: 0.07 % matching over the whole of R2
 W_TAP_UM      = 5.73       # wide and long enough that Newton steps never reach the voltage where the model turns negative
 R2_SEGMENTS   = 20         # 54 kOhm each, the pitch of the interleaved layout
-R3_SEGMENTS   = 10         # 53.2 kOhm each, nearly the R2 segment, so heads scale alike
+R3_SEGMENTS   = 10         # 52.7 kOhm each, nearly the R2 segment, so heads scale alike
 
 # mirror legs: two parallel stacks of two 4/20 in series, W/L of 8/40 at each leg
 MIRROR_W_UM   = 4.0
@@ -147,7 +147,7 @@ def devices():
     # ctat and output resistors
     found += resistor_chain("R2A", "a", "vss", R2_OHM, R2_SEGMENTS, W_MATCH_UM, "r2a", "20 x 54 kOhm: Vbe1/R2")
     found += resistor_chain("R2B", "b", "vss", R2_OHM, R2_SEGMENTS, W_MATCH_UM, "r2b", "20 x 54 kOhm: matches R2A")
-    found += resistor_chain("R3", "vref", "vss", R3_OHM, R3_SEGMENTS, W_MATCH_UM, "r3", "10 x 53.2 kOhm: R3/R2 centred between kit and silicon TC")
+    found += resistor_chain("R3", "vref", "vss", R3_OHM, R3_SEGMENTS, W_MATCH_UM, "r3", "10 x 52.7 kOhm: R3/R2 centred between kit and silicon TC")
 
     # r1 tap string, code 0 at node b
     taps = ["b"] + [f"t{code}" for code in range(1, CODES)]

@@ -327,38 +327,38 @@ N 1020 -440 1020 -400 {lab=vref}
 N 1020 -400 1020 -330 {lab=vref}
 N 1020 -400 1220 -400 {lab=vref}
 C {lab_pin.sym} 1220 -400 0 1 {name=l77 sig_type=std_logic lab=vref}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1020 -300 0 0 {name=R3_0 L=74.2964 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
-T {10 x 53.2 kOhm: R3/R2 centred between kit and silicon TC} 1060 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1020 -300 0 0 {name=R3_0 L=73.5421 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+T {10 x 52.7 kOhm: R3/R2 centred between kit and silicon TC} 1060 -310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 -300 0 0 {name=l78 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1020 -230 0 0 {name=R3_1 L=74.2964 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1020 -230 0 0 {name=R3_1 L=73.5421 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -230 0 0 {name=l79 sig_type=std_logic lab=vss}
 N 1020 -270 1020 -260 {lab=r3_1}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1020 -160 0 0 {name=R3_2 L=74.2964 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1020 -160 0 0 {name=R3_2 L=73.5421 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -160 0 0 {name=l80 sig_type=std_logic lab=vss}
 N 1020 -200 1020 -190 {lab=r3_2}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1020 -90 0 0 {name=R3_3 L=74.2964 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1020 -90 0 0 {name=R3_3 L=73.5421 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -90 0 0 {name=l81 sig_type=std_logic lab=vss}
 N 1020 -130 1020 -120 {lab=r3_3}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1020 -20 0 0 {name=R3_4 L=74.2964 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1020 -20 0 0 {name=R3_4 L=73.5421 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -20 0 0 {name=l82 sig_type=std_logic lab=vss}
 N 1020 -60 1020 -50 {lab=r3_4}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1100 -300 0 0 {name=R3_5 L=74.2964 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1100 -300 0 0 {name=R3_5 L=73.5421 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1080 -300 0 0 {name=l83 sig_type=std_logic lab=vss}
 N 1020 10 1020 30 {lab=r3_5}
 N 1020 30 1060 30 {lab=r3_5}
 N 1060 30 1060 -350 {lab=r3_5}
 N 1060 -350 1100 -350 {lab=r3_5}
 N 1100 -350 1100 -330 {lab=r3_5}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1100 -230 0 0 {name=R3_6 L=74.2964 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1100 -230 0 0 {name=R3_6 L=73.5421 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1080 -230 0 0 {name=l84 sig_type=std_logic lab=vss}
 N 1100 -270 1100 -260 {lab=r3_6}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1100 -160 0 0 {name=R3_7 L=74.2964 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1100 -160 0 0 {name=R3_7 L=73.5421 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1080 -160 0 0 {name=l85 sig_type=std_logic lab=vss}
 N 1100 -200 1100 -190 {lab=r3_7}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1100 -90 0 0 {name=R3_8 L=74.2964 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1100 -90 0 0 {name=R3_8 L=73.5421 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1080 -90 0 0 {name=l86 sig_type=std_logic lab=vss}
 N 1100 -130 1100 -120 {lab=r3_8}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1100 -20 0 0 {name=R3_9 L=74.2964 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1100 -20 0 0 {name=R3_9 L=73.5421 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1080 -20 0 0 {name=l87 sig_type=std_logic lab=vss}
 N 1100 -60 1100 -50 {lab=r3_9}
 C {lab_pin.sym} 1100 10 0 1 {name=l88 sig_type=std_logic lab=vss}
@@ -415,102 +415,102 @@ C {lab_pin.sym} 1400 400 0 0 {name=l90 sig_type=std_logic lab=vss}
 N 1400 400 2500 400 {lab=vss}
 C {lab_pin.sym} -100 400 0 0 {name=l91 sig_type=std_logic lab=vss}
 N -100 400 200 400 {lab=vss}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 600 0 0 {name=R1S0 L=4.0333 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
-T {1454 Ohm: one 3 mV step} 1540 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 600 0 0 {name=R1S0 L=3.8874 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+T {1403 Ohm: one 3 mV step} 1540 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1480 600 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 700 0 0 {name=R1S1 L=3.9409 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 700 0 0 {name=R1S1 L=3.7993 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 700 0 0 {name=l93 sig_type=std_logic lab=vss}
 N 1500 630 1500 670 {lab=t1}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 800 0 0 {name=R1S2 L=3.8516 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 800 0 0 {name=R1S2 L=3.7141 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 800 0 0 {name=l94 sig_type=std_logic lab=vss}
 N 1500 730 1500 770 {lab=t2}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 900 0 0 {name=R1S3 L=3.7653 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 900 0 0 {name=R1S3 L=3.6316 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 900 0 0 {name=l95 sig_type=std_logic lab=vss}
 N 1500 830 1500 870 {lab=t3}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 1000 0 0 {name=R1S4 L=3.6818 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 1000 0 0 {name=R1S4 L=3.5518 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 1000 0 0 {name=l96 sig_type=std_logic lab=vss}
 N 1500 930 1500 970 {lab=t4}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 1100 0 0 {name=R1S5 L=3.6009 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 1100 0 0 {name=R1S5 L=3.4746 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 1100 0 0 {name=l97 sig_type=std_logic lab=vss}
 N 1500 1030 1500 1070 {lab=t5}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 1200 0 0 {name=R1S6 L=3.5227 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 1200 0 0 {name=R1S6 L=3.3998 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 1200 0 0 {name=l98 sig_type=std_logic lab=vss}
 N 1500 1130 1500 1170 {lab=t6}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 1300 0 0 {name=R1S7 L=3.4469 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 1300 0 0 {name=R1S7 L=3.3273 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 1300 0 0 {name=l99 sig_type=std_logic lab=vss}
 N 1500 1230 1500 1270 {lab=t7}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 1400 0 0 {name=R1S8 L=3.3735 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 1400 0 0 {name=R1S8 L=3.2571 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 1400 0 0 {name=l100 sig_type=std_logic lab=vss}
 N 1500 1330 1500 1370 {lab=t8}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 1500 0 0 {name=R1S9 L=3.3023 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 1500 0 0 {name=R1S9 L=3.1890 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 1500 0 0 {name=l101 sig_type=std_logic lab=vss}
 N 1500 1430 1500 1470 {lab=t9}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 1600 0 0 {name=R1S10 L=3.2333 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 1600 0 0 {name=R1S10 L=3.1230 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 1600 0 0 {name=l102 sig_type=std_logic lab=vss}
 N 1500 1530 1500 1570 {lab=t10}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 1700 0 0 {name=R1S11 L=3.1664 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 1700 0 0 {name=R1S11 L=3.0590 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 1700 0 0 {name=l103 sig_type=std_logic lab=vss}
 N 1500 1630 1500 1670 {lab=t11}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 1800 0 0 {name=R1S12 L=3.1015 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 1800 0 0 {name=R1S12 L=2.9968 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 1800 0 0 {name=l104 sig_type=std_logic lab=vss}
 N 1500 1730 1500 1770 {lab=t12}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 1900 0 0 {name=R1S13 L=3.0385 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 1900 0 0 {name=R1S13 L=2.9365 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 1900 0 0 {name=l105 sig_type=std_logic lab=vss}
 N 1500 1830 1500 1870 {lab=t13}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 2000 0 0 {name=R1S14 L=2.9774 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 2000 0 0 {name=R1S14 L=2.8779 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 2000 0 0 {name=l106 sig_type=std_logic lab=vss}
 N 1500 1930 1500 1970 {lab=t14}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 2100 0 0 {name=R1S15 L=2.9181 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 2100 0 0 {name=R1S15 L=2.8210 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 2100 0 0 {name=l107 sig_type=std_logic lab=vss}
 N 1500 2030 1500 2070 {lab=t15}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 2200 0 0 {name=R1S16 L=2.8604 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 2200 0 0 {name=R1S16 L=2.7658 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 2200 0 0 {name=l108 sig_type=std_logic lab=vss}
 N 1500 2130 1500 2170 {lab=t16}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 2300 0 0 {name=R1S17 L=2.8045 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 2300 0 0 {name=R1S17 L=2.7121 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 2300 0 0 {name=l109 sig_type=std_logic lab=vss}
 N 1500 2230 1500 2270 {lab=t17}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 2400 0 0 {name=R1S18 L=2.7500 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 2400 0 0 {name=R1S18 L=2.6599 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 2400 0 0 {name=l110 sig_type=std_logic lab=vss}
 N 1500 2330 1500 2370 {lab=t18}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 2500 0 0 {name=R1S19 L=2.6971 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 2500 0 0 {name=R1S19 L=2.6091 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 2500 0 0 {name=l111 sig_type=std_logic lab=vss}
 N 1500 2430 1500 2470 {lab=t19}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 2600 0 0 {name=R1S20 L=2.6457 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 2600 0 0 {name=R1S20 L=2.5598 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 2600 0 0 {name=l112 sig_type=std_logic lab=vss}
 N 1500 2530 1500 2570 {lab=t20}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 2700 0 0 {name=R1S21 L=2.5957 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 2700 0 0 {name=R1S21 L=2.5118 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 2700 0 0 {name=l113 sig_type=std_logic lab=vss}
 N 1500 2630 1500 2670 {lab=t21}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 2800 0 0 {name=R1S22 L=2.5471 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 2800 0 0 {name=R1S22 L=2.4651 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 2800 0 0 {name=l114 sig_type=std_logic lab=vss}
 N 1500 2730 1500 2770 {lab=t22}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 2900 0 0 {name=R1S23 L=2.4997 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 2900 0 0 {name=R1S23 L=2.4196 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 2900 0 0 {name=l115 sig_type=std_logic lab=vss}
 N 1500 2830 1500 2870 {lab=t23}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 3000 0 0 {name=R1S24 L=2.4536 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 3000 0 0 {name=R1S24 L=2.3753 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 3000 0 0 {name=l116 sig_type=std_logic lab=vss}
 N 1500 2930 1500 2970 {lab=t24}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 3100 0 0 {name=R1S25 L=2.4088 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 3100 0 0 {name=R1S25 L=2.3322 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 3100 0 0 {name=l117 sig_type=std_logic lab=vss}
 N 1500 3030 1500 3070 {lab=t25}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 3200 0 0 {name=R1S26 L=2.3651 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 3200 0 0 {name=R1S26 L=2.2902 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 3200 0 0 {name=l118 sig_type=std_logic lab=vss}
 N 1500 3130 1500 3170 {lab=t26}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 3300 0 0 {name=R1S27 L=2.3226 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 3300 0 0 {name=R1S27 L=2.2494 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 3300 0 0 {name=l119 sig_type=std_logic lab=vss}
 N 1500 3230 1500 3270 {lab=t27}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 3400 0 0 {name=R1S28 L=2.2811 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 3400 0 0 {name=R1S28 L=2.2095 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 3400 0 0 {name=l120 sig_type=std_logic lab=vss}
 N 1500 3330 1500 3370 {lab=t28}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 3500 0 0 {name=R1S29 L=2.2407 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 3500 0 0 {name=R1S29 L=2.1707 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 3500 0 0 {name=l121 sig_type=std_logic lab=vss}
 N 1500 3430 1500 3470 {lab=t29}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 3600 0 0 {name=R1S30 L=2.2014 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1500 3600 0 0 {name=R1S30 L=2.1328 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 3600 0 0 {name=l122 sig_type=std_logic lab=vss}
 N 1500 3530 1500 3570 {lab=t30}
 C {lab_pin.sym} 1500 570 0 1 {name=l123 sig_type=std_logic lab=b}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1500 3700 0 0 {name=R1B L=132.8246 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
-T {95126 Ohm: R1 below code 31} 1540 3690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1500 3700 0 0 {name=R1B L=129.9146 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+T {93043 Ohm: R1 below code 31} 1540 3690 0 0 0.2 0.2 {}
 N 1500 3630 1500 3670 {lab=t31}
 C {lab_pin.sym} 1480 3700 0 0 {name=l124 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1500 3730 0 1 {name=l125 sig_type=std_logic lab=e2}
