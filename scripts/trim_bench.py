@@ -33,14 +33,14 @@ TARGET_V   = 0.600
 SUPPLIES_V = (1.62, 1.8, 1.98)
 TEMP_START = -40
 TEMP_STOP  = 125
-TEMPS      = (-40, -20, 0, 20, 27, 45, 70, 95, 125)
+TEMPS      = (-40, -10, 27, 50, 75, 100, 125)
 STEP_V     = 0.003
-STEP_S     = "0.25u"
+STEP_S     = "0.5u"
 STOP_S     = "130u"
 LATE_S     = "120u"
 LONG_STOP  = "300u"
 LONG_LATE  = "290u"
-RETRY_STEP = "0.1u"
+RETRY_STEP = "0.2u"
 DRIFT_MV   = 0.1
 TIMEOUT_S  = 1800
 
