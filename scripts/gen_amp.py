@@ -27,8 +27,8 @@ groups = [
   "8/2 on nb: wide, so f1 and f2 sit near 0.2 V and the pair keeps its Vsd hot"),
  ("pfet load mirror", stack("MP1", "pm", "pm", "vdd", "vdd", "pfet_01v8_lvt", 4, 20, 2) + stack("MP2", "x1", "pm", "vdd", "vdd", "pfet_01v8_lvt", 4, 20, 2),
   "2 x 4/20 in series: x1 is referred to vdd, strong inversion for the offset"),
- ("second stage", [fet("MQ", "out", "x1", "vdd", "vdd", "pfet_01v8_lvt", 4, 8), fet("MN2", "out", "nb", "vss", "vss", "nfet_01v8", 2, 16)],
-  "4/8 lvt near the density of the pg mirror, so x1 sits near pg at every corner and MQ still conducts while the loop rises. A standard-Vt MQ is off on the way up and pg undershoots by 0.13 V before it turns on (1.1 V peak). 2/16 sink at twice the nb leg"),
+ ("second stage", [fet("MQ", "out", "x1", "vdd", "vdd", "pfet_01v8_lvt", 8, 8), fet("MN2", "out", "nb", "vss", "vss", "nfet_01v8", 2, 16)],
+  "8/8 lvt, so MQ tracks the lvt pg mirror and still conducts while the loop rises (x1 about 0.3 V above pg). A standard-Vt MQ is off on the way up and pg undershoots by 0.13 V before it turns on (1.1 V peak). 2/16 sink at twice the nb leg"),
  ("start-up kick", stack("MK", "kd", "kick_n", "vdd", "vdd", "pfet_01v8", 0.42, 20, 4) +
    [fet("MKN", "kd", "kd", "vss", "vss", "nfet_01v8", 1, 16), fet("MKP", "pm", "kd", "vss", "vss", "nfet_01v8", 1, 16),
     fet("MKG", "out", "kd", "vss", "vss", "nfet_01v8", 3, 16), fet("MPD", "kd", "pd", "vss", "vss", "nfet_01v8", 1, 0.5),

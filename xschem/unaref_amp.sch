@@ -92,7 +92,7 @@ C {lab_pin.sym} 4220 -370 0 1 {name=l51 sig_type=std_logic lab=mp21}
 C {lab_pin.sym} 4220 -400 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {2 x 4/20 in series: x1 is referred to vdd, strong inversion for the offset} 3600 -300 0 0 0.2 0.2 {}
 T {second stage} 4500 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4500 -400 0 0 {name=MQ L=8 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4500 -400 0 0 {name=MQ L=8 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4520 -430 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4480 -400 0 0 {name=l54 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 4520 -370 0 1 {name=l55 sig_type=std_logic lab=out}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 4720 -430 0 1 {name=l57 sig_type=std_logic lab=out}
 C {lab_pin.sym} 4680 -400 0 0 {name=l58 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 4720 -370 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4720 -400 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {4/8 lvt near the density of the pg mirror, so x1 sits near pg at every corner and MQ still conducts while the loop rises. A standard-Vt MQ is off on the way up and pg undershoots by 0.13 V before it turns on (1.1 V peak). 2/16 sink at twice the nb leg} 4500 -300 0 0 0.2 0.2 {}
+T {8/8 lvt, so MQ tracks the lvt pg mirror and still conducts while the loop rises (x1 about 0.3 V above pg). A standard-Vt MQ is off on the way up and pg undershoots by 0.13 V before it turns on (1.1 V peak). 2/16 sink at twice the nb leg} 4500 -300 0 0 0.2 0.2 {}
 T {start-up kick} 5400 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5400 -400 0 0 {name=MKA L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5420 -430 0 1 {name=l61 sig_type=std_logic lab=mk1}
