@@ -6,7 +6,7 @@ S {}
 E {}
 T {unaref_start: start-up with its own bias, kick and node A push} -1700 -760 0 0 0.4 0.4 {}
 T {A bias from a resistor to vdd runs a comparator and a current detector that work with the core at zero current.
-While the core carries less than about 4 times the bias current, kick_n pushes the amplifier and pc is pulled low.
+While the core carries less than about 8 times the bias current, kick_n pushes the amplifier and pc is pulled low.
 While node A lies above rr (0.97 I R2), a small current into node A carries the loop through the state with both PNPs off.} -1700 -720 0 0 0.2 0.2 {}
 C {iopin.sym} -1700 -620 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -1700 -600 0 0 {name=p_vss lab=vss}
@@ -282,15 +282,15 @@ T {nfet switch like the copy switch in the A path: at low
 supply, while that switch is off, node A cannot be pushed
 above vdd less one threshold} 180 130 0 0 0.2 0.2 {}
 T {kick while the core current is low} 380 -340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -200 0 0 {name=MZ1 L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -200 0 0 {name=MZ1 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 400 -200 0 0 {name=l89 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 440 -230 0 1 {name=l90 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 -200 0 1 {name=l91 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -120 0 0 {name=MZ2 L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -120 0 0 {name=MZ2 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 -120 0 1 {name=l92 sig_type=std_logic lab=vdd}
 N 400 -200 400 -120 {lab=pg}
 N 440 -170 440 -150 {}
-T {two 1/20: I/8, no cascode} 300 -300 0 0 0.2 0.2 {}
+T {two 0.5/20: I/16, no cascode} 300 -300 0 0 0.2 0.2 {}
 N 440 -90 440 -60 {lab=kx}
 N 440 -60 440 -30 {lab=kx}
 N 440 -60 520 -60 {lab=kx}
@@ -299,8 +299,10 @@ C {lab_pin.sym} 400 0 0 0 {name=l93 sig_type=std_logic lab=nbs}
 C {lab_pin.sym} 440 30 0 1 {name=l94 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 0 0 1 {name=l95 sig_type=std_logic lab=vss}
 T {8/4 sinks half the bias current: kx is low
-until the core carries about 4 times the bias
-current, 10 to 20 % of its working current} 380 60 0 0 0.2 0.2 {}
+until the core carries about 8 times the bias
+current, 20 to 40 % of its working current.
+Below that the amplifier, biased from the core,
+is too weak to lift the loop in time at ss, -40 C} 380 60 0 0 0.2 0.2 {}
 N 520 -200 520 -60 {lab=kx}
 N 520 -60 520 0 {lab=kx}
 N 520 -200 540 -200 {lab=kx}
