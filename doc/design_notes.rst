@@ -402,3 +402,44 @@ notes 7 and 15. The startup bench at the same corner and temperature runs.
 The trim rows at ss_cold are not measured with the folded-cascode amplifier
 yet. At tt the trim bench gives 598.99 to 599.48 mV and 32.4 ppm/C, and at
 ff_hot 598.51 to 599.01 mV and 28.1 ppm/C.
+
+33. Start-up overshoot from a second stage that winds up off
+=============================================================
+
+With a standard-Vt MQ (16/4) Vref rose to 1110 mV at tt and -40 C after the
+supply ramp and to 970 mV after pd was released. On the way up node A lies
+above P, so the first stage drives x1 high and x1 follows pg through CC. MQ
+then sits at a Vsg of about 0.7 V, well under its threshold at -40 C, and MN2
+pulls pg down unopposed with a current that grows with the core current.
+When P crosses A, x1 must slew about 0.2 V below pg at the small current of
+the first stage before MQ conducts, and pg undershoots by 0.13 V meanwhile.
+
+MQ is now an 8/8 pfet_01v8_lvt. It tracks the lvt pg mirror over corners and
+temperature and conducts while the loop rises, so the Miller loop stays
+closed and pg slews at the rate the first stage sets. Because this slows the
+rise through the low-current range, two start-up sizes were changed as well.
+The node A push stack (MJ, MJ2, MJ3) is three 1/10 instead of three 1/20,
+which doubles the push and the A - P error that drives the rise. The kick
+replica (MZ1, MZ2) is two 0.5/20 instead of two 1/20, so the kick lets go at
+about 8 times the bias current instead of 4. Below that point the amplifier,
+which is biased from the core current, was too weak to lift the loop within
+200 us at ss and -40 C (254 us).
+
+The start-up figures after the change are listed in the table below
+(startup and supply benches, 0 samples).
+
+========  ======  ==========  ==========  =========  ==========  ==========
+Corner    Temp    Peak (mV)   Settle      Final      pd peak     pd settle
+========  ======  ==========  ==========  =========  ==========  ==========
+tt        -40 C   598.6       117.3 us    597.9      601.2       56.0 us
+tt        125 C   597.8       84.9 us     592.4      599.7       74.0 us
+ss_cold   -40 C   598.0       158.8 us    598.0      598.0       98.3 us
+ss_cold   125 C   594.7       122.8 us    594.3      594.7       100.9 us
+ff_hot    -40 C   603.4       85.5 us     597.6      621.1       48.0 us
+ff_hot    125 C   605.8       85.3 us     587.2      606.1       74.1 us
+========  ======  ==========  ==========  =========  ==========  ==========
+
+The phase margin is 72.3 deg at tt, 77.9 deg at ss_cold and 65.8 deg at
+ff_hot (84.3 deg at tt before). The final value at tt and -40 C moved from
+604 mV to 598 mV because x1 now sits about 0.3 V above pg, which changes the
+drain voltage of the load mirror. The trim bench has not been rerun.
