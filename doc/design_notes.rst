@@ -441,5 +441,6 @@ ff_hot    125 C   605.8       85.3 us     587.2      606.1       74.1 us
 
 The phase margin is 72.3 deg at tt, 77.9 deg at ss_cold and 65.8 deg at
 ff_hot (84.3 deg at tt before). The final value at tt and -40 C moved from
-604 mV to 598 mV because x1 now sits about 0.3 V above pg, which changes the
-drain voltage of the load mirror. The trim bench has not been rerun.
+about 604 mV (base waveform at 150 us) to 598 mV, probably because x1 now sits
+about 0.3 V above pg and the drain voltage of the load mirror changes. The
+trim bench has not been rerun.
