@@ -42,3 +42,14 @@ RUN_DIR := $(BUILD)/run/tt
 run: netlists
 	@mkdir -p $(RUN_DIR)
 	$(PYTHON) scripts/main_run.py $(RUN_DIR) $(KIT_LIB) $(BUILD)
+
+# ------------------------------------------------------------------------------
+# Rejection curve at the three corners, for the datasheet
+# ------------------------------------------------------------------------------
+
+PSRR_OUT := $(BUILD)/psrr_ac
+
+.PHONY: psrr-plot
+psrr-plot: netlists layout
+	signoff sim signoff/unaref.toml psrr_ac --corner tt,ss_cold,ff_hot -j 3 --out $(PSRR_OUT)
+	$(PYTHON) scripts/plot_psrr.py $(PSRR_OUT)/spec/psrr_ac --out doc/img/psrr.png
