@@ -444,3 +444,59 @@ ff_hot (84.3 deg at tt before). The final value at tt and -40 C moved from
 about 604 mV (base waveform at 150 us) to 598 mV, probably because x1 now sits
 about 0.3 V above pg and the drain voltage of the load mirror changes. The
 trim bench has not been rerun.
+
+34. R3/R2 between the kit and the silicon TC
+============================================
+
+With the first-cut amplifier and R3/R2 = 0.4889 the trim bench at tt gave
+15.3 ppm/C on the kit's resistors and 54.0 ppm/C with their temperature
+coefficient restored, because the restored tc1 makes every current rise
+faster with temperature. R3/R2 = 0.4929 gave 26.4 and 25.8 ppm/C on the
+extracted core. The folded-cascode amplifier then tilted the output down by
+a further 3 mV or so over the range, to 60.7 and 16.4 ppm/C, and R3/R2 is now
+0.4879 (R3 = 526.9 kOhm), which gave 25.9 and 20.5 ppm/C before the start-up
+fix of note 33. Each figure is from
+``signoff sim signoff/unaref.toml trim --corner tt --samples 0``.
+
+35. Supply ramp from exactly zero stops ngspice at 125 C again
+==============================================================
+
+Once the extracted core and the new amplifier and start-up were joined, the
+startup, supply, oppoint, ramp and dip benches stopped at 125 C with a
+timestep too small at 1 us, the start of the supply ramp, on nodes of the
+amplifier and start-up that float while every device is off. The flat
+zero of note 7 no longer helped. Every supply source now rests at 1 mV until
+the ramp, which nothing in the part can tell from zero, and every run
+completes. The trim bench also runs a start again at a 0.2 us step if
+ngspice stops it with a timestep too small.
+
+36. PSRR transient from a false operating point at ff_hot
+=========================================================
+
+The psrr bench took its transient's operating point at the full supply and
+then removed the supply for 20 us. At ff_hot that operating point was a false
+solution with node b at 2.88 V, above the supply, and the part was still out
+of its working state at the ripple, which the bench's state check caught.
+The transient now starts from a supply of 1 mV, like every other start, and
+the AC sweep for the rejection curve (which needs the operating point at the
+full supply) is a deck of its own, benches/psrr_ac.sp.
+
+37. Trim starts still moving after 60 us
+========================================
+
+With the folded-cascode amplifier a start at -40 C took up to about 100 us
+to settle, so the trim bench's drift check (0.1 mV over the last 10 us of a
+70 us run) stopped it. A start now runs 130 us, and a start that still moves
+is run again for 300 us before the bench gives up.
+
+38. A mismatch sample that settled at 1.56 V
+============================================
+
+Before the start-up fix of note 33, sample 21 of the 30 at tt settled at
+Vref = 1.557 V at -40 C and 1.8 V in the trim bench, a real start with no
+drift. Nodes a and P sat balanced at 1.173 V, b at 1.235 V and e2 at 0.788 V,
+with pg at 0.42 V and pc at 0.14 V, so the mirror legs ran in triode. The
+cause was not found in the time available: Q1 at 1.173 V would carry several
+milliamps in the kit model, which the legs cannot supply. The mismatch
+runs after note 33 show whether the state is still reached; the README and
+the pending list give that result.

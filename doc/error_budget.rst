@@ -11,9 +11,10 @@ the R1 string below the selected tap, and mirrors the sum into R3::
    I    = Vbe1/R2 + (1 + R1hi/R2) * VT*ln(8*(1 + R1hi/R2)) / R1lo
    Vref = R3 * I
 
-R2a = R2b = 1.08 MOhm and R3 = 528 kOhm (R3/R2 = 0.4889). Code 16 taps the
-string at R1lo = 106.9 kOhm and R1hi = 19.3 kOhm and gave 600.06 mV at 27 C and
-1.8 V in a hand-run at tt. The 32 codes step by close to 3 mV and reach from
+R2a = R2b = 1.08 MOhm and R3 = 526.9 kOhm (R3/R2 = 0.4879, section 8), each
+made of equal res_xhigh_po segments 2.85 um wide. Code 16 taps the string near
+R1lo = 107 kOhm and R1hi = 19 kOhm (``scripts/gen_core.py --taps`` prints
+every tap). The 32 codes step by close to 3 mV and reach from
 48 mV below to 45 mV above the code 16 output. The budget is held against the
 rows of the unaref specification after trim: 600 ± 3 mV at 27 C from 1.62 to
 1.98 V, and a box-method TC of 100 ppm/C or less from -40 to 125 C, at every
@@ -90,10 +91,10 @@ Input pair        pfet_01v8_lvt 120/8, 960 um2      0.35 mV each, 0.50 mV the pa
 Fold sinks        nfet_01v8 2 x 4/20 in series      with the mirror, see below      low gm/I
 Load mirror       pfet_01v8_lvt 2 x 4/20 in series  0.86 mV each, at 11 /V          low gm/I
 Amplifier offset  pair, sinks and mirror            0.97 mV (30 samples)            0.5 mV
-Mirror leg        pfet_01v8_lvt 4/20, 80 um2        1.22 mV, 0.55 % at 4.5 /V       0.3 %
-R2a, R2b          W 1 um, L 509.7 um                0.21 %                          W 2 um or more
-R3                W 1 um, L 249.2 um                0.29 %                          W 2 um or more
-R1lo at code 16   R1B W 1 um and 15 segments        0.62 %                          W 2 um or more
+Mirror leg        pfet_01v8_lvt 2 x 2 of 4/20       0.61 mV, 0.27 % at 4.5 /V       0.3 %
+R2a, R2b          20 x W 2.85 um, L 75.4 um         0.07 %                          W 2 um or more
+R3                10 x W 2.85 um, L 73.3 um         0.10 %                          W 2 um or more
+R1lo at code 16   R1B W 2.85 um and 15 segments     0.25 %                          W 2 um or more
 Q1, Q2 unit       pnp_05v5_W3p40L3p40               Is 0.22 %, beta 2.5 %           kit
 ================  ================================  ==============================  ==============
 
@@ -171,8 +172,9 @@ Sum, mismatch at 2.5 sigma                           17.5 mV, 177 ppm/C   7.8 mV
 
 The simulated 1.5 mV holds two terms that the plan put lower. The betas of Q1
 and a Q2 unit differ (14.0 and 12.5 at 27 C), which moves Vbe1 - Vbe2 by
-0.20 mV and tilts the trimmed output by about 1.2 mV. R3/R2 = 0.4889, 0.7 %
-above the fitted 0.4856, takes this up with the R1hi term. The 63 tap switch
+0.20 mV and tilts the trimmed output by about 1.2 mV. The first cut's
+R3/R2 = 0.4889, 0.7 % above the fitted 0.4856, took this up with the R1hi
+term. The 63 tap switch
 junctions on the string and on node P leak about 25 pA each at 125 C and raise
 Vref by about 1.3 mV there in the hand solve, against the plan's 0.1 mV. The
 trim residual is the PTAT tilt of a code that misses 600 mV by half a step.
@@ -185,15 +187,22 @@ about 7.6 mV (77 ppm/C).
 8. Silicon estimate
 ===================
 
-ngspice drops the kit's tc1 = -1.47e-3 - 5e-7 x 2000 = -2.47e-3 /K and
-tc2 = 2.7e-6 (tnom 25 C) of the res_xhigh_po body, so the simulated currents
-are PTAT. Applied to every resistor in the hand solve, they make the emitter
-currents follow 1/R(T), and after trim Vref moves by -1.6 mV at -40 C and
-+4.1 mV at 125 C. Added to the simulated box, this gives about 5.7 mV
-(57 ppm/C) before mismatch, in line with the plan's 55 ppm/C. In the same
-solve, R3/R2 near 0.492 would put the simulated and the silicon box both near
-3.1 mV (31 ppm/C). This is a hand estimate until the model gives the silicon
-figure and sets the ratio.
+ngspice drops the kit's tc1 = -1.47e-3 - 5e-7 rs (-2.47e-3 /K at
+rs = 2000 ohm/sq) and tc2 = 2.7e-6 (tnom 25 C) of the res_xhigh_po body, so
+the simulated currents are PTAT. The trim bench therefore repeats its
+temperature sweep on a copy of the netlist in which every res_xhigh_po body
+is scaled to its value at each temperature with the corner's tc1 and tc2
+(length scaled, mult scaled inversely, so every mismatch draw is kept), and
+prints tc_silicon_ppm beside tc_ppm. The project row tc_silicon holds it to
+100 ppm/C at every corner and mismatch sample.
+
+With the first-cut amplifier and R3/R2 = 0.4889 the trim bench at tt gave
+15.3 ppm/C as the kit simulates it and 54.0 ppm/C with the resistor TC
+restored, in line with the hand estimate of 57 ppm/C. The output falls with
+temperature in the first figure and rises in the second, so R3/R2 sets the
+balance between them. It is now 0.4879 (R3 = 526.9 kOhm), where the two are
+close with the folded-cascode amplifier. The figures at each corner and over
+the samples are in the README.
 
 9. Status
 =========
