@@ -500,3 +500,19 @@ cause was not found in the time available: Q1 at 1.173 V would carry several
 milliamps in the kit model, which the legs cannot supply. The mismatch
 runs after note 33 show whether the state is still reached; the README and
 the pending list give that result.
+
+39. False states at -40 C after the start-up fix
+================================================
+
+The whole-circuit run after the start-up fix of note 33 (``signoff run
+signoff/unaref.toml`` on that commit) gave three faults, all at -40 C. Ten of
+the 30 trim samples stopped with Vref far outside any real value (3.22 V in
+sample 1), one start-up sample ended at -2.2e6 V, and at tt, -40 C the supply
+bench drew 959 uA while running and 954 uA in power-down, with the start-up
+request s stuck at the supply and Vref at 603 mV. Values above the supply
+and of megavolts are false states of the behavioural res_xhigh_po, which
+this kit's model can hold once a Newton step has taken a node far from its
+working voltage. The start-up's bias and replica resistors are 0.35 um wide
+(31.9 MOhm on a node that carries 23 to 57 nA), the only res_xhigh_po of the
+part at that width, and are the first suspect. The cause was not confirmed
+in the time available and the rows are listed in the pending list.

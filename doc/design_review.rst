@@ -37,10 +37,13 @@ reported in the README and, where a row misses, in ``signoff/pending``.
      - R3/R2 = 0.505 assumed a 1.19 V bandgap. The kit's PNP gives about
        1.234 V, so trimming to 600 mV leaves 125 ppm/C at tt.
      - Serious
-     - R3/R2 from the PNP fit (1.2357 V, ratio 0.4856), set to 0.4889
-       (R3 = 528 kOhm) where the whole circuit is flattest at 600 mV.
-     - ``make pnp``, tc_trimmed (trim)
-     - Covered by trim: 14.5 to 35.7 ppm/C at the three corners
+     - R3/R2 from the PNP fit (1.2357 V, ratio 0.4856), then set to 0.4879
+       (R3 = 526.9 kOhm) between the flattest kit and silicon TC (design
+       note 34).
+     - ``make pnp``, tc_trimmed, tc_silicon (trim)
+     - Covered by trim: 18.5 to 52.9 ppm/C as the kit simulates it and
+       33.7 to 46.0 ppm/C with the resistor TC restored, at the three
+       corners
    * - DR2
      - At 1.62 V, ss, -40 C a pfet_01v8 mirror leaves pg near 0.16 V and no
        room for the cascode gate.
@@ -56,8 +59,8 @@ reported in the README and, where a row misses, in ``signoff/pending``.
      - pfet common-source second stage (MQ) from vdd, CC from pg to x1 on
        the pfet load mirror, so pg follows vdd by construction (see CR3).
      - psrr_1khz, psrr_margin (psrr, 1 kHz transient), pg_follow_db
-     - Covered by psrr: 56.2, 47.8 and 59.2 dB at tt, ss_cold and ff_hot.
-       The AC sweep at ss_cold disagrees (design note 29)
+     - psrr_1khz covered: 55.8, 50.8 and 44.3 dB at tt, ss_cold and
+       ff_hot (1 kHz transient). psrr_margin (46 dB) open at ff_hot
    * - DR4
      - A tap switch at ss_cold has 0.84 V of drive. Its Ron puts a pole in the
        P input alone and the margin falls below 50 deg.
@@ -88,15 +91,19 @@ reported in the README and, where a row misses, in ``signoff/pending``.
      - Offset target 0.5 mV sigma, an XTI line in the error budget, yield from
        long model populations.
      - tc_trimmed_mismatch, amp_offset_sigma (amp), yield run
-     - Open. Offset 0.97 mV sigma (amp bench, folded-cascode amplifier); the TC over samples (3 of 30 above 100 ppm/C) is from the first cut; no yield run.
+     - Open. Offset 1.04 mV sigma (amp bench, 30 samples). The TC over
+       the samples reached 156.5 ppm/C before the start-up fix, and 10 of
+       30 samples gave no value after it (design notes 38 and 39). No
+       yield run.
    * - DR7
      - ngspice drops the res_xhigh_po TC (tc1 -2.47e-3 /K, tc2 2.7e-6), so a
        design tuned in simulation is near 55 ppm/C in silicon.
      - Moderate
      - The error budget uses the kit's tc1 and tc2. The model carries the
        resistor TC and gives the silicon figure.
-     - The model's silicon TC figure
-     - Open. No model yet, hand estimate only.
+     - tc_silicon, tc_silicon_mismatch (trim); the model's figure later
+     - Covered on transistors at the corners (46.0 ppm/C worst, ss_cold).
+       Samples and the model's figure open
    * - DR8
      - Power-down pulls pg to vdd, which the start-up reads as no current,
        and its pull-down fights the pull-up.
@@ -146,8 +153,9 @@ reported in the README and, where a row misses, in ``signoff/pending``.
      - CF removed. x1 sits on a pfet load mirror, MQ is a pfet from vdd and
        CC (6 pF) with RZ runs from pg to x1.
      - psrr_margin, line_step (linestep), phase_margin (loop)
-     - Line step 6.1 mV at ss_cold. Phase margin 84, 87 and 78 deg at tt,
-       ss_cold and ff_hot
+     - Covered: line step 7.2 mV at most, phase margin 72.6, 78.1 and
+       64.6 deg at tt, ss_cold and ff_hot, rejection above 30 dB to 1 MHz
+       (make psrr-plot). psrr_margin open at ff_hot (44.3 dB)
    * - SR1
      - After power-down the cascode gate pc stays at vdd and the reference
        never restarts.
@@ -173,25 +181,23 @@ reported in the README and, where a row misses, in ``signoff/pending``.
      - Ratios centred on the TC-free simulation leave silicon near 100 ppm/C
        once the mismatch tilts are added.
      - Moderate
-     - None yet. R3/R2 is to be set between the two optima from the model,
-       with a project row on the model's silicon TC.
-     - The model's silicon TC row
-     - Open. No model or row yet.
+     - R3/R2 = 0.4879, set from the trim bench's two figures on
+       transistors (design note 34). The model's figure comes later.
+     - tc_trimmed, tc_silicon and their mismatch rows (trim)
+     - Corners covered (52.9 and 46.0 ppm/C worst). Samples open
    * - CR4
      - Start-up peaks near 750 mV at -40 C and falls back to about 10 mV at
        ss_cold before it starts. After pd is released it peaks near 830 mV.
      - Serious
-     - The kick stops at 10 to 20 % of the core current and a small push on
-       node A carries the loop to the turn-on of Q1 (design notes 17 and
-       20). The rise after Q1 conducts is the loop's own and waits for the
-       redesigned amplifier.
-     - startup_peak, startup_fall_back, startup_peak_mismatch,
-       startup_fall_back_mismatch (startup), pd_restart_peak,
-       pd_restart_fall_back (supply), ramp_peak, dip_peak
-     - Open. No fall-back after 300 mV in any run or sample. Peak 623.8 to
-       664.5 mV after a 10 us ramp, 612.0 to 689.2 mV over 30 samples (43 of
-       60 above 630 mV), 631.2 to 695.5 mV after pd release (pending). Ramp
-       and dip peaks, taken once the supply is back, 602.4 mV or less
+     - The kick stops at a fixed fraction of the core current and a small
+       push on node A carries the loop to the turn-on of Q1 (design notes
+       17 and 20). The second stage is an lvt pfet that keeps conducting
+       while the loop rises, so the loop never winds up (design note 33).
+     - startup_peak, startup_fall_back and their mismatch rows (startup),
+       pd_restart_peak, pd_restart_fall_back (supply), ramp_peak, dip_peak
+     - Covered at the corners: peak 607.4 mV after a 10 us ramp and
+       618.9 mV after pd release, no fall-back below 300 mV. One mismatch
+       run gives no value (design note 39)
    * - CR8
      - The comparator's tail comes from the current it detects, and at
        ss_cold its NOR has a dead band for cx from 0.45 to 0.75 V, so at zero
@@ -207,4 +213,27 @@ reported in the README and, where a row misses, in ``signoff/pending``.
        less, kick_n at vdd at the end). Below about 1.45 V at -40 C Vref
        follows the supply up to 1.27 V and may fall back before the supply
        is in range (design note 19), which no row covers yet
-
+   * - CR5
+     - res_xhigh_po at W = 1 um cannot be drawn (kit widths 0.35 to 5.73 um
+       only).
+     - Moderate
+     - R2a, R2b and R3 are series chains of equal 2.85 um segments, R1B is
+       2.85 um and the tap segments 5.73 um. The start-up's resistors are
+       0.35 um.
+     - lvs of unaref_core (signoff/unaref_core.toml), generator tests
+     - Covered: LVS matches the drawn core
+   * - CR6
+     - The TC rows were met on a simulation without resistor TC, and the
+       silicon figure was on no row.
+     - Moderate
+     - The trim bench reruns its sweep with every res_xhigh_po body scaled
+       by the kit's tc1 and tc2, and R3/R2 is centred between the two
+       figures (design note 34).
+     - tc_silicon, tc_silicon_mismatch (trim)
+     - Covered at the corners (33.7 to 46.0 ppm/C). Samples open
+   * - CR7
+     - The trim bench drove the trim pins at 1.8 V at a 1.62 V supply.
+     - Moderate
+     - The pins follow the supply of the corner.
+     - trim
+     - Fixed

@@ -2,7 +2,7 @@
 
 unaref is a 600 mV current-mode sub-bandgap voltage reference for a SKY130
 power-management chip, delivered as hard IP. It feeds the LDO and buck error
-amplifiers, stays on in standby and draws under 5 uA from the 1.8 V domain.
+amplifiers, stays on in standby and draws about 5 uA from the 1.8 V domain.
 It works from 1.62 to 1.98 V and from -40 to 125 C, and a 5-bit trim sets
 the output at 27 C.
 
@@ -31,40 +31,58 @@ current.
 
 ## Results
 
-The results below come from `signoff run signoff/unaref.toml` on the
-schematic (xschem netlists with estimated wire loads, decoder as synthesised
-sky130_fd_sc_hd cells at transistor level) at the corners tt (1.8 V, 27 C),
-ss_cold (ss, resistors and capacitors high, 1.62 V, -40 C) and ff_hot (ff,
-low, 1.98 V, 125 C), and over 30 fixed-seed mismatch samples at tt where a
-row asks for them. No figure in the table comes from a model or an extracted layout yet. The drawn
-core is signed off alone in `signoff/unaref_core.toml` (see `doc/layout.rst`).
+The results below come from `signoff run signoff/unaref.toml` on commit
+25e17b3, with unaref_core simulated from its extracted layout (Magic,
+capacitance only) and the other cells from their xschem netlists with
+estimated wire loads, the decoder as synthesised sky130_fd_sc_hd cells at
+transistor level. The corners are tt (1.8 V, 27 C), ss_cold (ss, resistors
+and capacitors high, 1.62 V, -40 C) and ff_hot (ff, low, 1.98 V, 125 C), and
+30 fixed-seed mismatch samples at tt where a row asks for them. No figure
+comes from a model yet. The verdict of that run was SIGNOFF FAIL, because
+the pending list did not yet name the rows below that failed; every failing
+row is now in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Vref after trim, 1.62 to 1.98 V, 27 C | 597 to 603 mV | 600.56 mV | ss_cold | met, every corner |
-| Vref after trim, mismatch | 597 to 603 mV | 601.84 mV (598.43 least) | sample 5 | met, 30 samples |
-| box-method TC after trim | 100 ppm/C | 35.7 ppm/C | ff_hot | met, every corner (stretch 40 met) |
-| box-method TC after trim, mismatch | 100 ppm/C | 132.0 ppm/C | sample 15 | missed in 3 of 30, pending |
-| PSRR at 1 kHz, 1 pF | 40 dB | 34.5 dB (60.4 dB at tt) | ss_cold | missed at ss_cold, pending |
-| loop phase margin | 50 deg | 46.9 deg (56.6 at ss_cold) | tt | missed at tt, not measured at ff_hot, pending |
-| settling after a 10 us ramp to 1.62 V | 200 us | 64.7 us | ss_cold, -40 C | met, also 30 samples at -40 and 125 C |
-| Vref at the end of start-up | 550 to 650 mV | 598.1 mV | ff_hot, -40 C | met, 579.4 to 620.5 mV over 30 samples |
-| supply current, 1.8 V, 27 C | 10 uA | 4.87 uA | tt | met (stretch 5 uA met) |
-| amplifier offset sigma | 2 mV | 1.45 mV | 30 samples | met |
+| Vref after trim, 1.62 to 1.98 V, 27 C | 597 to 603 mV | 598.29 mV | tt | met, every corner |
+| Vref after trim, mismatch | 597 to 603 mV | | | 10 of 30 samples give no value (false states at -40 C), pending |
+| box-method TC after trim | 100 ppm/C | 52.9 ppm/C | ff_hot | met, every corner (stretch 40 missed) |
+| box-method TC after trim, mismatch | 100 ppm/C | | | 10 of 30 samples give no value, pending |
+| PSRR at 1 kHz, 1 pF | 40 dB | 44.3 dB | ff_hot | met, every corner |
+| loop phase margin | 50 deg | 64.6 deg | ff_hot | met, every corner |
+| settling after a 10 us ramp to 1.62 V | 200 us | 160.6 us | ss_cold, -40 C | met, every corner and end |
+| Vref at the end of start-up | 550 to 650 mV | 589.5 mV | ff_hot, 125 C | met, every corner and end |
+| supply current, 1.8 V, 27 C | 10 uA | 5.07 uA | tt | met (stretch 5 uA missed) |
+| amplifier offset sigma | 2 mV | 1.04 mV | 30 samples | met |
 | model against transistors | 1.5 mV | | | no model yet, pending |
 | decoder bench, reset test, flow | | | | not built yet, pending |
 
-The project's own rows hold the headroom at tt and ss_cold (mirror Vsd
-398 mV, cascode 436 mV, amplifier tail 272 mV, tap switch 7.3 kOhm at ss_cold)
-and power-down at tt, -40 and 125 C (56 nA with pd high). Start-up rows
-cover a 10 us ramp, a 1 ms ramp, a dip to 0.6 V with a 1 ms return and the
-release of pd at every corner and at -40 and 125 C. Every run starts and
-settles within 148 us (pd release at ss_cold, 125 C), with no fall-back once
-Vref has passed 300 mV. The peak is not yet held to 630 mV: it reaches
-664.5 mV after a 10 us ramp (ss_cold, -40 C) and 695.5 mV after pd release
-(ff_hot, -40 C), pending the redesigned amplifier. The main run (`make run`) gives 3.14 to
-3.19 mV steps from 549.4 mV at code 0 to 647.4 mV at code 31, and 14.7 ppm/C
-at code 16, tt, with every point a start of its own.
+The project's own rows, from the same run, are summarised below.
+
+| Row | Limit | Worst | Status |
+|---|---|---|---|
+| TC after trim with the kit's resistor TC restored | 100 ppm/C | 46.0 ppm/C (ss_cold) | met, every corner; samples pending |
+| Vref at code 16 before trim, within the trim's reach | 554 to 646 mV | 598.0 mV (ff_hot) | met, every corner; samples pending |
+| PSRR at 1 kHz with 6 dB of margin | 46 dB | 44.3 dB (ff_hot) | missed at ff_hot, pending |
+| Vref deviation for a 1.62 to 1.98 V step in 1 us | 30 mV | 7.2 mV | met, every corner |
+| headroom: mirror, cascode, tail, pair, fold sink | 150, 100, 80, 150, 100 mV | 436, 398, 292, 325, 125 mV | met, every corner at -40 and 125 C |
+| tap switch on-resistance | 30 kOhm | 6.6 kOhm | met |
+| peak Vref during start-up and after pd release | 630 mV | 607.4 and 618.9 mV | met, every corner and end |
+| no fall-back once Vref passes 300 mV | 300 mV | 300.3 mV | met |
+| start-up lets go (s low at the end) | 0.1 V | 1.62 V at tt, -40 C | missed at tt, -40 C, pending |
+| supply current with pd high | 0.5 uA | 954 uA at tt, -40 C | missed at tt, -40 C (48 nA at 125 C), pending |
+| Vref after a 1 ms ramp and after a dip to 0.6 V | 550 to 650 mV | 592.1 mV | met |
+
+The whole circuit is stable at every corner, rejects supply ripple by more
+than 30 dB up to 1 MHz (`make psrr-plot`, `doc/img/psrr.png`) and starts
+without overshoot, but three faults stand at -40 C: some mismatch samples end
+in false states of the behavioural resistors, and at tt the start-up does not
+let go and the part draws about 1 mA (doc/design_notes.rst notes 38 and 39).
+The drawn core passes DRC and LVS, its balance bench gives 600.45 mV at tt on
+the extracted layout, and its area is 37,742 um2 (`signoff run
+signoff/unaref_core.toml`, SIGNOFF PASS, see `doc/layout.rst`).
+
+![unaref_core layout](doc/img/unaref_core_layout.png)
 
 ## Blocks
 
@@ -72,8 +90,8 @@ The cells are listed in the table below.
 
 | Cell | Source | Contents |
 |---|---|---|
-| unaref_core | `xschem/unaref_core.sch`, typed out by `scripts/gen_core.py` | Q1, Q2 (x8), R1 tap string and 32 tap switches, R2a, R2b, R3, mirror legs A, B and OUT |
-| unaref_amp | `xschem/unaref_amp.sch` | two-stage Miller error amplifier, pg one mirror Vsg below vdd |
+| unaref_core | `xschem/unaref_core.sch`, typed out by `scripts/gen_core.py`; layout `layout/unaref_core.tcl` (Magic) | Q1, Q2 (x8), R1 tap string and 32 tap switches, R2a, R2b, R3 in 2.85 um segments, mirror legs A, B and OUT of 2 x 2 units |
+| unaref_amp | `xschem/unaref_amp.sch`, typed out by `scripts/gen_amp.py` | two-stage Miller error amplifier: folded-cascode first stage on a pfet load, pfet second stage from vdd, so pg follows vdd |
 | unaref_bias | `xschem/unaref_bias.sch` | cascode gate pc, amplifier tail bias, power-down |
 | unaref_start | `xschem/unaref_start.sch` | start-up with its own bias: kick while the core current is low, push on node A until Q1 clamps it |
 | unaref_trimdec | `rtl/unaref_trimdec.sv`, synthesised to sky130_fd_sc_hd | trim[4:0] and pd to one-hot sel[31:0] |
@@ -106,7 +124,17 @@ the specification from the benches in `benches/`. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
 failed is on the pending list, `signoff/pending`.
 
-The build needs ngspice, xschem, Yosys and the sky130A PDK under `PDK_ROOT`
+Other targets are listed in the table below. They are not part of the tests.
+
+| Target | Result |
+|---|---|
+| `make layout` | `build/layout/unaref_core.gds` from the Magic script (built by `make test` too) |
+| `make layout-png` | `doc/img/unaref_core_layout.png` (needs KLayout's Python module) |
+| `make psrr-plot` | rejection from 10 Hz to 1 MHz at the three corners, `doc/img/psrr.png` |
+| `make crossings` | the block benches at the crossings of the ranges, `doc/crossings_record.md` |
+| `make pnp` | Vbe(T) of Q1 and a Q2 unit and the fit of Vg0 and eta |
+
+The build needs ngspice, xschem, Yosys, Magic and the sky130A PDK under `PDK_ROOT`
 (default `/opt/pdk`), and Python 3 with the packages in `requirements.txt`.
 `.ci/run` installs what a package manager serves and checks for the rest.
 
@@ -118,3 +146,4 @@ The build needs ngspice, xschem, Yosys and the sky130A PDK under `PDK_ROOT`
 | `doc/design_review.rst` | faults found in the plan and the runs that cover them |
 | `doc/design_notes.rst` | design failures met so far, with cause and fix |
 | `doc/layout.rst` | floorplan, ports and verification of the drawn core |
+| `doc/crossings_record.md` | the block benches at the crossings of the ranges, generated by `make crossings` |
