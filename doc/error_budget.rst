@@ -208,13 +208,16 @@ the samples are in the README.
 =========
 
 The budget is kept current as the design proceeds, and a hand figure is
-replaced by the run that measures it once that run exists. The signoff run
-of the schematic at tt, ss_cold and ff_hot with 30 mismatch samples gave
-the first cut's trimmed output within 598.4 to 601.8 mV, a TC of 14.5 to
-35.7 ppm/C at the corners and 12.6 to 132.0 ppm/C over the samples (3 of 30
-above 100 ppm/C), and an amplifier offset of 1.45 mV sigma, in line with the
-first-cut column of section 7. The folded-cascode amplifier brings the
-offset to 0.97 mV sigma. The TC over the samples has not been run again
-with it. Still hand estimates are the sensitivities,
-the mirror and resistor sigmas, the base current and leakage terms and the
-silicon TC (until the model is built).
+replaced by the run that measures it once that run exists. The whole-circuit
+run on the extracted core (``signoff run signoff/unaref.toml``, README)
+gives the trimmed output within 598.3 to 601.4 mV at the corners, a TC of
+18.5 to 52.9 ppm/C as the kit simulates it and 33.7 to 46.0 ppm/C with the
+resistor TC restored, and an amplifier offset of 1.04 mV sigma, twice the
+budget's 0.5 mV. Over the samples, the folded-cascode amplifier before the
+start-up fix gave up to 156.5 ppm/C (7 of 28 samples above 100 ppm/C), above
+the first cut's 132.0 ppm/C although its offset is lower, so a term of the
+new amplifier that varies with temperature is suspected and not yet
+identified. After the start-up fix, 10 of the 30 samples ended in false
+states of the behavioural resistors (design note 39) and gave no figure.
+Still hand estimates are the sensitivities, the resistor sigmas, the base
+current and leakage terms.
