@@ -516,3 +516,16 @@ working voltage. The start-up's bias and replica resistors are 0.35 um wide
 (31.9 MOhm on a node that carries 23 to 57 nA), the only res_xhigh_po of the
 part at that width, and are the first suspect. The cause was not confirmed
 in the time available and the rows are listed in the pending list.
+
+40. Rejection margin lost at ff_hot with the lvt second stage
+=============================================================
+
+Before the start-up fix of note 33 the psrr bench gave 59.2 dB at ff_hot;
+after it, 44.3 dB, below the project's 46 dB row though above the
+specification's 40 dB. The loop bench shows the cause: the DC loop gain at
+ff_hot fell from 86 dB to 61 dB when MQ became an 8/8 pfet_01v8_lvt, whose
+output resistance at ff and 125 C is low, so less of the supply ripple on
+the mirror's Vsg is corrected at 1 kHz. No fix has been made yet. A longer
+MQ, or a cascode on the second stage, is the first thing to try, with the
+start-up peak rows run again beside it. The figures are from
+``signoff run signoff/unaref.toml`` on commit 25e17b3.
