@@ -51,13 +51,13 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} -1380 120 0 0 {name=RB5 L=540 model=res_x
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -1380 200 0 0 {name=RB6 L=540 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -1380 280 0 0 {name=RB7 L=540 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -1380 360 0 0 {name=RB8 L=540 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-N -1380 -170 -1380 -150 {}
-N -1380 -90 -1380 -70 {}
-N -1380 -10 -1380 10 {}
-N -1380 70 -1380 90 {}
-N -1380 150 -1380 170 {}
-N -1380 230 -1380 250 {}
-N -1380 310 -1380 330 {}
+N -1380 -170 -1380 -150 {lab=rb_1}
+N -1380 -90 -1380 -70 {lab=rb_2}
+N -1380 -10 -1380 10 {lab=rb_3}
+N -1380 70 -1380 90 {lab=rb_4}
+N -1380 150 -1380 170 {lab=rb_5}
+N -1380 230 -1380 250 {lab=rb_6}
+N -1380 310 -1380 330 {lab=rb_7}
 C {lab_pin.sym} -1400 -200 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1400 -120 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1400 -40 0 0 {name=l12 sig_type=std_logic lab=vss}
@@ -116,9 +116,9 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} -980 330 0 0 {name=RR1 L=283.8 model=res_
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -980 410 0 0 {name=RR2 L=283.8 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -980 490 0 0 {name=RR3 L=283.8 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -980 570 0 0 {name=RR4 L=283.8 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-N -980 360 -980 380 {}
-N -980 440 -980 460 {}
-N -980 520 -980 540 {}
+N -980 360 -980 380 {lab=rr_1}
+N -980 440 -980 460 {lab=rr_2}
+N -980 520 -980 540 {lab=rr_3}
 C {lab_pin.sym} -980 600 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1000 330 0 0 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1000 410 0 0 {name=l39 sig_type=std_logic lab=vss}
@@ -348,3 +348,13 @@ C {lab_pin.sym} 840 170 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 840 140 0 1 {name=l112 sig_type=std_logic lab=vss}
 T {pc low with the kick: after power-down
 every cascode gate sits at vdd} 880 130 0 0 0.2 0.2 {}
+C {lab_wire.sym} -980 370 0 0 {name=lrr1 sig_type=std_logic lab=rr_1}
+C {lab_wire.sym} -980 450 0 0 {name=lrr2 sig_type=std_logic lab=rr_2}
+C {lab_wire.sym} -980 530 0 0 {name=lrr3 sig_type=std_logic lab=rr_3}
+C {lab_wire.sym} -1380 -160 0 0 {name=lrb1 sig_type=std_logic lab=rb_1}
+C {lab_wire.sym} -1380 -80 0 0 {name=lrb2 sig_type=std_logic lab=rb_2}
+C {lab_wire.sym} -1380 0 0 0 {name=lrb3 sig_type=std_logic lab=rb_3}
+C {lab_wire.sym} -1380 80 0 0 {name=lrb4 sig_type=std_logic lab=rb_4}
+C {lab_wire.sym} -1380 160 0 0 {name=lrb5 sig_type=std_logic lab=rb_5}
+C {lab_wire.sym} -1380 240 0 0 {name=lrb6 sig_type=std_logic lab=rb_6}
+C {lab_wire.sym} -1380 320 0 0 {name=lrb7 sig_type=std_logic lab=rb_7}
