@@ -529,3 +529,33 @@ the mirror's Vsg is corrected at 1 kHz. No fix has been made yet. A longer
 MQ, or a cascode on the second stage, is the first thing to try, with the
 start-up peak rows run again beside it. The figures are from
 ``signoff run signoff/unaref.toml`` on commit 25e17b3.
+
+41. False states of res_xhigh_po, guarded in the benches
+========================================================
+
+The false states of note 39 are solutions of the kit's res_xhigh_po body, not
+states of the part. The body is a behavioural resistor whose value falls with
+the voltage across it, r (1.1228 - 0.1228 sqrt(1 + (1.304 V Efac)^2)), with
+Efac near 1/L. Beyond about 7 V per micrometre of length the resistance turns
+negative, and far beyond it each segment carries a nearly constant current of
+about W / 320 Ohm (0.9 mA at 0.35 um, 18 mA at 5.73 um) against its voltage.
+Two such segments in series can then hold any voltage, and a Newton step that
+takes a joint far from its working voltage can land there. In trim sample 6
+at 27 C, one step at 23.97 us put tap t18 at 10.3 V and t19 at -8.3 V, with
+the current circulating through the on switch MS18 and the off switch MS19
+(whose source was then far below its gate). At tt, -40 C the supply bench
+started from an operating point with the start-up's replica string at
+1e15 V, which drew the 954 uA of note 39 through MRC and held s high. No node
+of the part can leave the rails in silicon.
+
+Every transient bench now watches the amplifier's inputs, pg, pc, node b,
+node e2, vref and the joints of the start-up's resistor strings (labelled
+rr_1 to rr_3 and rb_1 to rb_7 for this). A node more than 0.5 V beyond the
+rails marks a false state, and the run is repeated once from zero (uic, with
+the supply at 1 mV) at a finer step. A second false state stops the bench
+with an error. A physical state of the part does not depend on the start or
+the step, so the repeat cannot hide one. With the guard the supply bench at
+tt, -40 C draws 5.04 uA and 0.5 nA in power-down and lets go (``signoff sim
+signoff/unaref.toml supply --corner tt --samples 0``), and the eight failing
+trim points of the last whole run all reach the working state when repeated
+at a finer step.

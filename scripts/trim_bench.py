@@ -41,6 +41,7 @@ LATE_S     = "120u"
 LONG_STOP  = "300u"
 LONG_LATE  = "290u"
 RETRY_STEP = "0.2u"
+FINE_MAX   = "0.1u"
 DRIFT_MV   = 0.1
 TIMEOUT_S  = 1800
 
@@ -56,6 +57,15 @@ LENGTH_CUT = 0.0592
 # resistors, not a reference output, so the run fails instead of reporting it.
 PLAUSIBLE_V = (0.3, 0.9)
 FALSE_START_V = 0.05
+
+# Nodes watched for a false state of the kit's res_xhigh_po during a start. A
+# node beyond the rails is a solution of the resistor's behavioural body, not
+# a state of the part (design note 41).
+SENTINELS   = " ".join(["vref", "xref.p", "xref.ax", "xref.pg", "xref.pc", "xref.xcore.b", "xref.xcore.e2"]
+                       + [f"xref.xcore.t{code}" for code in range(1, 32)]
+                       + [f"xref.xstart.rr_{joint}" for joint in range(1, 4)]
+                       + [f"xref.xstart.rb_{joint}" for joint in range(1, 8)])
+RAIL_MARGIN_V = 0.5
 
 DECK = """unaref trim bench point
 .include {header}
@@ -74,7 +84,19 @@ cload  vref 0 1p
 .control
 set num_threads=1
 option temp={temp}
-tran {step} {stop}{uic}
+tran {step} {stop} 0 {max_step}{uic}
+let span_hi = 0
+let span_lo = 0
+foreach node {sentinels}
+  if vecmax(v($node)) > span_hi
+    let span_hi = vecmax(v($node))
+  end
+  if vecmin(v($node)) < span_lo
+    let span_lo = vecmin(v($node))
+  end
+end
+echo "span_hi = $&span_hi"
+echo "span_lo = $&span_lo"
 let vnow = v(vref)[length(v(vref)) - 1]
 let start_e2 = v(xref.xcore.e2)[0]
 let start_p = v(xref.p)[0]
@@ -100,7 +122,8 @@ class Point:
     def __call__(self, code, temp, supply, netlist=None):
         """Start from the zero-supply operating point, or from exact zero (uic) when
         that operating point is false: nodes of the R1 string are charged with
-        the supply still at zero."""
+        the supply still at zero. A start from exact zero runs at the finer
+        step, because at 125 C it crawls at the coarse one."""
         netlist = netlist or self.netlist
         value = self.start(code, temp, supply, uic=False, netlist=netlist)
         if value is None:
@@ -112,27 +135,42 @@ class Point:
     def start(self, code, temp, supply, uic, netlist):
         """One start. A start that ngspice stops with a timestep too small is run
         once more at a finer step, because the supply edge at 125 C can stop it,
-        and one that is still moving at 130 us is run once more for 300 us."""
+        one that lands on a false state of the behavioural resistors is run once
+        more from zero at a finer step, and one that is still moving at 130 us
+        is run once more for 300 us."""
         figures, name = self.run(code, temp, supply, uic, netlist, STEP_S, STOP_S, LATE_S)
         if max(abs(figures["start_e2"]), abs(figures["start_p"])) > FALSE_START_V:
             return None
+        max_step = None
+        if self.false_state(figures, supply):
+            uic, max_step = True, FINE_MAX
+            figures, name = self.run(code, temp, supply, uic, netlist, STEP_S, STOP_S, LATE_S, max_step)
+            if self.false_state(figures, supply):
+                raise measure.MeasureError(f"{name} (code {code}, {temp} C, {supply} V): false state of the "
+                                           f"behavioural resistors at the finer step too (nodes from "
+                                           f"{figures['span_lo']:.4g} to {figures['span_hi']:.4g} V)")
         if abs(figures["drift_mv"]) > DRIFT_MV:
-            figures, name = self.run(code, temp, supply, uic, netlist, STEP_S, LONG_STOP, LONG_LATE)
+            figures, name = self.run(code, temp, supply, uic, netlist, STEP_S, LONG_STOP, LONG_LATE, max_step)
         if abs(figures["drift_mv"]) > DRIFT_MV:
             raise measure.MeasureError(f"{name} (code {code}, {temp} C, {supply} V): Vref still moves "
                                        f"{figures['drift_mv']:.3f} mV in the last 10 us")
         measure.check_range([temp], [figures["point"]], PLAUSIBLE_V, "Vref")
         return figures["point"]
 
-    def run(self, code, temp, supply, uic, netlist, step, stop, late):
-        result, name = self.simulate(code, temp, supply, uic, netlist, step, stop, late)
+    @staticmethod
+    def false_state(figures, supply):
+        return figures["span_hi"] > supply + RAIL_MARGIN_V or figures["span_lo"] < -RAIL_MARGIN_V
+
+    def run(self, code, temp, supply, uic, netlist, step, stop, late, max_step=None):
+        result, name = self.simulate(code, temp, supply, uic, netlist, step, stop, late, max_step)
         if result.returncode != 0 and "Timestep too small" in result.stdout + result.stderr:
-            result, name = self.simulate(code, temp, supply, uic, netlist, RETRY_STEP, stop, late)
+            result, name = self.simulate(code, temp, supply, uic, netlist, RETRY_STEP, stop, late, max_step)
         if result.returncode != 0:
             raise measure.MeasureError(f"{name}: ngspice exited {result.returncode}, see {name}.log")
-        return measure.parse_figures(result.stdout, ["point", "drift_mv", "start_e2", "start_p"]), name
+        return measure.parse_figures(result.stdout, ["point", "drift_mv", "start_e2", "start_p", "span_hi",
+                                                     "span_lo"]), name
 
-    def simulate(self, code, temp, supply, uic, netlist, step, stop, late):
+    def simulate(self, code, temp, supply, uic, netlist, step, stop, late, max_step=None):
         self.count += 1
         name = f"{self.prefix}{self.count:02d}"
         sources = "\n".join(
@@ -140,6 +178,7 @@ class Point:
             for bit in range(5))
         deck = DECK.format(header=self.header, netlist=netlist, top=self.top, supply=supply,
                            trim_sources=sources, temp=temp, step=step, stop=stop, late=late,
+                           max_step=max_step or (FINE_MAX if uic else step), sentinels=SENTINELS,
                            uic=" uic" if uic else "")
         with open(os.path.join(self.run_dir, name + ".sp"), "w") as stream:
             stream.write(deck)

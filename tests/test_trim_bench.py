@@ -87,3 +87,11 @@ def test_extracted_line_without_mult_gets_one():
     length, mult = parameters(scaled, "X1")
     assert length - 0.0592 == pytest.approx((75.37 - 0.0592) * 0.8, rel=1e-6)
     assert mult == pytest.approx(1.25, rel=1e-6)
+
+
+def test_false_state_is_a_node_beyond_the_rails():
+    inside = {"span_hi": 1.80, "span_lo": -0.02}
+    assert not trim_bench.Point.false_state(inside, 1.8)
+    assert trim_bench.Point.false_state({"span_hi": 10.3, "span_lo": -0.02}, 1.8)
+    assert trim_bench.Point.false_state({"span_hi": 1.2, "span_lo": -8.3}, 1.8)
+    assert not trim_bench.Point.false_state({"span_hi": 2.1, "span_lo": 0.0}, 1.98)
