@@ -14,6 +14,7 @@ vramp  ramp   ripple pwl(0 {0.001-vdd} 20u {0.001-vdd} 30u 0)
 vrip   ripple 0      sin(0 0.01 1k 320u)
 xref   vdd 0 vref pd trim0 trim1 trim2 trim3 trim4 unaref
 cload  vref 0 1p
+.include benches/zero_start.spice
 
 .control
 set num_threads=1
@@ -24,9 +25,8 @@ tran 0.5u 2320u
 
 * false state of the behavioural res_xhigh_po
 * A node beyond the rails is a false solution of the kit's res_xhigh_po, not
-* a state of the part. The run is repeated once from zero (uic, the supply
-* starts at 1 mV) at a finer step (design note 41), and a second one stops
-* the run with an error.
+* a state of the part. The run is repeated once at a finer step (design note
+* 41), and a second one stops the run with an error.
 let span_hi = vecmax(v(vdd)) + 0.5
 let false_state = 0
 foreach node vref xref.p xref.ax xref.pg xref.pc xref.xcore.b xref.xcore.e2 xref.xstart.rr_1 xref.xstart.rr_2 xref.xstart.rr_3 xref.xstart.rb_1 xref.xstart.rb_2 xref.xstart.rb_3 xref.xstart.rb_4 xref.xstart.rb_5 xref.xstart.rb_6 xref.xstart.rb_7 xref.xcore.t1 xref.xcore.t2 xref.xcore.t3 xref.xcore.t4 xref.xcore.t5 xref.xcore.t6 xref.xcore.t7 xref.xcore.t8 xref.xcore.t9 xref.xcore.t10 xref.xcore.t11 xref.xcore.t12 xref.xcore.t13 xref.xcore.t14 xref.xcore.t15 xref.xcore.t16 xref.xcore.t17 xref.xcore.t18 xref.xcore.t19 xref.xcore.t20 xref.xcore.t21 xref.xcore.t22 xref.xcore.t23 xref.xcore.t24 xref.xcore.t25 xref.xcore.t26 xref.xcore.t27 xref.xcore.t28 xref.xcore.t29 xref.xcore.t30 xref.xcore.t31
@@ -35,8 +35,8 @@ foreach node vref xref.p xref.ax xref.pg xref.pc xref.xcore.b xref.xcore.e2 xref
   end
 end
 if false_state
-  echo "false state of the behavioural resistors: run again from zero at a finer step"
-  tran 0.5u 2320u 0 0.1u uic
+  echo "false state of the behavioural resistors: run again at a finer step"
+  tran 0.5u 2320u 0 0.1u
   let span_hi = vecmax(v(vdd)) + 0.5
   let false_state = 0
   foreach node vref xref.p xref.ax xref.pg xref.pc xref.xcore.b xref.xcore.e2 xref.xstart.rr_1 xref.xstart.rr_2 xref.xstart.rr_3 xref.xstart.rb_1 xref.xstart.rb_2 xref.xstart.rb_3 xref.xstart.rb_4 xref.xstart.rb_5 xref.xstart.rb_6 xref.xstart.rb_7 xref.xcore.t1 xref.xcore.t2 xref.xcore.t3 xref.xcore.t4 xref.xcore.t5 xref.xcore.t6 xref.xcore.t7 xref.xcore.t8 xref.xcore.t9 xref.xcore.t10 xref.xcore.t11 xref.xcore.t12 xref.xcore.t13 xref.xcore.t14 xref.xcore.t15 xref.xcore.t16 xref.xcore.t17 xref.xcore.t18 xref.xcore.t19 xref.xcore.t20 xref.xcore.t21 xref.xcore.t22 xref.xcore.t23 xref.xcore.t24 xref.xcore.t25 xref.xcore.t26 xref.xcore.t27 xref.xcore.t28 xref.xcore.t29 xref.xcore.t30 xref.xcore.t31

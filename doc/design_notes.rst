@@ -548,14 +548,22 @@ started from an operating point with the start-up's replica string at
 1e15 V, which drew the 954 uA of note 39 through MRC and held s high. No node
 of the part can leave the rails in silicon.
 
-Every transient bench now watches the amplifier's inputs, pg, pc, node b,
-node e2, vref and the joints of the start-up's resistor strings (labelled
-rr_1 to rr_3 and rb_1 to rb_7 for this). A node more than 0.5 V beyond the
-rails marks a false state, and the run is repeated once from zero (uic, with
-the supply at 1 mV) at a finer step. A second false state stops the bench
-with an error. A physical state of the part does not depend on the start or
-the step, so the repeat cannot hide one. With the guard the supply bench at
-tt, -40 C draws 5.04 uA and 0.5 nA in power-down and lets go (``signoff sim
-signoff/unaref.toml supply --corner tt --samples 0``), and the eight failing
-trim points of the last whole run all reach the working state when repeated
-at a finer step.
+Every start now holds the amplifier's inputs, node b, node e2, vref, the 31
+taps and the joints of the start-up's resistor strings (labelled rr_1 to rr_3
+and rb_1 to rb_7 for this) at zero while the operating point at the 1 mV
+supply is found (benches/zero_start.spice, an .ic without uic), where every
+node of the part sits within a millivolt of ground. The transient then
+watches the same nodes and pg and pc. A node more than 0.5 V beyond the rails
+marks a false state, and the run is repeated once at a finer step. A second
+false state stops the bench with an error. A physical state of the part does
+not depend on the time step, so the repeat cannot hide one. A start from
+exact zero (uic), which the trim bench used before when the operating point
+was false, crawled for more than 15 minutes at 125 C in two samples and is no
+longer used. With these changes the supply bench at tt, -40 C draws 5.04 uA
+and 0.5 nA in power-down and lets go (``signoff sim signoff/unaref.toml
+supply --corner tt --samples 0``). With the first version of this guard,
+which repeated a false start from exact zero, 29 of the 30 trim samples at tt
+gave a figure (``signoff sim signoff/unaref.toml trim --corner tt --samples
+30``): every false state was caught and repeated, and sample 24 was stopped
+by signoff after 20 minutes in a start from exact zero at 125 C. That start,
+held at zero instead, reached 600.8 mV in 29 s.

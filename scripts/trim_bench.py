@@ -56,7 +56,6 @@ LENGTH_CUT = 0.0592
 # A point outside this window is a false DC solution of the behavioural
 # resistors, not a reference output, so the run fails instead of reporting it.
 PLAUSIBLE_V = (0.3, 0.9)
-FALSE_START_V = 0.05
 
 # Nodes watched for a false state of the kit's res_xhigh_po during a start. A
 # node beyond the rails is a solution of the resistor's behavioural body, not
@@ -80,11 +79,12 @@ rpd    pdsrc  pd 1k
 {trim_sources}
 xref   vdd 0 vref pd trim0 trim1 trim2 trim3 trim4 unaref
 cload  vref 0 1p
+.include {zero_start}
 
 .control
 set num_threads=1
 option temp={temp}
-tran {step} {stop} 0 {max_step}{uic}
+tran {step} {stop} 0 {max_step}
 let span_hi = 0
 let span_lo = 0
 foreach node {sentinels}
@@ -98,10 +98,6 @@ end
 echo "span_hi = $&span_hi"
 echo "span_lo = $&span_lo"
 let vnow = v(vref)[length(v(vref)) - 1]
-let start_e2 = v(xref.xcore.e2)[0]
-let start_p = v(xref.p)[0]
-echo "start_e2 = $&start_e2"
-echo "start_p = $&start_p"
 meas tran vlate find v(vref) at={late}
 let drift = (vnow - vlate) * 1000
 echo "point = $&vnow"
@@ -118,39 +114,26 @@ class Point:
         self.run_dir, self.header, self.netlist, self.top = run_dir, header, netlist, top
         self.prefix = prefix
         self.count = 0
+        self.zero_start = os.path.abspath("benches/zero_start.spice")
 
     def __call__(self, code, temp, supply, netlist=None):
-        """Start from the zero-supply operating point, or from exact zero (uic) when
-        that operating point is false: nodes of the R1 string are charged with
-        the supply still at zero. A start from exact zero runs at the finer
-        step, because at 125 C it crawls at the coarse one."""
-        netlist = netlist or self.netlist
-        value = self.start(code, temp, supply, uic=False, netlist=netlist)
-        if value is None:
-            value = self.start(code, temp, supply, uic=True, netlist=netlist)
-            if value is None:
-                raise measure.MeasureError(f"code {code}, {temp} C, {supply} V: false start with uic too")
-        return value
-
-    def start(self, code, temp, supply, uic, netlist):
         """One start. A start that ngspice stops with a timestep too small is run
         once more at a finer step, because the supply edge at 125 C can stop it,
         one that lands on a false state of the behavioural resistors is run once
-        more from zero at a finer step, and one that is still moving at 130 us
-        is run once more for 300 us."""
-        figures, name = self.run(code, temp, supply, uic, netlist, STEP_S, STOP_S, LATE_S)
-        if max(abs(figures["start_e2"]), abs(figures["start_p"])) > FALSE_START_V:
-            return None
+        more at a finer step, and one that is still moving at 130 us is run once
+        more for 300 us."""
+        netlist = netlist or self.netlist
+        figures, name = self.run(code, temp, supply, netlist, STEP_S, STOP_S, LATE_S)
         max_step = None
         if self.false_state(figures, supply):
-            uic, max_step = True, FINE_MAX
-            figures, name = self.run(code, temp, supply, uic, netlist, STEP_S, STOP_S, LATE_S, max_step)
+            max_step = FINE_MAX
+            figures, name = self.run(code, temp, supply, netlist, STEP_S, STOP_S, LATE_S, max_step)
             if self.false_state(figures, supply):
                 raise measure.MeasureError(f"{name} (code {code}, {temp} C, {supply} V): false state of the "
                                            f"behavioural resistors at the finer step too (nodes from "
                                            f"{figures['span_lo']:.4g} to {figures['span_hi']:.4g} V)")
         if abs(figures["drift_mv"]) > DRIFT_MV:
-            figures, name = self.run(code, temp, supply, uic, netlist, STEP_S, LONG_STOP, LONG_LATE, max_step)
+            figures, name = self.run(code, temp, supply, netlist, STEP_S, LONG_STOP, LONG_LATE, max_step)
         if abs(figures["drift_mv"]) > DRIFT_MV:
             raise measure.MeasureError(f"{name} (code {code}, {temp} C, {supply} V): Vref still moves "
                                        f"{figures['drift_mv']:.3f} mV in the last 10 us")
@@ -161,16 +144,15 @@ class Point:
     def false_state(figures, supply):
         return figures["span_hi"] > supply + RAIL_MARGIN_V or figures["span_lo"] < -RAIL_MARGIN_V
 
-    def run(self, code, temp, supply, uic, netlist, step, stop, late, max_step=None):
-        result, name = self.simulate(code, temp, supply, uic, netlist, step, stop, late, max_step)
+    def run(self, code, temp, supply, netlist, step, stop, late, max_step=None):
+        result, name = self.simulate(code, temp, supply, netlist, step, stop, late, max_step)
         if result.returncode != 0 and "Timestep too small" in result.stdout + result.stderr:
-            result, name = self.simulate(code, temp, supply, uic, netlist, RETRY_STEP, stop, late, max_step)
+            result, name = self.simulate(code, temp, supply, netlist, RETRY_STEP, stop, late, max_step)
         if result.returncode != 0:
             raise measure.MeasureError(f"{name}: ngspice exited {result.returncode}, see {name}.log")
-        return measure.parse_figures(result.stdout, ["point", "drift_mv", "start_e2", "start_p", "span_hi",
-                                                     "span_lo"]), name
+        return measure.parse_figures(result.stdout, ["point", "drift_mv", "span_hi", "span_lo"]), name
 
-    def simulate(self, code, temp, supply, uic, netlist, step, stop, late, max_step=None):
+    def simulate(self, code, temp, supply, netlist, step, stop, late, max_step=None):
         self.count += 1
         name = f"{self.prefix}{self.count:02d}"
         sources = "\n".join(
@@ -178,8 +160,7 @@ class Point:
             for bit in range(5))
         deck = DECK.format(header=self.header, netlist=netlist, top=self.top, supply=supply,
                            trim_sources=sources, temp=temp, step=step, stop=stop, late=late,
-                           max_step=max_step or (FINE_MAX if uic else step), sentinels=SENTINELS,
-                           uic=" uic" if uic else "")
+                           max_step=max_step or step, sentinels=SENTINELS, zero_start=self.zero_start)
         with open(os.path.join(self.run_dir, name + ".sp"), "w") as stream:
             stream.write(deck)
         try:
@@ -294,6 +275,8 @@ def main():
     top = os.path.abspath("build/spice/unaref_top.spice")
     if not os.path.isfile(top):
         sys.exit(f"trim_bench: {top} is missing (make netlists)")
+    if not os.path.isfile("benches/zero_start.spice"):
+        sys.exit("trim_bench: benches/zero_start.spice is missing")
     point = Point(run_dir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], top)
 
     try:
