@@ -11,9 +11,14 @@ cload  vref 0 1p
 
 .control
 set num_threads=1
-save v(vref) v(xref.xstart.s) v(xref.kick_n) v(xref.pc)
+save v(vref) v(supply) v(xref.xstart.s) v(xref.kick_n) v(xref.pc)
 tran 0.5u 1.76m
 wrdata dip_vref.txt v(vref)
+
+* highest Vref while the supply is below its range
+let below = v(supply) lt 1.62
+let dip_low_peak_mv = vecmax(v(vref) * below) * 1000
+echo "dip_low_peak_mv = $&dip_low_peak_mv"
 
 * start-up state at the end
 let last = length(v(vref)) - 1

@@ -13,9 +13,19 @@ cload  vref 0 1p
 
 .control
 set num_threads=1
-save v(vref) v(xref.xstart.s) v(xref.kick_n) v(xref.pc)
+save v(vref) v(supply) v(xref.xstart.hok) v(xref.xstart.s) v(xref.kick_n) v(xref.pc)
 tran 0.5u 1.4m
 wrdata ramp_vref.txt v(vref)
+
+* highest Vref while the supply is below its range
+let below = v(supply) lt 1.62
+let ramp_low_peak_mv = vecmax(v(vref) * below) * 1000
+echo "ramp_low_peak_mv = $&ramp_low_peak_mv"
+
+* supply at which the start-up stops holding pg at vdd
+let held = v(xref.xstart.hok) lt v(supply) / 2
+let hold_release_v = vecmax(v(supply) * held)
+echo "hold_release_v = $&hold_release_v"
 
 * start-up state at the end
 let last = length(v(vref)) - 1
