@@ -529,3 +529,136 @@ the mirror's Vsg is corrected at 1 kHz. No fix has been made yet. A longer
 MQ, or a cascode on the second stage, is the first thing to try, with the
 start-up peak rows run again beside it. The figures are from
 ``signoff run signoff/unaref.toml`` on commit 25e17b3.
+
+45. Vref follows the supply back from a dip
+===========================================
+
+With the start-up of note 33 a 1 ms ramp from zero no longer lifts Vref
+above 608 mV while the supply is below 1.62 V, but the return from a dip to
+0.6 V still did. At -40 C Vref rose with the supply to 1188 mV at tt,
+1244 mV at ss_cold and 1097 mV at ff_hot, and came back to 600 mV only once
+the supply passed 1.4 to 1.5 V.
+
+The collapse leaves pg near ground, so the mirror and the amplifier's bias
+(MB1, gate on pg) conduct as soon as the supply returns, and node A climbs to
+a Vbe of 0.85 to 1.05 V at the large current. The input pair then has less
+than its Vsg between node A and the supply. Its tail sits at vdd, the first
+stage carries no signal, and MQ and MN2 are left to balance at about 0.3 uA
+each with pg near ground, since MN2 is biased from the core current. A start
+at a fixed supply shows the same state: at 1.35 V, ss and -40 C it ends at
+1159 mV. On a ramp from zero the core stays near zero current up to about
+1.3 V, which is why the ramp row had not shown it. The lowest fixed supply
+that gives a clean start at -40 C (peak at most 630 mV) is given in the
+table below, from ``signoff sim signoff/unaref.toml startup --corner
+tt,ss_cold --at vdd=1.25,1.35,1.45,1.55 --at temp=-40 --samples 0``, the
+same at 1.40 and 1.50 V with ff_hot added, and the same with
+``crossings/unaref_crossings.toml`` for sf_cold and fs_cold from 1.40 to
+1.55 V. At 125 C no start overshot down to 1.0 V (sf_hot, fs_hot,
+ff_hot_low), where Vref falls short of 600 mV instead.
+
+========  ===========  ====================
+Corner    Clean from   Next step down
+========  ===========  ====================
+ss_cold   1.45 V       1.40 V, peak 822 mV
+tt        1.50 V       1.45 V, 617 mV
+fs_cold   1.50 V       1.45 V, peak 635 mV
+sf_cold   1.40 V
+ff_hot    1.40 V
+========  ===========  ====================
+
+The start-up now holds pg at vdd, and so the core off, until the supply
+exceeds the emitter voltage of a small PNP (QD, at the start-up's bias
+current, within 30 mV of node A) plus the Vgs of a 2/4 nfet_01v8 (MD, gate
+at vdd, against a 1/20 bias mirror). MX and MY turn the sense node into a
+rail signal hok, and MH (1/0.5) pulls pg to vdd while hok is low. An nfet
+sets the threshold because nfet_01v8 moves by 27 mV at the skewed corners
+where pfet_01v8_lvt moves by 150 mV, and the part needs the most supply
+where the lvt pfet is fast (fs). A detector on an lvt pfet, tried first in a
+scratch deck of the start-up's bias and the detector alone, let go at
+1.27 V at fs and 1.56 V at sf, the wrong way round.
+
+The ramp bench prints the supply at which the hold lets go
+(hold_release_v). At -40 C it is 1.51 V at tt, 1.52 V at ss_cold, 1.50 V at
+ff_hot_low, 1.46 V at sf and 1.55 V at fs, so every corner keeps at least
+50 mV to the clean start above and 70 mV to 1.62 V. At 125 C it is 0.86 to
+0.91 V, and at ff and fs the hold does not engage at all, because MX leaks
+enough to keep hok high. No hold is needed when hot. The detector draws
+about two bias currents, and the supply current at tt and 27 C is 5.15 uA
+against 5.07 uA.
+
+The highest Vref while the supply is below 1.62 V is printed by the ramp and
+dip benches (ramp_low_peak_mv, dip_low_peak_mv) and judged by the project
+rows ramp_low_peak and dip_low_peak. The figures at -40 C are listed in the
+table below.
+
+========  ============  ============  ===========  ===========
+Corner    Ramp before   Ramp after    Dip before   Dip after
+========  ============  ============  ===========  ===========
+tt        607.7 mV      211.2 mV      1188.3 mV    592.8 mV
+ss_cold   597.1 mV      197.0 mV      1243.5 mV    596.8 mV
+ff_hot    599.2 mV      549.6 mV      1096.9 mV    600.9 mV
+========  ============  ============  ===========  ===========
+
+The figures before come from ``signoff sim signoff/unaref.toml ramp dip
+--corner tt,ss_cold,ff_hot --at temp=-40 --samples 0`` with these benches
+and the start-up of commit 5f65f48, and those after from ``signoff sim
+signoff/unaref.toml startup supply ramp dip --corner tt,ss_cold,ff_hot
+--samples 0``, which also meets every other start-up row at both ends. The
+dip figure after at ff_hot is from the same deck run by hand at a 0.4 us
+step, because the bench's own run lands on a false state (note 46). The
+crossings give at most 600.9 mV on the ramp and 600.5 mV in the dip.
+
+46. False states after the supply hold
+======================================
+
+With the start-up of note 45 several starts land on false states of the
+core's resistors, with nodes of the R1 string below ground. Each is listed
+in the table below, with the value that the same deck gives at a 0.4 us step
+in place of 0.5 us.
+
+=============  =================  ======================  =========
+Bench          Corner             False state             At 0.4 us
+=============  =================  ======================  =========
+dip, oppoint   ff_hot, -40 C      Vref 1.83 V, b -0.14 V  597 mV
+loop (optran)  ff_hot, 125 C      Vref 1.74 V, b -0.35 V
+trim           ss_cold, -40 C     Vref 1.50 V, b -1.49 V  595.6 mV
+trim           ff_hot_low, -10 C  Vref 1.45 V, b -1.51 V  599.5 mV
+trim           sf_cold, 50 C      Vref 1.39 V, b -1.38 V  600.7 mV
+trim           fs_cold, 75 C      Vref 0.14 V, b 2.92 V   597.9 mV
+=============  =================  ======================  =========
+
+All but the sf_cold point are starts on the netlist with the kit's
+resistor TC restored. With the start-up of commit 5f65f48 the same four trim
+runs (``signoff sim crossings/unaref_crossings.toml trim --corner
+ss_cold,fs_cold,sf_cold,ff_hot_low --samples 0`` on that commit) run to the
+end. Up to 20 us the waveforms of the two start-ups agree within a few
+millivolts, since the hold has let go at 10 us on a 10 us ramp, and in both
+the kick turns on and off three times between 20 and 50 us at ss_cold,
+-40 C. The state is therefore a matter of the Newton path. Of 100 us starts
+at ff_hot and -40 C at seven steps from 0.3 to 0.7 us, two land on it with
+this start-up and one with the old one. The loop bench's optran lands on it
+at each of four steps from 90 to 120 ns, and the old start-up at none.
+Without QD, or with MH at 0.42/1, that run is clean, and without MH it is
+not, so the state follows the netlist rather than one device. The circuit
+was not changed for it, and the rows are in the pending list until the
+benches' guard against false states is in. At tt and -40 C none of these
+runs landed on the false state of the rr string (note 39): s lets go and the
+power-down current is 0.5 nA. This is also a matter of the path and not a
+fix of note 39.
+
+47. Rejection and accuracy lost at fs and 125 C
+===============================================
+
+At the crossing fs_hot (fs, 1.62 V, 125 C) the psrr bench gives 34.5 dB,
+below the specification's 40 dB, and Vref settles at 579.2 mV. The loop
+bench shows the cause: the DC loop gain is 52.4 dB against 81.7 dB at
+sf_hot, P lies 3.4 mV below A, and x1 sits at 1.34 V, 0.28 V below the
+supply. At fs the lvt pfets are fast by 155 mV of threshold, so the lvt MQ
+needs almost no Vsg when hot, and x1 is pushed up to the edge of the load
+mirror, where the first stage loses its gain. This is the state of note 28
+in a milder form. The cause lies in the amplifier, which another change is
+reworking; a standard-threshold or longer MQ, or more headroom for the load
+mirror, is the first thing to try. ff_hot_low and ff_passive_high give 41.5
+and 42.0 dB (57.5 and 58.6 dB of loop gain), above 40 dB and below the
+project's 46 dB. The figures are from ``make crossings``
+(doc/crossings_record.md).

@@ -388,7 +388,7 @@ C {lab_pin.sym} 1300 -160 0 1 {name=l210 sig_type=std_logic lab=vss}
 N 1300 -130 1300 -100 {lab=ve}
 N 1300 -100 1180 -100 {lab=ve}
 T {2/4 nfet, gate at vdd: outruns MU once vdd exceeds
-ve + Vgs, 1.49 to 1.57 V at -40 C over the corners.
+ve + Vgs, 1.46 to 1.55 V at -40 C over the corners.
 The input pair needs 1.40 to 1.50 V there, and nfet_01v8
 moves 27 mV at the skewed corners where lvt pfets move 150} 1000 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 -230 0 0 {name=MX L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}

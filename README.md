@@ -93,7 +93,7 @@ The cells are listed in the table below.
 | unaref_core | `xschem/unaref_core.sch`, typed out by `scripts/gen_core.py`; layout `layout/unaref_core.tcl` (Magic) | Q1, Q2 (x8), R1 tap string and 32 tap switches, R2a, R2b, R3 in 2.85 um segments, mirror legs A, B and OUT of 2 x 2 units |
 | unaref_amp | `xschem/unaref_amp.sch`, typed out by `scripts/gen_amp.py` | two-stage Miller error amplifier: folded-cascode first stage on a pfet load, pfet second stage from vdd, so pg follows vdd |
 | unaref_bias | `xschem/unaref_bias.sch` | cascode gate pc, amplifier tail bias, power-down |
-| unaref_start | `xschem/unaref_start.sch` | start-up with its own bias: kick while the core current is low, push on node A until Q1 clamps it |
+| unaref_start | `xschem/unaref_start.sch` | start-up with its own bias: kick while the core current is low, push on node A until Q1 clamps it, pg held at vdd while the supply is below about 1.5 V at -40 C |
 | unaref_trimdec | `rtl/unaref_trimdec.sv`, synthesised to sky130_fd_sc_hd | trim[4:0] and pd to one-hot sel[31:0] |
 | unaref | `spice/unaref.spice` | top level with estimated wire loads |
 
