@@ -359,58 +359,60 @@ C {lab_wire.sym} -1380 80 0 0 {name=lrb4 sig_type=std_logic lab=rb_4}
 C {lab_wire.sym} -1380 160 0 0 {name=lrb5 sig_type=std_logic lab=rb_5}
 C {lab_wire.sym} -1380 240 0 0 {name=lrb6 sig_type=std_logic lab=rb_6}
 C {lab_wire.sym} -1380 320 0 0 {name=lrb7 sig_type=std_logic lab=rb_7}
-T {supply detector} 1100 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 -300 0 0 {name=MDB L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1140 -300 0 0 {name=l201 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 1180 -330 0 1 {name=l202 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1180 -300 0 1 {name=l203 sig_type=std_logic lab=vdd}
-T {1/20: the bias current} 1000 -360 0 0 0.2 0.2 {}
-N 1180 -270 1180 -100 {lab=ve}
-N 1180 -100 1180 -30 {lab=ve}
-C {sky130_fd_pr/pnp_05v5.sym} 1160 0 0 0 {name=QD model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
-C {lab_pin.sym} 1140 0 0 0 {name=l204 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1180 30 0 1 {name=l205 sig_type=std_logic lab=vss}
+T {supply detector} 1080 -500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -300 0 0 {name=MDB L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1080 -300 0 0 {name=l201 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1120 -330 0 1 {name=l202 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 -300 0 1 {name=l203 sig_type=std_logic lab=vdd}
+T {1/20: the bias current} 1160 -330 0 0 0.2 0.2 {}
+N 1120 -270 1120 -100 {lab=ve}
+N 1120 -100 1120 -30 {lab=ve}
+C {lab_wire.sym} 1120 -200 0 0 {name=lve sig_type=std_logic lab=ve}
+C {sky130_fd_pr/pnp_05v5.sym} 1100 0 0 0 {name=QD model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
+C {lab_pin.sym} 1080 0 0 0 {name=l204 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 30 0 1 {name=l205 sig_type=std_logic lab=vss}
 T {small W0p68L0p68 at the bias current:
 ve lies within 30 mV of node A
-at its working point} 1000 60 0 0 0.2 0.2 {}
-C {lab_wire.sym} 1180 -60 0 0 {name=lve sig_type=std_logic lab=ve}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 -300 0 0 {name=MU L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1260 -300 0 0 {name=l206 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 1300 -330 0 1 {name=l207 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1300 -300 0 1 {name=l208 sig_type=std_logic lab=vdd}
-N 1300 -270 1300 -230 {lab=hs}
-N 1300 -230 1300 -190 {lab=hs}
-N 1300 -230 1400 -230 {lab=hs}
-C {lab_wire.sym} 1340 -230 0 0 {name=lhs sig_type=std_logic lab=hs}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 -160 0 0 {name=MD L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1260 -160 0 0 {name=l209 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1300 -160 0 1 {name=l210 sig_type=std_logic lab=vss}
-N 1300 -130 1300 -100 {lab=ve}
-N 1300 -100 1180 -100 {lab=ve}
+at its working point} 1160 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -300 0 0 {name=MU L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1480 -300 0 0 {name=l206 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1520 -330 0 1 {name=l207 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 -300 0 1 {name=l208 sig_type=std_logic lab=vdd}
+T {1/20: the bias current for MD to outrun} 1560 -330 0 0 0.2 0.2 {}
+N 1520 -270 1520 -230 {lab=hs}
+N 1520 -230 1520 -190 {lab=hs}
+N 1520 -230 1880 -230 {lab=hs}
+C {lab_wire.sym} 1700 -230 0 0 {name=lhs sig_type=std_logic lab=hs}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -160 0 0 {name=MD L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 -160 0 0 {name=l209 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 -160 0 1 {name=l210 sig_type=std_logic lab=vss}
+N 1520 -130 1520 -100 {lab=ve}
+N 1520 -100 1120 -100 {lab=ve}
 T {2/4 nfet, gate at vdd: outruns MU once vdd exceeds
 ve + Vgs, 1.46 to 1.55 V at -40 C over the corners.
 The input pair needs 1.40 to 1.50 V there, and nfet_01v8
-moves 27 mV at the skewed corners where lvt pfets move 150} 1000 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 -230 0 0 {name=MX L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1440 -260 0 1 {name=l211 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1440 -230 0 1 {name=l212 sig_type=std_logic lab=vdd}
-N 1440 -200 1440 -160 {lab=hok}
-N 1440 -160 1440 -130 {lab=hok}
-N 1440 -160 1540 -160 {lab=hok}
-C {lab_wire.sym} 1490 -160 0 0 {name=lhok sig_type=std_logic lab=hok}
+moves 27 mV at the skewed corners where lvt pfets move 150} 1460 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -230 0 0 {name=MX L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1920 -260 0 1 {name=l211 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1920 -230 0 1 {name=l212 sig_type=std_logic lab=vdd}
 T {1/1 lvt: hs falls only to ve,
-which leaves 0.7 V of drive} 1460 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1420 -100 0 0 {name=MY L=4 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1400 -100 0 0 {name=l213 sig_type=std_logic lab=nbs}
-C {lab_pin.sym} 1440 -70 0 1 {name=l214 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1440 -100 0 1 {name=l215 sig_type=std_logic lab=vss}
+which leaves 0.7 V of drive} 1960 -300 0 0 0.2 0.2 {}
+N 1920 -200 1920 -160 {lab=hok}
+N 1920 -160 1920 -130 {lab=hok}
+N 1920 -160 2280 -160 {lab=hok}
+C {lab_wire.sym} 2100 -160 0 0 {name=lhok sig_type=std_logic lab=hok}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -100 0 0 {name=MY L=4 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1880 -100 0 0 {name=l213 sig_type=std_logic lab=nbs}
+C {lab_pin.sym} 1920 -70 0 1 {name=l214 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1920 -100 0 1 {name=l215 sig_type=std_logic lab=vss}
 T {4/4: a quarter of the bias current,
-so hok is low at any supply unless MX is on} 1380 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 -160 0 0 {name=MH L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 -190 0 1 {name=l216 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 -160 0 1 {name=l217 sig_type=std_logic lab=vdd}
-N 1580 -130 1580 -100 {lab=pg}
-C {lab_pin.sym} 1580 -100 0 1 {name=l218 sig_type=std_logic lab=pg}
+so hok is low at any supply
+unless MX is on} 1860 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -160 0 0 {name=MH L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 -190 0 1 {name=l216 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2320 -160 0 1 {name=l217 sig_type=std_logic lab=vdd}
+N 2320 -130 2320 -100 {lab=pg}
+C {lab_pin.sym} 2320 -100 0 1 {name=l218 sig_type=std_logic lab=pg}
 T {1/0.5 standard Vt: tens of uA with hok low,
 far above MN2 and the kick on pg, and
-little leakage onto pg at 125 C} 1620 -200 0 0 0.2 0.2 {}
+little leakage onto pg at 125 C} 2360 -240 0 0 0.2 0.2 {}
