@@ -12,7 +12,7 @@ cload  vref 0 1p
 
 .control
 set num_threads=1
-save v(vref) v(xref.xstart.s) v(xref.kick_n) v(xref.pc) v(vdd) v(xref.p) v(xref.ax) v(xref.pg) v(xref.xcore.b) v(xref.xcore.e2) v(xref.xstart.rr_1) v(xref.xstart.rr_2) v(xref.xstart.rr_3) v(xref.xstart.rb_1) v(xref.xstart.rb_2) v(xref.xstart.rb_3) v(xref.xstart.rb_4) v(xref.xstart.rb_5) v(xref.xstart.rb_6) v(xref.xstart.rb_7) v(xref.xcore.t1) v(xref.xcore.t2) v(xref.xcore.t3) v(xref.xcore.t4) v(xref.xcore.t5) v(xref.xcore.t6) v(xref.xcore.t7) v(xref.xcore.t8) v(xref.xcore.t9) v(xref.xcore.t10) v(xref.xcore.t11) v(xref.xcore.t12) v(xref.xcore.t13) v(xref.xcore.t14) v(xref.xcore.t15) v(xref.xcore.t16) v(xref.xcore.t17) v(xref.xcore.t18) v(xref.xcore.t19) v(xref.xcore.t20) v(xref.xcore.t21) v(xref.xcore.t22) v(xref.xcore.t23) v(xref.xcore.t24) v(xref.xcore.t25) v(xref.xcore.t26) v(xref.xcore.t27) v(xref.xcore.t28) v(xref.xcore.t29) v(xref.xcore.t30) v(xref.xcore.t31)
+save v(vref) v(supply) v(xref.xstart.s) v(xref.kick_n) v(xref.pc) v(vdd) v(xref.p) v(xref.ax) v(xref.pg) v(xref.xcore.b) v(xref.xcore.e2) v(xref.xstart.rr_1) v(xref.xstart.rr_2) v(xref.xstart.rr_3) v(xref.xstart.rb_1) v(xref.xstart.rb_2) v(xref.xstart.rb_3) v(xref.xstart.rb_4) v(xref.xstart.rb_5) v(xref.xstart.rb_6) v(xref.xstart.rb_7) v(xref.xcore.t1) v(xref.xcore.t2) v(xref.xcore.t3) v(xref.xcore.t4) v(xref.xcore.t5) v(xref.xcore.t6) v(xref.xcore.t7) v(xref.xcore.t8) v(xref.xcore.t9) v(xref.xcore.t10) v(xref.xcore.t11) v(xref.xcore.t12) v(xref.xcore.t13) v(xref.xcore.t14) v(xref.xcore.t15) v(xref.xcore.t16) v(xref.xcore.t17) v(xref.xcore.t18) v(xref.xcore.t19) v(xref.xcore.t20) v(xref.xcore.t21) v(xref.xcore.t22) v(xref.xcore.t23) v(xref.xcore.t24) v(xref.xcore.t25) v(xref.xcore.t26) v(xref.xcore.t27) v(xref.xcore.t28) v(xref.xcore.t29) v(xref.xcore.t30) v(xref.xcore.t31)
 tran 0.5u 1.76m
 
 * false state of the behavioural res_xhigh_po
@@ -42,6 +42,11 @@ if false_state
   end
 end
 wrdata dip_vref.txt v(vref)
+
+* highest Vref while the supply is below its range
+let below = v(supply) lt 1.62
+let dip_low_peak_mv = vecmax(v(vref) * below) * 1000
+echo "dip_low_peak_mv = $&dip_low_peak_mv"
 
 * start-up state at the end
 let last = length(v(vref)) - 1
