@@ -29,6 +29,18 @@ cw_pd  pd  0 10f
 cw_kn  kick_n 0 10f
 cload  vref 0 1p
 
+* Newton's first guess for the operating point at the full supply: node b,
+* the taps and e2 near their working voltages. From zero it can land on a
+* false solution of res_xhigh_po with the taps below ground (design note 41),
+* and the state check below stops such a run.
+.nodeset v(vref)=0.600 v(p)=0.560 v(ax)=0.560 v(xcore.b)=0.500 v(xcore.e2)=0.420
++ v(xcore.t1)=0.497 v(xcore.t2)=0.495 v(xcore.t3)=0.492 v(xcore.t4)=0.490 v(xcore.t5)=0.487 v(xcore.t6)=0.485
++ v(xcore.t7)=0.482 v(xcore.t8)=0.479 v(xcore.t9)=0.477 v(xcore.t10)=0.474 v(xcore.t11)=0.472 v(xcore.t12)=0.469
++ v(xcore.t13)=0.466 v(xcore.t14)=0.464 v(xcore.t15)=0.461 v(xcore.t16)=0.459 v(xcore.t17)=0.456 v(xcore.t18)=0.454
++ v(xcore.t19)=0.451 v(xcore.t20)=0.448 v(xcore.t21)=0.446 v(xcore.t22)=0.443 v(xcore.t23)=0.441 v(xcore.t24)=0.438
++ v(xcore.t25)=0.435 v(xcore.t26)=0.433 v(xcore.t27)=0.430 v(xcore.t28)=0.428 v(xcore.t29)=0.425 v(xcore.t30)=0.423
++ v(xcore.t31)=0.420
+
 vprobe pg pga dc 0 ac 1
 iinj   0  pga dc 0 ac 0
 

@@ -568,6 +568,15 @@ gave a figure (``signoff sim signoff/unaref.toml trim --corner tt --samples
 by signoff after 20 minutes in a start from exact zero at 125 C. That start,
 held at zero instead, reached 600.8 mV in 29 s.
 =======
+The loop bench and the rejection curve take an operating point at the full
+supply, for their AC sweeps, through optran. After the start-up's supply hold
+of note 42 that operating point at ff_hot landed on the taps below ground
+(Vref 1.74 V, node b at -0.35 V) whatever the ramp time. Both decks now give
+Newton a first guess (.nodeset) with node b, the taps and e2 near their
+working voltages, which is released once the solution is found, and the loop
+bench gives 64.4 deg at ff_hot again (``signoff sim signoff/unaref.toml loop
+--corner tt,ss_cold,ff_hot --samples 0``: 72.5, 78.1 and 64.4 deg).
+
 42. Vref follows the supply back from a dip
 ===========================================
 
