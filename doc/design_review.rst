@@ -141,7 +141,11 @@ reported in the README and, where a row misses, in ``signoff/pending``.
        no longer stalls at ff_hot (design note 28). The psrr figure and the
        oppoint figures come from the end of a real start, because the
        transient operating point still landed on the R1 string below ground
-       at tt and -40 C. The AC sweeps (psrr curve, loop) still use it.
+       at tt and -40 C. The AC sweeps (psrr curve, loop) still use it,
+       from a first guess near the working state. Every start holds the
+       resistor-string joints at zero for its operating point at the 1 mV
+       supply and repeats, at a finer step, a run in which a node leaves
+       the rails, a false state of the kit's res_xhigh_po (design note 41).
      - The benches themselves
      - Covered: every corner and end starts into the working state in
        psrr, oppoint, loop, amp and linestep
