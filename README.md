@@ -31,28 +31,27 @@ current.
 
 ## Results
 
-The results below come from `signoff run signoff/unaref.toml` on commit
-25e17b3, with unaref_core simulated from its extracted layout (Magic,
-capacitance only) and the other cells from their xschem netlists with
-estimated wire loads, the decoder as synthesised sky130_fd_sc_hd cells at
-transistor level. The corners are tt (1.8 V, 27 C), ss_cold (ss, resistors
-and capacitors high, 1.62 V, -40 C) and ff_hot (ff, low, 1.98 V, 125 C), and
-30 fixed-seed mismatch samples at tt where a row asks for them. No figure
-comes from a model yet. The verdict of that run was SIGNOFF FAIL, because
-the pending list did not yet name the rows below that failed; every failing
-row is now in `signoff/pending`.
+The results below come from `signoff run signoff/unaref.toml` in `.ci/run`
+on a clean clone of commit 7f4dd38, with unaref_core simulated from its
+extracted layout (Magic, capacitance only), the other cells from their
+xschem netlists with estimated wire loads and the decoder as synthesised
+sky130_fd_sc_hd cells at transistor level. The corners are tt (1.8 V, 27 C),
+ss_cold (ss, resistors and capacitors high, 1.62 V, -40 C) and ff_hot (ff,
+low, 1.98 V, 125 C), and 30 fixed-seed mismatch samples at tt where a row
+asks for them. No figure comes from a model yet. The verdict was SIGNOFF
+OPEN: every failing row is in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Vref after trim, 1.62 to 1.98 V, 27 C | 597 to 603 mV | 598.29 mV | tt | met, every corner |
-| Vref after trim, mismatch | 597 to 603 mV | | | 10 of 30 samples give no value (false states at -40 C), pending |
+| Vref after trim, mismatch | 597 to 603 mV | 597.6 to 602.0 mV | 29 samples | sample 8 gives no value (false state), pending |
 | box-method TC after trim | 100 ppm/C | 52.9 ppm/C | ff_hot | met, every corner (stretch 40 missed) |
-| box-method TC after trim, mismatch | 100 ppm/C | | | 10 of 30 samples give no value, pending |
+| box-method TC after trim, mismatch | 100 ppm/C | 175.3 ppm/C | sample 4 | 3 of 29 above 100, missed, pending |
 | PSRR at 1 kHz, 1 pF | 40 dB | 44.3 dB | ff_hot | met, every corner |
-| loop phase margin | 50 deg | 64.6 deg | ff_hot | met, every corner |
-| settling after a 10 us ramp to 1.62 V | 200 us | 160.6 us | ss_cold, -40 C | met, every corner and end |
-| Vref at the end of start-up | 550 to 650 mV | 589.5 mV | ff_hot, 125 C | met, every corner and end |
-| supply current, 1.8 V, 27 C | 10 uA | 5.07 uA | tt | met (stretch 5 uA missed) |
+| loop phase margin | 50 deg | 64.4 deg | ff_hot | met, every corner |
+| settling after a 10 us ramp to 1.62 V | 200 us | 161.3 us | ss_cold, -40 C | met, every corner, end and sample |
+| Vref at the end of start-up | 550 to 650 mV | 574.8 mV | sample 4, -40 C | met, every corner, end and sample |
+| supply current, 1.8 V, 27 C | 10 uA | 5.15 uA | tt | met (stretch 5 uA missed) |
 | amplifier offset sigma | 2 mV | 1.04 mV | 30 samples | met |
 | model against transistors | 1.5 mV | | | no model yet, pending |
 | decoder bench, reset test, flow | | | | not built yet, pending |
@@ -61,26 +60,29 @@ The project's own rows, from the same run, are summarised below.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| TC after trim with the kit's resistor TC restored | 100 ppm/C | 46.0 ppm/C (ss_cold) | met, every corner; samples pending |
-| Vref at code 16 before trim, within the trim's reach | 554 to 646 mV | 598.0 mV (ff_hot) | met, every corner; samples pending |
+| TC after trim with the kit's resistor TC restored | 100 ppm/C | 46.0 ppm/C (ss_cold), 242.6 ppm/C (sample 4) | met at every corner, missed over the samples, pending |
+| Vref at code 16 before trim, within the trim's reach | 554 to 646 mV | 584.9 to 612.8 mV over 29 samples | met |
 | PSRR at 1 kHz with 6 dB of margin | 46 dB | 44.3 dB (ff_hot) | missed at ff_hot, pending |
-| Vref deviation for a 1.62 to 1.98 V step in 1 us | 30 mV | 7.2 mV | met, every corner |
-| headroom: mirror, cascode, tail, pair, fold sink | 150, 100, 80, 150, 100 mV | 436, 398, 292, 325, 125 mV | met, every corner at -40 and 125 C |
-| tap switch on-resistance | 30 kOhm | 6.6 kOhm | met |
-| peak Vref during start-up and after pd release | 630 mV | 607.4 and 618.9 mV | met, every corner and end |
-| no fall-back once Vref passes 300 mV | 300 mV | 300.3 mV | met |
-| start-up lets go (s low at the end) | 0.1 V | 1.62 V at tt, -40 C | missed at tt, -40 C, pending |
-| supply current with pd high | 0.5 uA | 954 uA at tt, -40 C | missed at tt, -40 C (48 nA at 125 C), pending |
-| Vref after a 1 ms ramp and after a dip to 0.6 V | 550 to 650 mV | 592.1 mV | met |
+| Vref deviation for a 1.62 to 1.98 V step in 1 us | 30 mV | 7.1 mV | met, every corner |
+| headroom: mirror, cascode, tail, pair, fold sink | 150, 100, 80, 150, 100 mV | | met, every corner at -40 and 125 C |
+| peak Vref during start-up and after pd release | 630 mV | 607.3 and 617.6 mV, 624.7 mV over the samples | met, every corner, end and sample |
+| peak Vref while the supply is below 1.62 V, 1 ms ramp and dip to 0.6 V | 630 mV | 599.3 and 601.0 mV | met, every corner and end |
+| start-up lets go, supply current with pd high | 0.1 V, 0.5 uA | 48 nA at 125 C | met, every corner and end |
+| Vref after a 1 ms ramp and after a dip to 0.6 V | 550 to 650 mV | | met |
 
-The whole circuit is stable at every corner, rejects supply ripple by more
-than 30 dB up to 1 MHz (`make psrr-plot`, `doc/img/psrr.png`) and starts
-without overshoot, but three faults stand at -40 C: some mismatch samples end
-in false states of the behavioural resistors, and at tt the start-up does not
-let go and the part draws about 1 mA (doc/design_notes.rst notes 38 and 39).
-The drawn core passes DRC and LVS, its balance bench gives 600.45 mV at tt on
-the extracted layout, and its area is 37,742 um2 (`signoff run
-signoff/unaref_core.toml`, SIGNOFF PASS, see `doc/layout.rst`).
+The whole circuit is stable at every corner and starts without overshoot at
+every corner, end and mismatch sample, also while the supply is below its
+range (the start-up holds pg at vdd until the supply has headroom, design
+note 42). The kit's res_xhigh_po admits false solutions far beyond the rails;
+every start holds its resistor-string joints at zero for the operating point
+and repeats a run that lands on one at a finer step (design note 41), and one
+of the 30 trim samples still ends on one. The trimmed TC over the samples
+follows the untrimmed error, which the amplifier's offset sets, and misses
+at 3 of 29 samples. The drawn core passes DRC and LVS, its balance bench
+gives 600.45 mV at tt on the extracted layout, and its area is 37,742 um2
+(`signoff run signoff/unaref_core.toml`, SIGNOFF PASS, see
+`doc/layout.rst`). The crossings of process, supply and temperature are
+recorded in `doc/crossings_record.md` (`make crossings`).
 
 ![unaref_core layout](doc/img/unaref_core_layout.png)
 
