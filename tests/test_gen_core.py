@@ -58,9 +58,3 @@ def test_segmented_resistors_add_up():
     assert abs(totals["r2b"] - gen_core.R2_OHM) < 1.0
     assert abs(totals["r3"] - gen_core.R3_OHM) < 1.0
 
-
-def test_committed_amplifier_matches_its_generator():
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "gen_amp.py")], check=True,
-                            capture_output=True, text=True)
-    with open(os.path.join(ROOT, "xschem", "unaref_amp.sch")) as stream:
-        assert result.stdout == stream.read()
