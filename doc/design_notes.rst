@@ -529,3 +529,132 @@ the mirror's Vsg is corrected at 1 kHz. No fix has been made yet. A longer
 MQ, or a cascode on the second stage, is the first thing to try, with the
 start-up peak rows run again beside it. The figures are from
 ``signoff run signoff/unaref.toml`` on commit 25e17b3.
+
+41. Rejection at ff_hot set by the load mirror and the tail
+===========================================================
+
+The loop gain was not what limited the rejection of note 40. At ff_hot the
+AC rejection is flat at 43.9 dB from 10 Hz to 1 kHz, and the input error
+P - A carries -60 dB of the supply ripple, which the core multiplies by about
+6. The error came from the first stage. The tail MT (7/1, L = 1) passes
+73 nS times the ripple as common-mode current, and the load mirror turned a
+part of it into a difference at x1, because MQ (8/8 lvt) needs only 0.35 V
+of Vsg at ff and 125 C. That left the output device of the 2 x 4/20 load
+stack at 0.26 V of Vsd against 0.23 V of Vdsat, while the diode side sat at
+0.54 V, and the first-stage gain fell from 45 dB at tt to 35 dB. The same Vsd
+difference moved the systematic offset at tt from -0.28 mV at -40 C to
+-0.67 mV at 125 C.
+
+The loop bench's 61 dB at ff_hot is lower again because of a load on pg
+outside the amplifier. The power-down pull-up MP1 of unaref_bias
+(pfet_01v8 1/0.15) leaks 27 nA into pg at ff and 125 C, with 50 nS of output
+conductance against the amplifier's own 15 nS. A voltage-injected loop gain,
+which does not see that load, reads 73.6 dB.
+
+MQ is now 8/16 lvt. Its Vsg is about 0.1 V higher, so x1 sits about 0.15 V
+above pm at every corner and the load stays saturated. The tail is two 20/1
+in series, whose output resistance holds the tail current against the
+ripple, and RZ is 1180 um of res_high_po (1.17 MOhm at tt, against 535 kOhm)
+to put the zero back on the pg pole for the lower gm of MQ. MQ 4/16 alone
+gave 58.6 dB of AC rejection at ff_hot but a phase margin of 34 deg there.
+The figures before and after the whole amplifier change of notes 41 to 43
+are listed in the table below (PM is the phase margin and Gain the DC loop
+gain).
+
+========  ===========  ==========  =========  =========  ===========  ==========
+Corner    PSRR before  PSRR after  PM before  PM after   Gain before  Gain after
+========  ===========  ==========  =========  =========  ===========  ==========
+tt        55.8 dB      59.2 dB     72.6 deg   93.2 deg   86.0 dB      88.2 dB
+ss_cold   50.8 dB      55.0 dB     78.1 deg   108.9 deg  83.2 dB      86.6 dB
+ff_hot    44.3 dB      56.3 dB     64.6 deg   74.1 deg   60.9 dB      71.1 dB
+========  ===========  ==========  =========  =========  ===========  ==========
+
+The unity-gain frequency rose from 20 to 30 kHz at tt, and the zero now lies
+below it at ss_cold, where the margin reads more than 90 deg. The figures
+are from
+``signoff sim signoff/unaref.toml loop psrr --corner tt,ss_cold,ff_hot
+--samples 0``.
+
+42. Offset of the fold devices and its drift over temperature
+=============================================================
+
+The amp bench gave 1.04 mV sigma over 30 samples, and the pair alone
+accounts for 0.50 mV. The offset sensitivity to each device's threshold was
+taken from the operating point of the loop bench at tt, with a 1 mV source in
+series with one gate at a time. It is listed below in uV of P - A for 1 mV of
+threshold, with the sigma that each group adds at 27 C from the kit's
+matching constants.
+
+=====================  ======  ======  ======  ===============
+Device (one side)      -40 C   27 C    125 C   Sigma at 27 C
+=====================  ======  ======  ======  ===============
+Pair, 120/8            1000    1000    1000    0.50 mV
+Sink, upper 4/20       1225    992     853     0.60 mV
+Sink, lower 4/20       697     556     478     with the upper
+Load, upper 4/20       532     409     344     0.80 mV
+Load, lower 4/20       296     225     185     with the upper
+Cascode, 8/2           103     83      54      0.10 mV
+=====================  ======  ======  ======  ===============
+
+The sinks and loads gave more offset than the pair, because at tt they
+carry 2.8 and 1.8 times the pair current, and their share falls by about a
+third from -40 to 125 C as the ratio of their gm to the pair's changes with
+temperature. Over the samples this is a drift of about 0.44 mV sigma between
+the temperature ends, which reaches the reference as a tilt of some
+25 ppm/C for each sigma, on top of the systematic drift of note 41.
+
+The tail now carries about 0.25 uA at tt instead of 0.20 uA, so the pair gm
+is higher against the fold devices at the same fold current. The sinks are
+three 6/20 in series and the loads three 4/20 in series, so the loads run at
+a lower gm/I with more area, and the pair is 180/8. Larger areas were tried
+and slowed the start-up (note 43). The amp bench now gives 0.59 mV sigma and
+a mean of +0.03 mV over 28 samples (1.04 mV and -0.04 mV before). Samples 8
+and 9 gave no figure: sample 8 stopped with a timestep too small at a core
+PNP at 73 us, and sample 9 ended in a false state of the res_xhigh_po, with
+Vref at the supply and e2 at -1.40 V. The offsets of the first six samples at
+both temperature ends are listed below. The draws differ between the two
+netlists, so the samples are not the same devices.
+
+========  ============  ============  ============  ============
+Sample    Before -40 C  Before 125 C  After -40 C   After 125 C
+========  ============  ============  ============  ============
+1         +0.23 mV      -0.38 mV      -0.66 mV      -0.54 mV
+2         +0.95 mV      +0.35 mV      +0.24 mV      +0.04 mV
+3         +0.63 mV      -0.08 mV      -0.08 mV      -0.06 mV
+4         -3.04 mV      -2.44 mV      -0.25 mV      -0.17 mV
+5         -0.88 mV      -1.05 mV      -0.10 mV      -0.30 mV
+6         -0.39 mV      -0.62 mV      -0.23 mV      -0.27 mV
+========  ============  ============  ============  ============
+
+The change between the ends was 0.52 mV RMS over these samples before and
+0.13 mV after, about 29 and 7 ppm/C at a PTAT gain of 5.6. The figures are
+from
+``signoff sim signoff/unaref.toml amp --corner tt --samples 30`` and
+``signoff sim signoff/unaref.toml amp --corner tt --samples 6 --at
+temp=-40,125``. With the new netlist every run at 125 C stopped at 2 ps with
+a timestep too small at the kick node mk1, and -40 C sample 1 ended in a false
+state with Vref at 3.31 V, so those seven points come from the same decks run
+without uic.
+
+43. Start-up slowed by gate area on nb, pm and the inputs
+=========================================================
+
+The first sizing for the offset of note 42 used a 240/8 pair, loads of four
+8/20 and sinks of four 5.6/20 at 0.7 of the fold current. It would have given
+about 0.5 mV, but the start at ss_cold and -40 C settled in 252 us, against
+161 us before and the 200 us of startup_settle. While the core current is a
+few nA the bias has to charge the gates on nb (sinks), on pm (loads) and the
+pair on nodes A and P. Undoing one change at a time gave 197 us for the old
+loads, 212 us for the old pair and 224 us for the old RZ. Sinks of four 8/20 at
+the full fold current, with loads of three 4/20, took 214 us.
+
+More tail current speeds the start, because the first stage has more current
+to slew with while the core current is low. A tail of two 24/1 started in 167
+us but overshot to 637 mV at tt and 125 C and to 640 mV after pd was released
+at ff_hot and -40 C, above the 630 mV of the peak rows. Two 16/1 gave 218 us.
+Two 20/1 with the sizes of note 42 give 184 us, a start-up peak of 619.2 mV at
+ff_hot and 125 C and a restart peak of 613.1 mV at ff_hot and -40 C. The
+single-change figures come from the startup and supply decks of ``signoff
+sim``, rerun by hand with each amplifier netlist and the start-up file of
+signoff. The final ones come from ``signoff sim signoff/unaref.toml startup
+supply --corner tt,ss_cold,ff_hot --samples 0``.

@@ -59,8 +59,9 @@ reported in the README and, where a row misses, in ``signoff/pending``.
      - pfet common-source second stage (MQ) from vdd, CC from pg to x1 on
        the pfet load mirror, so pg follows vdd by construction (see CR3).
      - psrr_1khz, psrr_margin (psrr, 1 kHz transient), pg_follow_db
-     - psrr_1khz covered: 55.8, 50.8 and 44.3 dB at tt, ss_cold and
-       ff_hot (1 kHz transient). psrr_margin (46 dB) open at ff_hot
+     - Covered: 59.2, 55.0 and 56.3 dB at tt, ss_cold and ff_hot (1 kHz
+       transient) after the amplifier rework of design note 41, so
+       psrr_margin (46 dB) is met as well. Before it, 44.3 dB at ff_hot
    * - DR4
      - A tap switch at ss_cold has 0.84 V of drive. Its Ron puts a pole in the
        P input alone and the margin falls below 50 deg.
@@ -91,10 +92,12 @@ reported in the README and, where a row misses, in ``signoff/pending``.
      - Offset target 0.5 mV sigma, an XTI line in the error budget, yield from
        long model populations.
      - tc_trimmed_mismatch, amp_offset_sigma (amp), yield run
-     - Open. Offset 1.04 mV sigma (amp bench, 30 samples). The TC over
-       the samples reached 156.5 ppm/C before the start-up fix, and 10 of
-       30 samples gave no value after it (design notes 38 and 39). No
-       yield run.
+     - Open. Offset 0.59 mV sigma (amp bench, 28 of 30 samples), 1.04 mV
+       before the rework of design note 42, which also cut its drift
+       between -40 and 125 C from 0.52 to 0.13 mV RMS. The TC over the
+       samples reached 156.5 ppm/C before the start-up fix, and 10 of 30
+       samples gave no value after it (design notes 38 and 39). The trim
+       bench has not been run with the new amplifier. No yield run.
    * - DR7
      - ngspice drops the res_xhigh_po TC (tc1 -2.47e-3 /K, tc2 2.7e-6), so a
        design tuned in simulation is near 55 ppm/C in silicon.
@@ -153,9 +156,10 @@ reported in the README and, where a row misses, in ``signoff/pending``.
      - CF removed. x1 sits on a pfet load mirror, MQ is a pfet from vdd and
        CC (6 pF) with RZ runs from pg to x1.
      - psrr_margin, line_step (linestep), phase_margin (loop)
-     - Covered: line step 7.2 mV at most, phase margin 72.6, 78.1 and
-       64.6 deg at tt, ss_cold and ff_hot, rejection above 30 dB to 1 MHz
-       (make psrr-plot). psrr_margin open at ff_hot (44.3 dB)
+     - Covered: line step 8.5 mV at most, phase margin 93.2, 108.9 and
+       74.1 deg at tt, ss_cold and ff_hot, psrr_margin met at every corner
+       (design note 41). The rejection curve (make psrr-plot) has not been
+       redrawn since
    * - SR1
      - After power-down the cascode gate pc stays at vdd and the reference
        never restarts.

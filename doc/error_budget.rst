@@ -82,15 +82,15 @@ The amplifier is a folded cascode. Its offset is the input pair's threshold
 mismatch plus the current errors of the fold sinks and of the pfet load
 mirror, each referred to the input through the ratio of its gm to the
 pair's gm. The devices and their sigmas are given below beside the plan's
-targets. The gm/I figures are from the operating point at tt.
+targets. The sensitivities are from the operating point at tt.
 
 ================  ================================  ==============================  ==============
 Element           Device                            Sigma                           Plan target
 ================  ================================  ==============================  ==============
-Input pair        pfet_01v8_lvt 120/8, 960 um2      0.35 mV each, 0.50 mV the pair  950 um2 each
-Fold sinks        nfet_01v8 2 x 4/20 in series      with the mirror, see below      low gm/I
-Load mirror       pfet_01v8_lvt 2 x 4/20 in series  0.86 mV each, at 11 /V          low gm/I
-Amplifier offset  pair, sinks and mirror            0.97 mV (30 samples)            0.5 mV
+Input pair        pfet_01v8_lvt 180/8, 1440 um2     0.29 mV each, 0.41 mV the pair  950 um2 each
+Fold sinks        nfet_01v8 3 x 6/20 in series      0.33 mV at the input, both      low gm/I
+Load mirror       pfet_01v8_lvt 3 x 4/20 in series  0.43 mV at the input, both      low gm/I
+Amplifier offset  pair, sinks and mirror            0.59 mV (28 samples)            0.5 mV
 Mirror leg        pfet_01v8_lvt 2 x 2 of 4/20       0.61 mV, 0.27 % at 4.5 /V       0.3 %
 R2a, R2b          20 x W 2.85 um, L 75.4 um         0.07 %                          W 2 um or more
 R3                10 x W 2.85 um, L 73.3 um         0.10 %                          W 2 um or more
@@ -98,13 +98,15 @@ R1lo at code 16   R1B W 2.85 um and 15 segments     0.25 %                      
 Q1, Q2 unit       pnp_05v5_W3p40L3p40               Is 0.22 %, beta 2.5 %           kit
 ================  ================================  ==============================  ==============
 
-The amp bench gives 0.97 mV sigma over 30 samples at tt
+The amp bench gives 0.59 mV sigma over 28 samples at tt
 (``signoff sim signoff/unaref.toml amp --corner tt --samples 30``), against
-1.45 mV for the first cut. The pair alone would give 0.50 mV. The rest comes
-from the load mirror and the sinks, which carry about three times the pair
-current at a gm/I near half of the pair's (11 /V against 23 /V at ss_cold),
-so each mirror device adds about as much as a pair device. Longer stacks at
-a lower fold current would bring the offset towards the 0.5 mV target. The
+1.04 mV for the first folded-cascode sizing and 1.45 mV for the first cut.
+The sink and load figures above come from the offset sensitivity of each
+device at the operating point (design note 42). The sinks and loads of the
+first sizing added 0.60 and 0.80 mV, more than the pair, and a third of
+their share changed between -40 and 125 C. Larger areas on nb, pm and the
+inputs would go further but slow the start-up beyond 200 us at ss_cold
+(design note 43). The
 R1 segments are 2 to 4 um long at W = 5.73 um and match to about 1 % each,
 which moves a 3 mV step by less than 0.05 mV.
 
@@ -215,9 +217,13 @@ gives the trimmed output within 598.3 to 601.4 mV at the corners, a TC of
 resistor TC restored, and an amplifier offset of 1.04 mV sigma, twice the
 budget's 0.5 mV. Over the samples, the folded-cascode amplifier before the
 start-up fix gave up to 156.5 ppm/C (7 of 28 samples above 100 ppm/C), above
-the first cut's 132.0 ppm/C although its offset is lower, so a term of the
-new amplifier that varies with temperature is suspected and not yet
-identified. After the start-up fix, 10 of the 30 samples ended in false
+the first cut's 132.0 ppm/C although its offset is lower. The term that
+varies with temperature is the share of the fold sinks and loads in the
+offset, which changed by about 0.44 mV sigma between the ends (some
+25 ppm/C), together with a systematic offset that moved by 0.39 mV at tt
+(design note 42).
+The reworked amplifier gives 0.59 mV sigma and 0.13 mV RMS of change between
+the ends, and has not been through the trim bench yet. After the start-up fix, 10 of the 30 samples ended in false
 states of the behavioural resistors (design note 39) and gave no figure.
 Still hand estimates are the sensitivities, the resistor sigmas, the base
 current and leakage terms.
