@@ -838,3 +838,38 @@ single-change figures come from the startup and supply decks of ``signoff
 sim``, rerun by hand with each amplifier netlist and the start-up file of
 signoff. The final ones come from ``signoff sim signoff/unaref.toml startup
 supply --corner tt,ss_cold,ff_hot --samples 0``.
+
+52. Decoder netlist from Yosys's write_spice: cell pins by position
+====================================================================
+
+The decoder's transistor netlist is written by Yosys's write_spice from the
+synthesised gates (``scripts/trimdec_spice.tcl``), in place of the project's
+own converter. write_spice connects each cell by position, in the port order
+of the cell's module, or in the order of its connections where it has no
+module. The Liberty views have no supply pins and list the pins in another
+order than the kit's SPICE, so a first netlist wired nor2_2 as A B Y VPWR VPB
+VGND VNB against the kit's A B VGND VNB VPB VPWR Y. The script now connects
+VPWR and VPB of every cell to vdd and VGND and VNB to vss, and declares each
+kit cell to Yosys with ``hierarchy -generate`` and the pin positions of its
+.subckt line. The pin names must be escaped (``io@1:\A``), because this Yosys
+stops on an assertion otherwise. A kit pin left open would come out as an
+_NC net, and the script stops on one. The subcircuit keeps its ports (trim0
+to trim4, pd, sel0 to sel31, vdd, vss) by position. The transistor check of
+every code in ``tests/test_trimdec.py`` and ``signoff sim
+signoff/unaref.toml startup --corner tt --samples 0`` pass with it
+(597.55 and 597.76 mV at -40 and 125 C).
+
+53. Decoder flow: one-thread DRC and slack by scene
+===================================================
+
+The platform's KLayout DRC deck for sky130hd asks for four threads. KLayout
+runs on one thread on these machines, so ``scripts/flow_bench.py`` gives
+``make drc`` a run-time copy of the deck under ``build/flow`` with
+``threads(1)``, and nothing of the flow is copied into the project. The
+OpenSTA inside this OpenROAD names corners as scenes: ``report_worst_slack``
+takes neither ``-corner`` nor ``-scenes``, and ``report_checks`` takes
+``-scenes``. The flow's final step therefore lists the slack of every
+endpoint with ``report_checks -scenes`` at each corner
+(``flow/final_slack.tcl``), and the script fails when an output is missing
+from a list, so an untimed select cannot pass. The SDC's 5 % derate survives
+into ``6_final.sdc``, and the script checks that it is there.

@@ -4,7 +4,7 @@
 
 TRIMDEC_RTL   := rtl/unaref_trimdec.sv
 TRIMDEC_SYNTH := scripts/synth_trimdec.tcl
-TRIMDEC_GEN   := scripts/trimdec_spice.py
+TRIMDEC_NET   := scripts/trimdec_spice.tcl
 TRIMDEC_DIR   := $(BUILD)/trimdec
 TRIMDEC_JSON  := $(TRIMDEC_DIR)/unaref_trimdec.json
 TRIMDEC_GATES := $(TRIMDEC_DIR)/unaref_trimdec.v
@@ -24,8 +24,12 @@ $(TRIMDEC_JSON) $(TRIMDEC_GATES) &: $(TRIMDEC_RTL) $(TRIMDEC_SYNTH) $(TRIMDEC_LI
 	    -p "tcl $(TRIMDEC_SYNTH) $(TRIMDEC_RTL) $(TRIMDEC_DIR)" \
 	    || { rm -f $(TRIMDEC_DIR)/*.part; exit 1; }
 
-$(TRIMDEC_SPICE): $(TRIMDEC_JSON) $(TRIMDEC_GEN) $(TRIMDEC_CELLS)
-	$(PYTHON) $(TRIMDEC_GEN) --cell-library $(TRIMDEC_CELLS) $< $@
+# Yosys writes the subcircuit, with the cells' pins in the kit's order.
+$(TRIMDEC_SPICE): $(TRIMDEC_GATES) $(TRIMDEC_NET) $(TRIMDEC_CELLS)
+	@mkdir -p $(dir $@)
+	TMPDIR=/tmp yosys -q -l $(TRIMDEC_DIR)/spice.log \
+	    -p "tcl $(TRIMDEC_NET) $< $(TRIMDEC_CELLS) $@" \
+	    || { rm -f $@ $@.part $@.cells; exit 1; }
 
 trimdec-check: $(TRIMDEC_SPICE)
 	TRIMDEC_SPICE=$(abspath $(TRIMDEC_SPICE)) TRIMDEC_RUN_DIR=$(abspath $(TRIMDEC_DIR)/check) \
