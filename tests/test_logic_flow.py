@@ -170,3 +170,20 @@ def test_script_stops_on_bad_reports(tmp_path, damage, message):
     assert result.returncode != 0
     assert message in result.stderr
     assert not result.stdout
+
+
+def test_no_flow_installed(tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPT), "--flow-home", str(tmp_path / "orfs"),
+                             "--work", str(tmp_path / "work")], capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "no OpenROAD-flow-scripts at" in result.stderr
+    assert not result.stdout
+
+
+def test_deck_set_to_one_thread(tmp_path):
+    deck = tmp_path / "platforms" / "sky130hd" / "drc" / "sky130hd.lydrc"
+    deck.parent.mkdir(parents=True)
+    deck.write_text("verbose(true)\nthreads(4)\nsource($in_gds)\n")
+    copy = flow_bench.one_thread_deck(tmp_path, tmp_path)
+    assert copy.read_text() == "verbose(true)\nthreads(1)\nsource($in_gds)\n"
+    assert deck.read_text() == "verbose(true)\nthreads(4)\nsource($in_gds)\n"
