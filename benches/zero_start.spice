@@ -14,5 +14,5 @@
 + v(xref.xcore.t19)=0 v(xref.xcore.t20)=0 v(xref.xcore.t21)=0 v(xref.xcore.t22)=0 v(xref.xcore.t23)=0 v(xref.xcore.t24)=0
 + v(xref.xcore.t25)=0 v(xref.xcore.t26)=0 v(xref.xcore.t27)=0 v(xref.xcore.t28)=0 v(xref.xcore.t29)=0 v(xref.xcore.t30)=0
 + v(xref.xcore.t31)=0
-+ v(xref.xstart.rr_1)=0 v(xref.xstart.rr_2)=0 v(xref.xstart.rr_3)=0 v(xref.xstart.rb_1)=0 v(xref.xstart.rb_2)=0
++ v(xref.xstart.rr)=0 v(xref.xstart.rr_1)=0 v(xref.xstart.rr_2)=0 v(xref.xstart.rr_3)=0 v(xref.xstart.rb)=0 v(xref.xstart.rb_1)=0 v(xref.xstart.rb_2)=0
 + v(xref.xstart.rb_3)=0 v(xref.xstart.rb_4)=0 v(xref.xstart.rb_5)=0 v(xref.xstart.rb_6)=0 v(xref.xstart.rb_7)=0

@@ -873,3 +873,19 @@ endpoint with ``report_checks -scenes`` at each corner
 (``flow/final_slack.tcl``), and the script fails when an output is missing
 from a list, so an untimed select cannot pass. The SDC's 5 % derate survives
 into ``6_final.sdc``, and the script checks that it is there.
+
+60. False state on the start-up's unnamed replica head
+======================================================
+
+In the trim bench over the 30 samples at tt after the amplifier rework,
+sample 10 stopped at 100 C, code 17, on a false state at the finer step too
+(a node at 2756 V). Its operating point at the 1 mV supply already had the
+head of the start-up's replica string at -9.7e8 V. That node (the drain of
+MRC and the comparator input) had no label in unaref_start, so it came out
+as net6 and the guard of note 41 could not hold it at zero, and the bottom of
+the bias string (net1) was unnamed as well. Both now carry labels (rr and
+rb), and every start holds them at zero and watches them with the other
+string joints. Sample 10 rerun by hand with the same header and the relabelled
+netlist finishes: code 17, 13.9 ppm/C, 53.5 ppm/C with the resistor TC
+restored. The core's R2a, R2b and R3 joints have names only by position in
+the extraction and are still not held.

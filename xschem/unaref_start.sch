@@ -359,6 +359,8 @@ C {lab_wire.sym} -1380 80 0 0 {name=lrb4 sig_type=std_logic lab=rb_4}
 C {lab_wire.sym} -1380 160 0 0 {name=lrb5 sig_type=std_logic lab=rb_5}
 C {lab_wire.sym} -1380 240 0 0 {name=lrb6 sig_type=std_logic lab=rb_6}
 C {lab_wire.sym} -1380 320 0 0 {name=lrb7 sig_type=std_logic lab=rb_7}
+C {lab_wire.sym} -1380 405 0 0 {name=lrb sig_type=std_logic lab=rb}
+C {lab_wire.sym} -940 285 0 0 {name=lrr sig_type=std_logic lab=rr}
 T {supply detector} 1080 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -300 0 0 {name=MDB L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1080 -300 0 0 {name=l201 sig_type=std_logic lab=pb}
