@@ -38,6 +38,7 @@ module unaref_model #(
     parameter real K_OUT       = 1.0,
     parameter real VOS         = 0.0,
     parameter real VOS_TC      = 0.0,
+    parameter real VOS_TC2     = 0.0,
     parameter real LEAK_A      = 25e-12,
     parameter real LEAK_EA     = 0.85,
 
@@ -137,7 +138,7 @@ module unaref_model #(
         node_b    = vbe_q2(emitter2, celsius) + factor * (chain * r1_low(0) + leak * from_b
                                                           + P_JUNCTIONS * leak * (r1_low(0) - tap));
         current_b = node_b / (factor * R2B) + chain + (CODES + P_JUNCTIONS) * leak;
-        node_a    = node_p - (VOS + VOS_TC * (celsius - 27.0));
+        node_a    = node_p - (VOS + VOS_TC * (celsius - 27.0) + VOS_TC2 * (celsius - 27.0) ** 2);
         current_a = node_a / (factor * R2A) + emitter_q1(node_a, celsius);
         balance   = current_b - K_B * current_a;
     endfunction

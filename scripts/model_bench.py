@@ -30,6 +30,7 @@ import measure  # noqa: E402
 import model_blocks  # noqa: E402
 import model_twin  # noqa: E402
 import trim_bench  # noqa: E402
+import numpy as np  # noqa: E402
 
 ROOT         = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPS        = (-40, 0, 27, 85, 125)
@@ -43,6 +44,7 @@ WORKERS      = 2
 START_BAND   = 0.01
 PD_RELEASE_S = 150e-6
 VDD_ON_V     = 1.5
+OFFSET_TEMPS = (-40, 27, 125)
 # Vref creeps for more than 130 us after most starts, so every start runs
 # 300 us at once.
 STOPS        = {trim_bench.STOP_S: "300u", trim_bench.LATE_S: "290u",
@@ -124,14 +126,15 @@ def supply_crossing(supply, level):
     return 1e-6 + 10e-6 * level / supply
 
 
-def whole_part(run_dir, header, netlist, top, corner_temp):
-    """Starts at the five temperatures, the two supply ends and a pd release."""
+def whole_part(run_dir, header, netlist, top):
+    """Starts at the five temperatures and the two supply ends, and three pd releases."""
     jobs = {("temp", temp): (Start(run_dir, header, netlist, top, f"part_{temp_label(temp)}_"), temp, MODEL_VDD)
             for temp in TEMPS}
     for supply in SUPPLIES_V:
         jobs[("supply", supply)] = (Start(run_dir, header, netlist, top, f"part_{supply:.2f}v_"), 27, supply)
-    jobs[("pd", corner_temp)] = (Start(run_dir, header, netlist, top, "part_pd_", PD_RELEASE_S), corner_temp,
-                                 MODEL_VDD)
+    for temp in OFFSET_TEMPS:
+        jobs[("pd", temp)] = (Start(run_dir, header, netlist, top, f"release_{temp_label(temp)}_", PD_RELEASE_S),
+                              temp, MODEL_VDD)
 
     def one(key):
         start, temp, supply = jobs[key]
@@ -161,7 +164,8 @@ def block_parameters(run_dir, header, netlist_text, vdd):
     params.update(model_blocks.fit_leak(model_blocks.read_columns(os.path.join(run_dir, "leak_block.txt"), 2)))
     r1_low = resistors.pop("r1_low")
     params.update(resistors)
-    params.update({"k_b": 1.0, "k_out": 1.0, "vos": 0.0, "vos_tc": 0.0, "line_low": 0.0, "line_high": 0.0,
+    params.update({"k_b": 1.0, "k_out": 1.0, "vos": 0.0, "vos_tc": 0.0, "vos_tc2": 0.0, "line_low": 0.0,
+                   "line_high": 0.0,
                    "tc1": 0.0, "tc2": 0.0})
 
     # mirror ratios where leg A carries its current at the corner's temperature
@@ -188,19 +192,21 @@ def working_string(params, r1_low, temp):
 def loop_parameters(params, results, corner_temp):
     """Offset, line regulation and delays from the whole-part starts.
 
-    The offset is read at the end of the pd-release start at the corner's
-    temperature, a run of its own, so no point that the model is compared
-    with gives it a parameter."""
+    The offset is read at the end of the pd-release starts at -40, 27 and
+    125 C, runs of their own, and a parabola through the three gives it at
+    any temperature, so no start that the model is compared with gives it a
+    parameter."""
     offsets = {temp: results[("temp", temp)][1]["vos_mv"] * 1e-3 for temp in TEMPS}
-    released = results[("pd", corner_temp)][1]
-    params["vos"] = released["vos_mv"] * 1e-3
-    params["vos_tc"] = 0.0
+    deltas = np.array([temp - 27.0 for temp in OFFSET_TEMPS])
+    released = np.array([results[("pd", temp)][1]["vos_mv"] * 1e-3 for temp in OFFSET_TEMPS])
+    params["vos_tc2"], params["vos_tc"], params["vos"] = (float(value) for value in np.polyfit(deltas, released, 2))
     middle = results[("temp", 27)][0]
     params["line_low"] = (middle - results[("supply", 1.62)][0]) / (MODEL_VDD - 1.62)
     params["line_high"] = (results[("supply", 1.98)][0] - middle) / (1.98 - MODEL_VDD)
-    params["start_delay"] = settle_after(results[("temp", min(TEMPS, key=lambda t: abs(t - corner_temp)))][1]["wave"],
-                                         supply_crossing(MODEL_VDD, VDD_ON_V))
-    params["pd_delay"] = settle_after(released["wave"], PD_RELEASE_S)
+    nearest = min(TEMPS, key=lambda temp: abs(temp - corner_temp))
+    params["start_delay"] = settle_after(results[("temp", nearest)][1]["wave"], supply_crossing(MODEL_VDD, VDD_ON_V))
+    nearest = min(OFFSET_TEMPS, key=lambda temp: abs(temp - corner_temp))
+    params["pd_delay"] = settle_after(results[("pd", nearest)][1]["wave"], PD_RELEASE_S)
     params["vdd_on"] = VDD_ON_V
     return offsets
 
@@ -381,7 +387,7 @@ def main():
             sheet_ohm = trim_bench.sheet_resistance(stream.read())
         with open(netlist) as stream:
             params, r1_low = block_parameters(run_dir, header, stream.read(), vdd)
-        results = whole_part(run_dir, header, netlist, top, corner_temp)
+        results = whole_part(run_dir, header, netlist, top)
         offsets = loop_parameters(params, results, corner_temp)
         tc1 = trim_bench.TC1_BASE + trim_bench.TC1_PER_RS * sheet_ohm
         model = run_model(run_dir, testbench(params, r1_low, tc1, trim_bench.TC2, vdd))

@@ -24,7 +24,7 @@ IE2_HIGH_A       = 1e-5
 SCALARS = (
     "vg0_q1", "eta_q1", "vbe_tr_q1", "ic_ref_q1", "beta_tr_q1", "xtb_q1",
     "vg0_q2", "eta_q2", "vbe_tr_q2", "ic_ref_q2", "beta_tr_q2", "xtb_q2",
-    "nf", "r2a", "r2b", "r3", "k_b", "k_out", "vos", "vos_tc",
+    "nf", "r2a", "r2b", "r3", "k_b", "k_out", "vos", "vos_tc", "vos_tc2",
     "leak_a", "leak_ea", "line_low", "line_high", "tc1", "tc2",
 )
 
@@ -101,6 +101,11 @@ def balance(p, temp_c, tap, below, from_b, top, emitter2, vos):
     return current_b - p["k_b"] * current_a, current_a
 
 
+def offset(p, temp_c):
+    delta = np.asarray(temp_c, dtype=float) - 27.0
+    return p["vos"] + p["vos_tc"] * delta + p["vos_tc2"] * delta * delta
+
+
 def line_term(p, vdd):
     delta = np.asarray(vdd, dtype=float) - 1.8
     return np.where(delta < 0, p["line_low"] * delta, p["line_high"] * delta)
@@ -109,7 +114,7 @@ def line_term(p, vdd):
 def solve(p, r1_low, code, temp_c, vdd=1.8):
     """Vref for every sample, code, temperature and supply given (broadcast)."""
     tap, below, from_b, top = string_sums(r1_low, code)
-    vos = p["vos"] + p["vos_tc"] * (np.asarray(temp_c, dtype=float) - 27.0)
+    vos = offset(p, temp_c)
     low = np.log(IE2_LOW_A) * np.ones(np.broadcast(tap, np.asarray(temp_c, dtype=float), vos).shape)
     high = np.log(IE2_HIGH_A) * np.ones_like(low)
     for _ in range(BISECTIONS):
