@@ -838,3 +838,43 @@ single-change figures come from the startup and supply decks of ``signoff
 sim``, rerun by hand with each amplifier netlist and the start-up file of
 signoff. The final ones come from ``signoff sim signoff/unaref.toml startup
 supply --corner tt,ss_cold,ff_hot --samples 0``.
+
+48. Model offset taken at one temperature
+=========================================
+
+The first model bench took the amplifier's offset in operation from a
+single pd-release start at the corner's temperature and held it constant.
+At ff_hot that start runs at 125 C, where the offset is -0.33 mV, while the
+whole-part starts give -0.13 mV from -40 to 27 C. The model then read 1.03 mV
+low at 27 C, two thirds of the 1.5 mV of model_agreement. The offset is now
+read at the end of pd-release starts at -40, 27 and 125 C, runs of their own
+that the model is not compared with, and a parabola through the three gives
+it at any temperature. The worst error at ff_hot fell to 0.30 mV.
+
+49. Tap switch leakage in the model
+===================================
+
+Without junction leakage the model read 1.57 mV above the transistors at
+125 C and tt, more than model_agreement allows. The 64 junctions of the tap
+switches on the R1 string and node P leak about 23 pA each at 125 C, which
+adds about 0.3 % to the string current above the tap. The model bench now
+fits an Arrhenius law to one tap switch held off in a deck of its own, and the
+model draws that current at every tap node and at node P. The error at 125 C
+fell to 0.23 mV with the offset held constant.
+
+50. Model start-up spun at zero delay
+=====================================
+
+The first model testbench hung in vvp. The start-up process waits until
+ready_at, a real time in ns, but a remainder below the 1 ps precision rounds
+to a zero delay, so the process woke at the same time forever. The model now
+sets ready once less than 0.5 ps remains.
+
+51. Whole-part starts still creep at 130 us
+===========================================
+
+Most starts of the trim bench's point deck move by 1 to 9 mV in their last
+10 us at 130 us and are run again for 300 us. The model bench compares
+millivolts, so every one of its starts runs 300 us at once, which saves the
+first run and gives the model bench about 1.5 min a corner with two ngspice
+processes.

@@ -227,3 +227,41 @@ the ends, and has not been through the trim bench yet. After the start-up fix, 1
 states of the behavioural resistors (design note 39) and gave no figure.
 Still hand estimates are the sensitivities, the resistor sigmas, the base
 current and leakage terms.
+
+10. Model figures
+=================
+
+The real-number model (``rtl/unaref_model.sv``) solves the equations of
+section 1 with the PNP fit, the resistors, the mirror ratios and the tap
+switch leakage of block decks at each corner, and with the amplifier offset
+of three whole-part starts (``scripts/model_bench.py``). It agrees with the
+transistors within 0.37 mV at -40, 0, 27, 85 and 125 C at every corner (row
+model_agreement), so it can stand in for them where a population is needed.
+
+Two silicon TC figures are kept. trim.tc_silicon_ppm is a transistor figure,
+the trim bench's sweep of the whole circuit with every res_xhigh_po body
+scaled to the kit's tc1 and tc2. model.tc_silicon_ppm is a model figure, the
+model trimmed at 27 C and 1.8 V to the code nearest 600 mV and swept on a
+5 C grid with tc1 and tc2 on every resistor (row model_tc_silicon, 100 ppm/C
+at every corner). Both are listed below with the kit TC beside them, from
+``signoff sim signoff/unaref.toml trim`` and ``model`` at each corner.
+
+=========  =================  ====================  =================  ====================
+Corner     trim.tc_ppm        trim.tc_silicon_ppm   model.tc_ppm       model.tc_silicon_ppm
+=========  =================  ====================  =================  ====================
+tt         16.6 ppm/C         49.5 ppm/C            18.7 ppm/C         56.4 ppm/C
+ss_cold    not rerun          not rerun             19.2 ppm/C         65.7 ppm/C
+ff_hot     not rerun          not rerun             25.0 ppm/C         45.9 ppm/C
+=========  =================  ====================  =================  ====================
+
+The model reads a few ppm/C above the trim bench at tt, mostly because its
+finer grid finds the full box. Mismatch comes from the yield run
+(``make yield``, ``doc/yield_record.md``), which draws the device sigmas of
+section 2 over 100,000 samples at tt. The silicon TC there has a mean of
+61.8 ppm/C and a sigma of 29.6 ppm/C, and 89.0 % of the samples meet
+100 ppm/C (26.3 % meet 40 ppm/C). The 29 transistor samples of the trim
+bench give 58.4 and 34.6 ppm/C and three misses. Both therefore say that the
+silicon TC misses 100 ppm/C in about one part in ten. In the model the misses
+follow the amplifier offset (correlation -0.71 with the silicon TC, and a mean
+offset magnitude of 0.99 mV among the misses against 0.55 mV over all
+samples) and the leg B ratio, which acts like an offset (section 3).

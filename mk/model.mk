@@ -20,6 +20,7 @@ model-params: $(MODEL_PARAMS)
 # The parameters are those of the model bench's own block decks at tt.
 $(MODEL_PARAMS): $(MODEL_SOURCES) | netlists layout
 	rm -rf $(MODEL_RUN)
+	@mkdir -p $(dir $(MODEL_RUN))
 	signoff sim signoff/unaref.toml model --corner tt --samples 0 -j 2 --out $(MODEL_RUN) \
 	    > $(MODEL_RUN).log 2>&1 || { tail -n 20 $(MODEL_RUN).log; exit 1; }
 	@mkdir -p $(dir $@)
