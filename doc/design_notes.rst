@@ -854,7 +854,7 @@ it at any temperature. The worst error at ff_hot fell to 0.30 mV.
 49. Tap switch leakage in the model
 ===================================
 
-Without junction leakage the model read 1.57 mV above the transistors at
+Without junction leakage the model read 1.57 mV below the transistors at
 125 C and tt, more than model_agreement allows. The 64 junctions of the tap
 switches on the R1 string and node P leak about 23 pA each at 125 C, which
 adds about 0.3 % to the string current above the tap. The model bench now
@@ -873,7 +873,7 @@ sets ready once less than 0.5 ps remains.
 51. Whole-part starts still creep at 130 us
 ===========================================
 
-Most starts of the trim bench's point deck move by 1 to 9 mV in their last
+Most starts of the trim bench's point deck move by 0.2 to 9 mV in their last
 10 us at 130 us and are run again for 300 us. The model bench compares
 millivolts, so every one of its starts runs 300 us at once, which saves the
 first run and gives the model bench about 1.5 min a corner with two ngspice
