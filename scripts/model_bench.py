@@ -7,8 +7,8 @@
 Block decks at the corner give the model's parameters: the PNPs at both
 emitter currents over temperature (Vg0, eta, beta, nf), the core's resistors,
 a tap switch's junction leakage and the mirror legs. Whole-part starts give
-what only the closed loop shows: the amplifier's offset in operation and its
-drift, the line regulation and the start-up delays. The model then runs in
+what only the closed loop shows: the amplifier's offset in operation (pd
+released at -40, 27 and 125 C), the line regulation and the start-up delays. The model then runs in
 Icarus at -40, 0, 27, 85 and 125 C, 1.8 V and code 16, beside starts of the
 whole transistor circuit at the same points, and error_mv is printed for each
 temperature. The model is also trimmed at 27 C and 1.8 V and swept with the
@@ -19,18 +19,18 @@ import concurrent.futures
 import json
 import math
 import os
-import re
 import shutil
 import struct
 import subprocess
 import sys
+
+import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import model_blocks  # noqa: E402
 import model_twin  # noqa: E402
 import trim_bench  # noqa: E402
-import numpy as np  # noqa: E402
 
 ROOT         = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPS        = (-40, 0, 27, 85, 125)

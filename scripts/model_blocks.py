@@ -8,7 +8,6 @@ Every deck includes the corner's header and copies device lines of
 unaref_core from the corner's netlist, so that the model sees the drawn
 devices (extracted lengths and junction areas) at the corner's models.
 """
-import math
 import os
 import re
 import subprocess
