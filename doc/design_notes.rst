@@ -889,3 +889,70 @@ string joints. Sample 10 rerun by hand with the same header and the relabelled
 netlist finishes: code 17, 13.9 ppm/C, 53.5 ppm/C with the resistor TC
 restored. The core's R2a, R2b and R3 joints have names only by position in
 the extraction and are still not held.
+
+61. Longer mirror legs for the trimmed TC over mismatch
+=======================================================
+
+The trim run over 30 samples at tt gave 105.0 ppm/C at sample 26 (code 13,
+608.6 mV untrimmed), 85.7 ppm/C at sample 4 and 82.1 ppm/C at sample 9,
+against 16.6 ppm/C for the nominal part, and 141.8 ppm/C at sample 4 with
+the resistor TC restored. The trimmed TC of a sample follows its untrimmed
+error, and the mirror legs carry about half of that variance. At a fixed leg
+current in strong inversion the current mismatch of a leg goes as 1/L, so
+each stack of two 4/20 in series (W/L 8/40 for the leg, 0.27 %) was made a
+stack of four, for about 0.14 %. Two sizes were tried, with the generator
+and the layout script extended for the trial to any number of devices in
+series. Both drawn cores passed DRC, LVS and core_vref_balance
+(``signoff run signoff/unaref_core.toml``), and the core grew from 37742 to
+67701 and 70923 um2 because each mirror row is twice as long. The figures
+of the three sizes are given in the table below, with the worst point of
+the start-up bench for settling and peak.
+
+==================================  =============  =================  ===============
+Figure                              2 x 2 of 4/20  2 x 4 of 4/20      2 x 4 of 8/20
+==================================  =============  =================  ===============
+Leg W/L, gate area                  8/40, 320 um2  8/80, 640 um2      16/80, 1280 um2
+Leg mismatch, estimated            0.27 %         about 0.14 %       about 0.14 %
+Phase margin, tt                    93.1 deg       no working state   62.1 deg
+Phase margin, ss_cold               107.7 deg      no working state   78.2 deg
+Phase margin, ff_hot                74.1 deg       72.8 deg           46.6 deg
+Start-up settling                   184.0 us       226.5 us at 125 C  176.4 us
+Start-up peak                       618.9 mV       653.2 mV at 125 C  752.4 mV
+Start at -40 C                      every corner   none               every corner
+Mirror, cascode Vsd, ss_cold -40 C  436, 398 mV    no working state   437, 397 mV
+==================================  =============  =================  ===============
+
+The 8/80 leg keeps the area low but does not start at -40 C at any of the
+three corners (note 62). The 16/80 leg keeps the W/L and every DC figure of
+the 8/40 leg, and its four times larger gate area on pg lowers the unity-gain
+frequency from 31.3 to 22.7 kHz at tt and from 27.9 to 21.6 kHz at ff_hot.
+The zero of RZ sits on the old pg pole (note 45), and the margin falls
+below the 50 deg of phase_margin at ff_hot, and the start overshoots to 660
+to 752 mV at five of the six points against the 630 mV of startup_peak.
+Neither size is kept, the committed core is unchanged, and the trim run
+over the samples was not made. A
+longer leg needs either the bias leg and the start-up replica scaled with it
+(note 62) or the amplifier compensation and the start-up drive retuned for
+the larger gate area.
+
+The figures come from
+``signoff sim signoff/unaref.toml oppoint loop startup --corner
+tt,ss_cold,ff_hot --samples 0 -j 2``, run once for each size and once for the
+unchanged core.
+
+62. Start-up held off at -40 C by a longer mirror leg
+=====================================================
+
+With each leg made two stacks of four 4/20 (W/L 8/80), the core stayed at
+Vref of 0.09 to 0.13 V with e2 equal to b at -40 C at tt, ss_cold and
+ff_hot, which is the state with both PNPs off, and the start-up had let go
+(kick_n at vdd). The bias leg MB1 of unaref_bias (0.5/20) and the start-up
+replica (four 2/20 in series) are sized as an eighth of an 8/40 leg by W/L.
+At the pg of an 8/80 leg each carries about a quarter of a leg instead. The
+replica then sets rr near 1.9 I R2 rather than 0.97 I R2, so node A never
+lies above rr and the push on node A never acts. The larger bias current
+also pulled pc down to 0.18 V at ss_cold and 125 C (0.42 V before), which
+cut the cascode Vsd from 530 to 330 mV. At 125 C the part started, but
+settled in 226.5 us at ss_cold and peaked at 653.2 mV at ff_hot. A leg of
+another W/L must scale MB1 and the replica with it. The 16/80 leg of note 61 keeps the ratio and starts at
+every corner.
