@@ -838,3 +838,62 @@ single-change figures come from the startup and supply decks of ``signoff
 sim``, rerun by hand with each amplifier netlist and the start-up file of
 signoff. The final ones come from ``signoff sim signoff/unaref.toml startup
 supply --corner tt,ss_cold,ff_hot --samples 0``.
+
+56. Static weak pulls on the control pins cost microamps
+=========================================================
+
+A floating pd pin near mid-rail turns on MPD in the amplifier's second stage
+against x1 and draws through-current in the pd inverters and the decoder, and
+floating trim pins can leave every tap switch open. Pulls to the default code
+(pd low, trim 10000) were sized first as single long devices with their gate
+at a rail. At 1.98 V a 0.5/20 nfet_01v8 with its gate at vdd carries 3.2 to
+6.7 uA, a 0.5/20 pfet_01v8 with its gate at ground 0.78 to 1.09 uA, and a
+0.42/20 pfet_g5v0d10v5 0.29 to 0.45 uA (ss to ff, -40 to 125 C). Six of them
+driven against would draw 50 to 400 times the 0.1 uA allowed. L stops at
+20 um in the kit's model bins, so a pin would need a stack of some 80 pfets or
+400 nfets, and a leaker biased near threshold needs a reference current of its
+own that a rail-gated device sets in the same way.
+
+Each pin now has a half-latch keeper in unaref_pins. A 0.42/1 inverter reads
+the pin and drives a 0.5/20 keeper to the default rail (an nfet to vss for pd
+and trim0 to trim3, a pfet to vdd for trim4). An open pin is held within a
+microvolt of its rail at 125 C. A pin driven against its keeper turns the
+keeper's gate to its source rail, so only leakage flows: 16 to 69 pA for all
+six pins at 1.98 V. The keeper runs from vdd alone, so it works in power-down
+and during start-up. At power-up a 10 x 10 um MIM capacitor (0.2 pF) ties each
+pin to its default rail, so the pin starts on the right side of the inverter
+while vdd is still below the keeper's threshold. A pin that is driven to the
+other level and then released is held by nothing, and the keeper's drain
+junction leaks it back to its default, slowly when cold.
+
+The figures below come from ``signoff sim signoff/unaref.toml openpins --corner
+tt,ss_cold,ff_hot --samples 0``. The pins are open on one part at the corner
+supply, and driven against their keepers through 1 kOhm at 1.98 V on a second.
+
+=========  ======  ===========  ==========  ==========  ============
+Corner     Temp    Vref open    Idd open    trim4 open  Pins driven
+=========  ======  ===========  ==========  ==========  ============
+tt         -40 C   597.70 mV    5.15 uA     1.80 V      0.016 nA
+tt         125 C   597.92 mV    5.22 uA     1.80 V      0.066 nA
+ss_cold    -40 C   597.82 mV    4.36 uA     1.62 V      0.016 nA
+ss_cold    125 C   598.55 mV    4.43 uA     1.62 V      0.066 nA
+ff_hot     -40 C   597.41 mV    6.19 uA     1.98 V      0.017 nA
+ff_hot     125 C   597.03 mV    6.37 uA     1.98 V      0.069 nA
+=========  ======  ===========  ==========  ==========  ============
+
+The open pd and trim0 to trim3 sit within 0.15 uV of vss in every run.
+
+With the pins open the part runs at code 16 untrimmed, so the Vref column is
+the untrimmed output, and at ff_hot and 125 C it lies 0.03 mV inside the
+597 mV of the open_pins_vref row.
+
+57. Keeper of 0.42/20 voids the run at ss and -40 C
+====================================================
+
+The first nfet keepers were 0.42/20 nfet_01v8. At ss and -40 C the kit's
+model of that size stops with "Pclm is not positive", and the openpins run at
+ss_cold ended with every node at nan after the operating point failed. Single
+devices at ss and -40 C show the same stop for the 0.42/20 and 1/20
+pfet_01v8, which is why the trim4 keeper was drawn at 0.5/20 from the start,
+while 0.5/20 passes for both types at every corner and temperature. The nfet
+keepers are now 0.5/20 too.

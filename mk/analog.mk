@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 XSCHEMRC    := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-LEAF_CELLS  := unaref_core unaref_amp unaref_bias unaref_start
+LEAF_CELLS  := unaref_core unaref_amp unaref_bias unaref_start unaref_pins
 LEAF_SPICE  := $(LEAF_CELLS:%=$(BUILD)/xschem/%.spice)
 TOP_SPICE   := $(BUILD)/spice/unaref_top.spice
 KIT_CELLS   := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

@@ -16,7 +16,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import trim_bench  # noqa: E402
 
-CELLS   = ("unaref_core", "unaref_amp", "unaref_bias", "unaref_start")
+CELLS   = ("unaref_core", "unaref_amp", "unaref_bias", "unaref_start", "unaref_pins")
 WORKERS = 8
 
 

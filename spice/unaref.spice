@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------
 * unaref.spice  Top level of the 600 mV reference
 * ------------------------------------------------------------------------------
-* Needs unaref_core, unaref_amp, unaref_bias, unaref_start, unaref_trimdec and
-* the sky130_fd_sc_hd cell netlists.
+* Needs unaref_core, unaref_amp, unaref_bias, unaref_start, unaref_pins,
+* unaref_trimdec and the sky130_fd_sc_hd cell netlists.
 
 .subckt unaref vdd vss vref pd trim0 trim1 trim2 trim3 trim4
 
@@ -14,6 +14,9 @@ xcore  vdd vss pg pc vref ax p
 xamp   vdd vss p ax pg pc pt pd kick_n nb unaref_amp
 xbias  vdd vss pg pc pt pd nb unaref_bias
 xstart vdd vss pg pc ax pd kick_n unaref_start
+
+* keepers: pd low and trim 10000 on open pins
+xpins  vdd vss pd trim0 trim1 trim2 trim3 trim4 unaref_pins
 
 * trim decoder
 xdec   trim0 trim1 trim2 trim3 trim4 pd
