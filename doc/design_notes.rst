@@ -897,3 +897,29 @@ devices at ss and -40 C show the same stop for the 0.42/20 and 1/20
 pfet_01v8, which is why the trim4 keeper was drawn at 0.5/20 from the start,
 while 0.5/20 passes for both types at every corner and temperature. The nfet
 keepers are now 0.5/20 too.
+
+58. Poly resistors are silent in .noise
+=======================================
+
+The first noise run left R3 out of the output noise altogether. ngspice turns
+the body of the kit's res_xhigh_po into a B source, which makes no noise, so
+only its two heads of about 45 ohm do. One kit resistor of R3's size alone
+gives 0.0023 pA/rtHz at 27 C against the 0.178 pA/rtHz of 4kT/R, about 77
+times too little. The noise bench now puts 4kT/R back for R3, R2a, R2b and
+the two parts of R1 at code 16 as a current between the ends of each, from a
+plain resistor of the body value shorted by a 0 V source whose current a CCCS
+copies. R3 then adds 93.5 nV/rtHz at 1 kHz, against 93.4 nV/rtHz for the
+4kTR of its 525 kOhm body. The start-up strings and the amplifier's RZ stay
+silent.
+
+That check resistor first had a free end. The operating point from the 10 us
+ramp then landed on a false state of the core (b at -1.40 V, e2 at -0.73 V,
+Vref at 1.62 V) at tt, and without it the same deck reached the working state.
+The check resistor now sits across a 0 V source and its noise current is read
+through a CCVS.
+
+At 1 kHz the output noise is 1645 nV/rtHz at tt, 1453 at ss_cold and 1589 at
+ff_hot. The flicker noise of Q1 in the kit's pnp_05v5 model gives 31 % of the
+power at 1 kHz and 69 % at 0.1 Hz, the eight Q2 units 11 % at 1 kHz, the lower
+part of R1 2 % and R3 0.3 %. The figures are an estimate from ``make noise``,
+recorded in ``doc/noise_record.md``.
