@@ -881,7 +881,10 @@ ff_hot     -40 C   597.41 mV    6.19 uA     1.98 V      0.017 nA
 ff_hot     125 C   597.03 mV    6.37 uA     1.98 V      0.069 nA
 =========  ======  ===========  ==========  ==========  ============
 
-The open pd and trim0 to trim3 sit within 0.15 uV of vss in every run.
+The open pd and trim0 to trim3 sit within 0.15 uV of vss in every run. The
+same deck run by hand with the 1 ms supply ramp of the ramp bench, at ss_cold
+and -40 C and at ff_hot and 125 C, ends at the same Vref with trim4 at the
+supply and the other pins at vss.
 
 With the pins open the part runs at code 16 untrimmed, so the Vref column is
 the untrimmed output, and at ff_hot and 125 C it lies 0.03 mV inside the
