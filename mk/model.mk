@@ -9,6 +9,7 @@ MODEL_SOURCES := rtl/unaref_model.sv rtl/unaref_trimdec.sv scripts/model_bench.p
 YIELD_SAMPLES ?= 100000
 YIELD_SEED    ?= 1
 YIELD_OUT     := $(BUILD)/model/yield.txt
+YIELD_CSV     := $(BUILD)/model/yield.csv
 
 # A trim bench mismatch run folder (signoff sim ... trim --samples 30) to compare with
 TRIM_SAMPLES  ?=
@@ -28,4 +29,4 @@ $(MODEL_PARAMS): $(MODEL_SOURCES) | netlists layout
 
 yield: $(MODEL_PARAMS) scripts/yield.py
 	$(PYTHON) scripts/yield.py $(MODEL_PARAMS) --samples $(YIELD_SAMPLES) --seed $(YIELD_SEED) \
-	    $(if $(TRIM_SAMPLES),--transistors $(TRIM_SAMPLES)) --out $(YIELD_OUT)
+	    $(if $(TRIM_SAMPLES),--transistors $(TRIM_SAMPLES)) --out $(YIELD_OUT) --csv $(YIELD_CSV)

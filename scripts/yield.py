@@ -250,6 +250,13 @@ def report(result, transistors=None, count_logs=0):
     return "\n".join(lines) + "\n"
 
 
+def write_csv(path, figures):
+    """One row for each sample, written beside the report for the datasheet plots."""
+    columns = np.column_stack([figures["untrimmed"] * 1e3, figures["code"], figures["tc_kit"], figures["tc_silicon"]])
+    np.savetxt(path, columns, fmt=["%.4f", "%d", "%.3f", "%.3f"], delimiter=",",
+               header="vref_untrimmed_mv,code,tc_ppm,tc_silicon_ppm", comments="")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("params", help="model_params.json of a model bench run at tt")
@@ -257,6 +264,7 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--transistors", metavar="FOLDER", help="trim bench run folder with sample logs")
     parser.add_argument("--out", metavar="PATH", help="also write the report here")
+    parser.add_argument("--csv", metavar="PATH", help="write every sample's figures here")
     options = parser.parse_args(argv)
     if options.samples < 1:
         parser.error("--samples must be positive")
@@ -265,7 +273,8 @@ def main(argv=None):
         params, r1_low = read_params(options.params)
         transistors, count_logs = (read_transistor_samples(options.transistors) if options.transistors
                                    else (None, 0))
-        result = summary(run(params, r1_low, options.samples, options.seed))
+        figures = run(params, r1_low, options.samples, options.seed)
+        result = summary(figures)
     except InputError as error:
         print(f"yield: error: {error}", file=sys.stderr)
         return 1
@@ -274,6 +283,8 @@ def main(argv=None):
     if options.out:
         with open(options.out, "w") as stream:
             stream.write(text)
+    if options.csv:
+        write_csv(options.csv, figures)
     return 0
 
 

@@ -138,3 +138,14 @@ def test_draws_repeat_with_the_seed_and_spread():
     assert 2.0 < spread < 10.0
     trimmed = np.abs(first["supplies"][:, 1] - 0.6)
     assert trimmed.max() < 2e-3
+
+
+def test_sample_file_holds_one_row_for_each_sample(tmp_path):
+    params = write_params(tmp_path / "params.json")
+    table = tmp_path / "yield.csv"
+    assert yield_script.main([params, "--samples", "25", "--seed", "2", "--csv", str(table)]) == 0
+    lines = table.read_text().splitlines()
+    assert lines[0] == "vref_untrimmed_mv,code,tc_ppm,tc_silicon_ppm"
+    rows = np.loadtxt(table, delimiter=",", skiprows=1)
+    assert rows.shape == (25, 4)
+    assert np.all((rows[:, 0] > 500) & (rows[:, 0] < 700))
