@@ -1,0 +1,1 @@
+include = "tests/cases/datasheet_table/limits.toml"
