@@ -1,0 +1,158 @@
+================
+unaref datasheet
+================
+
+1. Description
+==============
+
+unaref is a 600 mV current-mode sub-bandgap voltage reference for the 1.8 V
+domain of a SKY130 power-management chip, delivered as hard IP. A CTAT
+current Vbe1/R2 and a PTAT current set by the R1 tap string are summed in a
+cascoded pfet mirror and copied into R3, so the output is a scaled bandgap
+voltage. A 5-bit trim selects one of 32 taps of R1 at about 3 mV a step, and
+a start-up circuit with its own bias brings the loop out of the state with
+no current. The part draws about 5 uA, stays on in standby, and can be
+powered down.
+
+Every figure below names its source: the real-number model, the transistor
+circuit (the drawn core from its extracted layout, the other cells from
+their schematics with estimated wire loads, the decoder as sky130_fd_sc_hd
+cells at transistor level), the decoder's RTL, or a layout.
+
+2. Pins
+=======
+
+The pins of unaref are listed below. pd and trim are 1.8 V CMOS inputs. Each
+has a half-latch keeper that holds it at its default (running at code 16)
+when it is left open from power-up. A pin that is driven away from its
+default and then released is held by nothing and returns only through
+junction leakage, so a pin that is used must stay driven.
+
+=========  ======  =============================================  ===========
+Pin        Type    Function                                       Open pin
+=========  ======  =============================================  ===========
+vdd        supply  1.62 to 1.98 V
+vss        ground
+vref       output  600 mV reference, for up to 1 pF of load
+pd         input   power-down, active high                        low
+trim4      input   trim code, most significant bit                high
+trim3..0   input   trim code                                      low
+=========  ======  =============================================  ===========
+
+3. Operating conditions
+=======================
+
+The part is specified for the conditions below.
+
+=======================  ======================================
+Condition                Range
+=======================  ======================================
+Supply vdd               1.62 to 1.98 V
+Junction temperature     -40 to 125 C
+Load on vref             1 pF, no DC load
+Trim                     set once at 27 C and 1.8 V
+=======================  ======================================
+
+4. Characteristics
+==================
+
+Every row of the specification and of the project's own review is listed
+below with its limit, its typical (tt, 1.8 V, 27 C unless the row names
+other points) and its worst figure over the corners tt, ss_cold (ss,
+passives high, 1.62 V, -40 C) and ff_hot (ff, passives low, 1.98 V, 125 C)
+and, where a row asks for them, 30 fixed-seed mismatch samples at tt. A row
+marked pending is in ``signoff/pending`` with its reason and best figure.
+The table is written by ``make datasheet`` (``scripts/datasheet_table.py``).
+
+.. include:: datasheet_rows.rst
+
+5. Curves
+=========
+
+The curves below are drawn by ``make datasheet``
+(``scripts/plot_datasheet.py``) from the same sign-off run, from ``make run``
+(every trim code at tt), from ``make psrr-plot`` and from ``make yield``.
+
+.. figure:: img/vref_temperature.png
+
+   Trimmed output against temperature at the three corners (transistors).
+
+.. figure:: img/vref_code.png
+
+   Output against trim code at tt, 27 C (transistors).
+
+.. figure:: img/psrr.png
+
+   Supply rejection with a 1 pF load at the three corners (transistors).
+
+.. figure:: img/startup.png
+
+   Start-up after a 10 us supply ramp (transistors).
+
+.. figure:: img/pd_release.png
+
+   Restart after pd is released (transistors).
+
+.. figure:: img/untrimmed_spread.png
+
+   Output at code 16 before trim: the model's mismatch population beside the
+   30 transistor samples, against the reach of the codes.
+
+6. Noise
+========
+
+The output noise is an estimate from ngspice's .noise at the working point,
+code 16 and 1 pF (``make noise``, ``doc/noise_record.md``). The kit's poly
+resistor makes no thermal noise in ngspice, so the bench restores 4kT/R for
+R3, R2a, R2b and R1. The flicker noise of Q1 sets most of it.
+
+=========  ==============  ==================  =======================
+Corner     1 kHz           0.1 to 10 Hz        10 Hz to 100 kHz
+=========  ==============  ==================  =======================
+tt         1645 nV/rtHz    75.5 uV rms         326 uV rms
+ss_cold    1453 nV/rtHz    32.3 uV rms         307 uV rms
+ff_hot     1589 nV/rtHz    78.1 uV rms         327 uV rms
+=========  ==============  ==================  =======================
+
+7. Trim and yield
+=================
+
+The trim is set at 27 C and 1.8 V to the code nearest 600 mV. Over 100,000
+model samples with the kit's device sigmas (``make yield``,
+``doc/yield_record.md``), every sample lies within the reach of the codes
+before trim and within 600 ± 3 mV after it. The TC after trim meets
+100 ppm/C in 99.8 % of the samples as ngspice simulates the resistors, and in
+89.0 % with the kit's resistor temperature coefficients restored, which is
+the better estimate of silicon.
+
+8. Area
+=======
+
+The drawn core (PNP array, resistor network, tap switches and mirror) is
+measured by sign-off. The other blocks are not drawn yet. Their area is
+estimated from their device areas and the core's ratio of drawn area to
+device area, and the decoder from its routed die (``make datasheet``,
+``scripts/area_estimate.py``).
+
+.. literalinclude:: datasheet_area.txt
+
+.. figure:: img/unaref_core_layout.png
+
+   The drawn core.
+
+9. Views for integration
+========================
+
+The views an integrator takes are listed below. None of the built files is
+kept in the repository, and the Makefile builds each of them.
+
+=============================  ===============================================
+View                           Source
+=============================  ===============================================
+Symbol                         ``xschem/unaref.sym``
+SPICE netlist                  ``spice/unaref.spice`` with the cell netlists
+                               from ``make netlists``
+Real-number model              ``rtl/unaref_model.sv`` (with
+                               ``rtl/unaref_trimdec.sv``)
+Core layout (GDS)              ``make layout``, ``build/layout/unaref_core.gds``
+=============================  ===============================================
