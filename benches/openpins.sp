@@ -92,6 +92,19 @@ echo "trim2_open_v = $&trim2_open_v"
 echo "trim3_open_v = $&trim3_open_v"
 echo "trim4_open_v = $&trim4_open_v"
 
+* distance of the open pins from their defaults
+let pin_error = abs(pd_open_v)
+foreach level $&trim0_open_v $&trim1_open_v $&trim2_open_v $&trim3_open_v
+  if abs($level) > pin_error
+    let pin_error = abs($level)
+  end
+end
+if abs(v(vdd)[last] - trim4_open_v) > pin_error
+  let pin_error = abs(v(vdd)[last] - trim4_open_v)
+end
+let pin_error_mv = pin_error * 1000
+echo "pin_error_mv = $&pin_error_mv"
+
 * pins driven against their keepers
 meas tran high_avg avg i(vdhigh) from=300u to=400u
 meas tran low_avg avg i(vdlow) from=300u to=400u
