@@ -996,3 +996,67 @@ cut the cascode Vsd from 530 to 330 mV. At 125 C the part started, but
 settled in 226.5 us at ss_cold and peaked at 653.2 mV at ff_hot. A leg of
 another W/L must scale MB1 and the replica with it. The 16/80 leg of note 61 keeps the ratio and starts at
 every corner.
+
+63. Longer mirror legs with the bias leg and the start-up scaled
+================================================================
+
+The legs were made two stacks of four 4/20 in series (W/L 8/80, 640 um2),
+with the generator and layout of note 61, and every device on pg that is
+sized as a W/L fraction of a leg was lengthened with them. The bias leg MB1
+became two 0.5/20 in series (MB1B added above it) and the start-up replica
+eight 2/20 in series (MR5 to MR8), each an eighth of a leg as before. The
+drawn core passed DRC, LVS and core_vref_balance (598.9 to 600.4 mV) in
+``signoff run signoff/unaref_core.toml``, at 67701 um2 against 37742 um2.
+
+The part then started at -40 C at every corner, which the 8/80 leg of note
+62 never did, and the operating points, headroom rows and supply current
+held. Settling took 226 to 374 us. At ss_cold and -40 C the kick fired and
+released several times up to 122 us and then stayed off with Vref near
+60 mV, a tenth of the working current, and the core crept on the push into
+node A alone until 350 us. The kick detector (MZ1 and MZ2, two 0.5/20) was
+sized as I/16 of an 8/40 leg and carried I/8 of the new leg, so kx rose at
+four times the bias current instead of eight. As the one correction it was
+made four 0.5/20 in series, I/16 of the 8/80 leg.
+
+The figures of the three states are given in the table below, as the worst
+point over tt, ss_cold and ff_hot at -40 and 125 C.
+
+====================================  ================  ================  =================
+Figure                                2 x 2 of 4/20     8/80, MB1 and     8/80, MB1,
+                                                        replica scaled    replica, MZ scaled
+====================================  ================  ================  =================
+Phase margin, tt, ss_cold, ff_hot     93.1, 107.7,      77.1, 89.1,       75.6, 89.0,
+                                      74.1 deg          59.5 deg          59.3 deg
+Unity-gain frequency, tt              31.3 kHz          17.6 kHz          19.5 kHz
+Start-up settling (limit 200 us)      184.0 us          373.7 us          236.4 us
+Start-up peak (limit 630 mV)          618.9 mV          692.3 mV          670.9 mV
+Restart after pd, settling            114.4 us          282.9 us          172.7 us
+Restart after pd, peak                613.1 mV          732.6 mV          728.6 mV
+Mirror, cascode Vsd, ss_cold -40 C    436, 398 mV       not settled       434, 399 mV
+Supply current, tt                    5.18 uA           5.15 uA           5.15 uA
+Supply current with pd high, worst    0.309 uA          0.308 uA          0.308 uA
+====================================  ================  ================  =================
+
+With MZ scaled one start of six still misses startup_settle (236.4 us at
+ss_cold, -40 C), and three of six miss startup_peak (670.9 mV at ff_hot,
+125 C) and pd_restart_peak (728.6 mV at ff_hot, -40 C). The doubled gate
+area on pg lowers the unity-gain frequency and the phase margin, as with
+the 16/80 leg of note 61, and the start overshoots on the slower loop. The
+leg's Vsg also rose by about 150 mV (pg at 0.631 V against 0.786 V at tt,
+-40 C) while pc and so the mirror Vsd stayed where they were, which takes
+the same amount from the leg's saturation margin. That margin and its
+effect on the mismatch of the cascodes were not examined.
+
+The change is not kept, the committed core is unchanged, and the trim run
+over the 30 samples was not made. A longer leg now needs the amplifier
+compensation retuned for the gate area on pg (note 45), since scaling the
+start-up restores the start but not the overshoot. MB1 keeps its line in
+``unaref_bias.sch``, so the bias_leg_wide fault still applies, but a W of
+5 um in one of two series devices raises the bias current about 1.8 times
+instead of ten, and that fault was not run against the change.
+
+The figures come from ``signoff sim signoff/unaref.toml oppoint loop
+startup supply --corner tt,ss_cold,ff_hot --samples 0 -j 2``, run once
+before and once after the MZ change, and the first column from the same
+command on the unchanged core (the supply bench alone, the others from note
+61).
