@@ -531,7 +531,7 @@ start-up peak rows run again beside it. The figures are from
 ``signoff run signoff/unaref.toml`` on commit 25e17b3.
 
 41. False states of res_xhigh_po, guarded in the benches
-=================================================
+========================================================
 
 The false states of note 39 are solutions of the kit's res_xhigh_po body, not
 states of the part. The body is a behavioural resistor whose value falls with
@@ -1040,7 +1040,7 @@ the start-up bench for settling and peak.
 Figure                              2 x 2 of 4/20  2 x 4 of 4/20      2 x 4 of 8/20
 ==================================  =============  =================  ===============
 Leg W/L, gate area                  8/40, 320 um2  8/80, 640 um2      16/80, 1280 um2
-Leg mismatch, estimated            0.27 %         about 0.14 %       about 0.14 %
+Leg mismatch, estimated             0.27 %         about 0.14 %       about 0.14 %
 Phase margin, tt                    93.1 deg       no working state   62.1 deg
 Phase margin, ss_cold               107.7 deg      no working state   78.2 deg
 Phase margin, ff_hot                74.1 deg       72.8 deg           46.6 deg
