@@ -12,7 +12,8 @@ calculation, and simulated nothing. The nine faults found (DR1 to DR9 in the
 design review of the plan) were fixed in the plan. A second review of the
 fixed plan worked three more cases (SR1 to SR3). No requirement was eased.
 The review of the first circuit found CR1 to CR8, of which the start-up
-cases CR4 and CR8 are listed here with their fix.
+cases CR4 and CR8 are listed here with their fix. Reading the netlists of
+the closed circuit found the open-pin case PR1.
 
 2. Findings
 ===========
@@ -92,21 +93,24 @@ reported in the README and, where a row misses, in ``signoff/pending``.
      - Offset target 0.5 mV sigma, an XTI line in the error budget, yield from
        long model populations.
      - tc_trimmed_mismatch, amp_offset_sigma (amp), yield run
-     - Open. Offset 0.59 mV sigma (amp bench, 28 of 30 samples), 1.04 mV
-       before the rework of design note 46, which also cut its drift
-       between -40 and 125 C from 0.52 to 0.13 mV RMS. The TC over the
-       samples reached 156.5 ppm/C before the start-up fix, and 10 of 30
-       samples gave no value after it (design notes 38 and 39). The trim
-       bench has not been run with the new amplifier. No yield run.
+     - Open. Offset 0.52 mV sigma over 30 samples (amp bench), 1.04 mV
+       before the rework of design note 46. The trim bench over the 30
+       samples gave 105.0 ppm/C at the worst sample, 1 of 29 above
+       100 ppm/C (attempt 4, signoff/pending). Longer mirror legs
+       (attempts 5 and 6, design notes 61 to 63) slowed the loop past the
+       start-up rows. The yield run (make yield, 100,000 model samples)
+       meets 100 ppm/C in 99.8 % of the samples
    * - DR7
      - ngspice drops the res_xhigh_po TC (tc1 -2.47e-3 /K, tc2 2.7e-6), so a
        design tuned in simulation is near 55 ppm/C in silicon.
      - Moderate
      - The error budget uses the kit's tc1 and tc2. The model carries the
        resistor TC and gives the silicon figure.
-     - tc_silicon, tc_silicon_mismatch (trim); the model's figure later
-     - Covered on transistors at the corners (46.0 ppm/C worst, ss_cold).
-       Samples and the model's figure open
+     - tc_silicon, tc_silicon_mismatch (trim), model_tc_silicon (model)
+     - Covered at the corners on transistors and by the model (56.4,
+       65.7 and 45.9 ppm/C at tt, ss_cold and ff_hot). Over the samples
+       141.8 ppm/C at the worst, 3 of 29 above 100 ppm/C, and 89.0 % of
+       the yield run's samples meet 100 ppm/C. Open, in signoff/pending
    * - DR8
      - Power-down pulls pg to vdd, which the start-up reads as no current,
        and its pull-down fights the pull-up.
@@ -122,7 +126,8 @@ reported in the README and, where a row misses, in ``signoff/pending``.
      - The PNP bench runs Q1 at 0.5 uA and a Q2 unit at 62.5 nA. The model
        takes the systematic offset from the amp bench.
      - model_agreement
-     - Open. No model or model bench yet.
+     - Covered by the model bench, which fits each PNP with its own base
+       current: 0.37 mV worst at tt (0.30 mV at ss_cold and ff_hot)
    * - CR1
      - At fs, 1.62 V and 125 C the input pair sat at 54 and 73 mV of Vsd
        and Vref rose to 649 mV. The headroom rows ran only at tt and ss_cold.
@@ -190,9 +195,12 @@ reported in the README and, where a row misses, in ``signoff/pending``.
        once the mismatch tilts are added.
      - Moderate
      - R3/R2 = 0.4879, set from the trim bench's two figures on
-       transistors (design note 34). The model's figure comes later.
-     - tc_trimmed, tc_silicon and their mismatch rows (trim)
-     - Corners covered (52.9 and 46.0 ppm/C worst). Samples open
+       transistors (design note 34), checked against the model's
+       silicon figure.
+     - tc_trimmed, tc_silicon and their mismatch rows (trim),
+       model_tc_silicon (model)
+     - Corners covered. No centring of R3/R2 meets both TC rows over the
+       samples (signoff/pending), so the spread itself must fall
    * - CR4
      - Start-up peaks near 750 mV at -40 C and falls back to about 10 mV at
        ss_cold before it starts. After pd is released it peaks near 830 mV.
@@ -245,3 +253,17 @@ reported in the README and, where a row misses, in ``signoff/pending``.
      - The pins follow the supply of the corner.
      - trim
      - Fixed
+   * - PR1
+     - A pd pin left open near mid-rail turns on the second-stage
+       pull-down against x1 and draws through-current in the pd inverter
+       and the decoder. Open trim pins select no tap, and node P leaks
+       towards ground at 125 C, so the loop drives Vref to a rail.
+     - Moderate
+     - Each control pin has a half-latch keeper to its default (pd low,
+       trim 10000) and a 0.2 pF MIM capacitor to that rail for power-up
+       (design notes 56 and 57). A static pull would cost microamps.
+     - open_pins_vref, open_pins_default, open_pins_pull (openpins, every
+       corner at -40 and 125 C)
+     - Covered: the open part runs at code 16 at every corner and end, and
+       the six pins driven against their keepers draw under 0.1 nA. A pin
+       driven away from its default and released is not held
