@@ -210,23 +210,23 @@ the samples are in the README.
 =========
 
 The budget is kept current as the design proceeds, and a hand figure is
-replaced by the run that measures it once that run exists. The whole-circuit
-run on the extracted core (``signoff run signoff/unaref.toml``, README)
-gives the trimmed output within 598.3 to 601.4 mV at the corners, a TC of
-18.5 to 52.9 ppm/C as the kit simulates it and 33.7 to 46.0 ppm/C with the
-resistor TC restored, and an amplifier offset of 1.04 mV sigma, twice the
-budget's 0.5 mV. Over the samples, the folded-cascode amplifier before the
-start-up fix gave up to 156.5 ppm/C (7 of 28 samples above 100 ppm/C), above
-the first cut's 132.0 ppm/C although its offset is lower. The term that
-varies with temperature is the share of the fold sinks and loads in the
-offset, which changed by about 0.44 mV sigma between the ends (some
-25 ppm/C), together with a systematic offset that moved by 0.39 mV at tt
-(design note 46).
-The reworked amplifier gives 0.59 mV sigma and 0.13 mV RMS of change between
-the ends, and has not been through the trim bench yet. After the start-up fix, 10 of the 30 samples ended in false
-states of the behavioural resistors (design note 39) and gave no figure.
-Still hand estimates are the sensitivities, the resistor sigmas, the base
-current and leakage terms.
+replaced by the run that measures it once that run exists. With the
+amplifier of design notes 45 to 47 the amp bench gives an offset of
+0.52 mV sigma over the 30 samples at tt, near the 0.5 mV target, with
+0.13 mV RMS of change between -40 and 125 C. The trim bench over the same
+samples (``signoff sim signoff/unaref.toml trim --corner tt --samples 30``
+on commit f8121f5) gives an untrimmed spread of 594.7 to 608.8 mV (3.9 mV
+sigma), a trimmed output within 598.1 to 601.5 mV, and a TC after trim of
+105.0 ppm/C at the worst sample (1 of 29 above 100 ppm/C, the next 85.7) as
+the kit simulates it, and 141.8 ppm/C with the resistor TC restored (3 of 29
+above 100 ppm/C). The trimmed TC of a sample follows its untrimmed error at 8
+to 12 ppm/C for each millivolt, about twice the 0.55 mV of box per millivolt
+of section 7, so the terms that act like an offset (the amplifier, leg B and
+R2b) are larger in the circuit than in the hand solve. Halving the mirror
+legs' mismatch with longer devices doubled the gate load on pg and slowed
+the loop past the start-up rows (design notes 61 to 63), so the mirror legs
+stay at 0.27 %. Still hand estimates are the sensitivities, the resistor
+sigmas, the base current and leakage terms.
 
 10. Model figures
 =================
