@@ -52,19 +52,13 @@ def read_figures(path):
 
 def read_waveform(path):
     """Time and value from a two-column ngspice wrdata file."""
-    if not path.is_file():
-        raise InputError(f"{path}: missing")
     try:
-        data = np.loadtxt(path, ndmin=2)
+        time, value = plot_psrr.read_columns(path, "time and value")
     except ValueError as error:
-        raise InputError(f"{path}: not a table of numbers ({error})") from None
-    if data.shape[0] < 2 or data.shape[1] < 2:
-        raise InputError(f"{path}: fewer than two rows of time and value")
-    if not np.all(np.isfinite(data[:, :2])):
-        raise InputError(f"{path}: a time or value is not a finite number")
-    if np.any(np.diff(data[:, 0]) < 0):
+        raise InputError(str(error)) from None
+    if np.any(np.diff(time) < 0):
         raise InputError(f"{path}: time runs backwards")
-    return data[:, 0], data[:, 1]
+    return time, value
 
 
 def read_report(folder):

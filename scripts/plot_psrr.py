@@ -11,8 +11,8 @@ import numpy as np
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
-def read_curve(path):
-    """Frequency and rejection in dB from an ngspice wrdata file."""
+def read_columns(path, names):
+    """The first two columns of an ngspice wrdata file, finite, at least two rows."""
     if not path.is_file():
         raise ValueError(f"{path}: missing")
     try:
@@ -20,9 +20,16 @@ def read_curve(path):
     except ValueError as error:
         raise ValueError(f"{path}: not a table of numbers ({error})") from None
     if data.shape[0] < 2 or data.shape[1] < 2:
-        raise ValueError(f"{path}: fewer than two rows of frequency and value")
-    frequency, rejection = data[:, 0], data[:, 1]
-    if not np.all(np.isfinite(data[:, :2])) or np.any(frequency <= 0):
+        raise ValueError(f"{path}: fewer than two rows of {names}")
+    if not np.all(np.isfinite(data[:, :2])):
+        raise ValueError(f"{path}: a {names.replace(' and ', ' or ')} is not a finite number")
+    return data[:, 0], data[:, 1]
+
+
+def read_curve(path):
+    """Frequency and rejection in dB from an ngspice wrdata file."""
+    frequency, rejection = read_columns(path, "frequency and value")
+    if np.any(frequency <= 0):
         raise ValueError(f"{path}: frequency or rejection is not a finite number")
     return frequency, rejection
 
