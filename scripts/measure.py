@@ -2,7 +2,9 @@
 # measure.py  Figures from ngspice output
 # ------------------------------------------------------------------------------
 import math
+import os
 import re
+import sys
 
 
 class MeasureError(Exception):
@@ -162,3 +164,23 @@ def low_after_rise(times, values, level, origin, until=None):
     if first is None:
         raise MeasureError(f"the signal never reaches {level:g} after {origin:g} s")
     return min(v for _, v in kept[first:])
+
+
+def signoff_environment(bench, numbers):
+    """Values of the named SIGNOFF_ numbers, after checking that signoff set
+    the header, netlist and run folder; any fault ends the bench."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"] + list(numbers)
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        sys.exit(f"{bench}: missing " + ", ".join(missing) + " (run it from signoff)")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(os.environ[name]):
+            sys.exit(f"{bench}: {name} names no file: {os.environ[name]}")
+    values = []
+    for name in numbers:
+        try:
+            values.append(float(os.environ[name]))
+        except ValueError:
+            sys.exit(f"{bench}: {name} is not a number: {os.environ[name]}")
+    return values
+

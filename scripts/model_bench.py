@@ -355,18 +355,7 @@ def parse_model(text):
 # Bench
 # ------------------------------------------------------------------------------
 def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        sys.exit("model_bench: missing " + ", ".join(missing) + " (run it from signoff)")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.path.isfile(os.environ[name]):
-            sys.exit(f"model_bench: {name} names no file: {os.environ[name]}")
-    try:
-        return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    except ValueError:
-        sys.exit(f"model_bench: SIGNOFF_VDD or SIGNOFF_TEMP is not a number: "
-                 f"{os.environ['SIGNOFF_VDD']}, {os.environ['SIGNOFF_TEMP']}")
+    return measure.signoff_environment("model_bench", ["SIGNOFF_VDD", "SIGNOFF_TEMP"])
 
 
 def main():

@@ -254,23 +254,8 @@ def choose_code(point, v16):
     return code, readings[code]
 
 
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        sys.exit("trim_bench: missing " + ", ".join(missing) + " (run it from signoff)")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.path.isfile(os.environ[name]):
-            sys.exit(f"trim_bench: {name} names no file: {os.environ[name]}")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError:
-        sys.exit(f"trim_bench: SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']}")
-    return vdd
-
-
 def main():
-    vdd = environment()
+    vdd, = measure.signoff_environment("trim_bench", ["SIGNOFF_VDD"])
     run_dir = os.environ["SIGNOFF_DIR"]
     top = os.path.abspath("build/spice/unaref_top.spice")
     if not os.path.isfile(top):
