@@ -1148,3 +1148,16 @@ startup supply --corner tt,ss_cold,ff_hot --samples 0 -j 2``, run once
 before and once after the MZ change, and the first column from the same
 command on the unchanged core (the supply bench alone, the others from note
 61).
+
+64. Trim bench ran every start twice
+====================================
+
+In the first clean-clone run of the whole configuration after the amplifier
+rework, every start of the trim bench was still moving at 130 us (by 0.35 to
+10 mV in its last 10 us) and was run again for 300 us, so a sample took 39
+starts and the trim bench alone held the run past 20 minutes. The loop of
+design notes 45 to 47 settles with a time constant near 17 us after its
+slower start, where the first amplifier had settled within 120 us. Each
+start now runs 250 us and is judged on its last 10 us, and only a start that
+still moves is run for 400 us. The run was stopped and started again with
+this change.

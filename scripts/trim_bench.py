@@ -7,7 +7,7 @@
 The bench chooses the code closest to 600 mV at 27 C and 1.8 V from the
 reading at code 16, the 3 mV step and one neighbour, then measures Vref at
 1.62, 1.8 and 1.98 V at 27 C and from -40 to 125 C at the corner's supply.
-Every point is a start of the part, a 10 us supply ramp and 120 us of
+Every point is a start of the part, a 10 us supply ramp and 240 us of
 settling, in an ngspice of its own: Newton from a guess, ngspice's DC sweeps
 and its transient operating point, and a start that follows another in the
 same session, all landed on false solutions of the behavioural res_xhigh_po.
@@ -36,10 +36,10 @@ TEMP_STOP  = 125
 TEMPS      = (-40, -10, 27, 50, 75, 100, 125)
 STEP_V     = 0.003
 STEP_S     = "0.5u"
-STOP_S     = "130u"
-LATE_S     = "120u"
-LONG_STOP  = "300u"
-LONG_LATE  = "290u"
+STOP_S     = "250u"
+LATE_S     = "240u"
+LONG_STOP  = "400u"
+LONG_LATE  = "390u"
 RETRY_STEP = "0.2u"
 FINE_MAX   = "0.1u"
 DRIFT_MV   = 0.1
@@ -120,8 +120,8 @@ class Point:
         """One start. A start that ngspice stops with a timestep too small is run
         once more at a finer step, because the supply edge at 125 C can stop it,
         one that lands on a false state of the behavioural resistors is run once
-        more at a finer step, and one that is still moving at 130 us is run once
-        more for 300 us."""
+        more at a finer step, and one that is still moving at 250 us is run once
+        more for 400 us."""
         netlist = netlist or self.netlist
         figures, name = self.run(code, temp, supply, netlist, STEP_S, STOP_S, LATE_S)
         max_step = None

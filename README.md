@@ -100,8 +100,10 @@ The cells are listed in the table below.
 | unaref_amp | `xschem/unaref_amp.sch` | two-stage Miller error amplifier: folded-cascode first stage on a pfet load, pfet second stage from vdd, so pg follows vdd |
 | unaref_bias | `xschem/unaref_bias.sch` | cascode gate pc, amplifier tail bias, power-down |
 | unaref_start | `xschem/unaref_start.sch` | start-up with its own bias: kick while the core current is low, push on node A until Q1 clamps it, pg held at vdd while the supply is below about 1.5 V at -40 C |
-| unaref_trimdec | `rtl/unaref_trimdec.sv`, synthesised to sky130_fd_sc_hd | trim[4:0] and pd to one-hot sel[31:0] |
-| unaref | `spice/unaref.spice` | top level with estimated wire loads |
+| unaref_pins | `xschem/unaref_pins.sch` | half-latch keepers that hold open pd and trim pins at their defaults (pd low, code 16) |
+| unaref_trimdec | `rtl/unaref_trimdec.sv`, synthesised to sky130_fd_sc_hd, netlisted by Yosys's write_spice | trim[4:0] and pd to one-hot sel[31:0] |
+| unaref | `spice/unaref.spice`, symbol `xschem/unaref.sym` | top level with estimated wire loads |
+| unaref_model | `rtl/unaref_model.sv` | real-number model of the whole IP, Vref(T, VDD, trim, pd) and start-up delay |
 
 The ports are given in the table below.
 
@@ -110,8 +112,12 @@ The ports are given in the table below.
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | |
 | vref | output | 600 mV, up to 1 pF, no DC load |
-| pd | input | power-down, active high |
-| trim0 to trim4 | input | trim code, static, code 16 is nominal |
+| pd | input | power-down, active high, held low when left open |
+| trim0 to trim4 | input | trim code, static, held at code 16 when left open |
+
+The keepers hold a pin that is left open from power-up. A pin that is
+driven away from its default and then released is held by nothing, so a
+pin that is used must stay driven.
 
 ## Use
 
@@ -139,8 +145,15 @@ Other targets are listed in the table below. They are not part of the tests.
 | `make psrr-plot` | rejection from 10 Hz to 1 MHz at the three corners, `doc/img/psrr.png` |
 | `make crossings` | the block benches at the crossings of the ranges, `doc/crossings_record.md` |
 | `make pnp` | Vbe(T) of Q1 and a Q2 unit and the fit of Vg0 and eta |
+| `make model-params` | the model bench at tt, its parameters cached in `build/model/tt/` |
+| `make yield` | trim-coverage yield over 100,000 model samples, `doc/yield_record.md` |
+| `make noise` | output noise estimate at the three corners, `doc/noise_record.md` |
+| `make logic`, `make flow` | the decoder's Icarus benches and its OpenROAD flow |
+| `make datasheet` | the datasheet's row table, curves and area from a sign-off run |
 
-The build needs ngspice, xschem, Yosys, Magic and the sky130A PDK under `PDK_ROOT`
+The build needs ngspice, xschem, Yosys, Magic, Icarus Verilog, OpenROAD with
+OpenROAD-flow-scripts under `FLOW_HOME` (default `/opt/orfs/flow`), KLayout and
+the sky130A PDK under `PDK_ROOT`
 (default `/opt/pdk`), and Python 3 with the packages in `requirements.txt`.
 `.ci/run` installs what a package manager serves and checks for the rest.
 
@@ -152,3 +165,7 @@ The build needs ngspice, xschem, Yosys, Magic and the sky130A PDK under `PDK_ROO
 | `doc/design_review.rst` | faults found in the plan and the runs that cover them |
 | `doc/design_notes.rst` | design failures met so far, with cause and fix |
 | `doc/layout.rst` | floorplan, ports and verification of the drawn core |
+| `doc/datasheet.rst` | the IP in one document: pins, conditions, every row, curves, noise, area |
+| `doc/yield_record.md` | trim-coverage yield from the model |
+| `doc/noise_record.md` | output noise estimate |
+| `doc/crossings_record.md` | block benches at the crossings of process, supply and temperature |
