@@ -1161,3 +1161,16 @@ slower start, where the first amplifier had settled within 120 us. Each
 start now runs 250 us and is judged on its last 10 us, and only a start that
 still moves is run for 400 us. The run was stopped and started again with
 this change.
+
+65. Rejection curve at ff_hot from a false operating point
+==========================================================
+
+After the amplifier rework and the pin keepers, ``make psrr-plot`` stopped at
+ff_hot: its operating point at the full supply came out with Vref at
+1.74 V, e2 at -6.69 V and b at 2.86 V, a false solution of the resistor
+bodies, which the deck's state check refused. The first guess held the
+core's nodes but left the start-up's resistor strings free. With the
+start-up's string joints (rr, rr_1 to rr_3, rb, rb_1 to rb_7) guessed at
+ground as well, the same deck at ff_hot finds the working state (Vref
+597.0 mV, e2 0.399 V, b 0.484 V). The loop bench, which passes at every
+corner, is unchanged.
