@@ -134,7 +134,8 @@ estimated from their device areas and the core's ratio of drawn area to
 device area, and the decoder from its routed die (``make datasheet``,
 ``scripts/area_estimate.py``).
 
-.. literalinclude:: datasheet_area.txt
+.. include:: datasheet_area.txt
+   :literal:
 
 .. figure:: img/unaref_core_layout.png
 

@@ -236,7 +236,7 @@ section 1 with the PNP fit, the resistors, the mirror ratios and the tap
 switch leakage of block decks at each corner, and with the amplifier offset
 of three whole-part starts (``scripts/model_bench.py``). It agrees with the
 transistors within 0.37 mV at -40, 0, 27, 85 and 125 C at every corner (row
-model_agreement), so it can stand in for them where a population is needed.
+model_agreement, 0.37 mV worst in ``.ci/run`` on commit c66ed8e), so it can stand in for them where a population is needed.
 
 Two silicon TC figures are kept. trim.tc_silicon_ppm is a transistor figure,
 the trim bench's sweep of the whole circuit with every res_xhigh_po body
@@ -249,11 +249,12 @@ at every corner). Both are listed below with the kit TC beside them, from
 =========  =================  ====================  =================  ====================
 Corner     trim.tc_ppm        trim.tc_silicon_ppm   model.tc_ppm       model.tc_silicon_ppm
 =========  =================  ====================  =================  ====================
-tt         16.6 ppm/C         49.5 ppm/C            18.7 ppm/C         56.4 ppm/C
-ss_cold    not rerun          not rerun             19.2 ppm/C         65.7 ppm/C
-ff_hot     not rerun          not rerun             25.0 ppm/C         45.9 ppm/C
+tt         16.6 ppm/C         49.3 ppm/C            18.8 ppm/C         56.5 ppm/C
+ss_cold    17.2 ppm/C         56.5 ppm/C            14.3 ppm/C         60.9 ppm/C
+ff_hot     20.1 ppm/C         40.3 ppm/C            24.9 ppm/C         45.9 ppm/C
 =========  =================  ====================  =================  ====================
 
+All four columns are from ``.ci/run`` on commit c66ed8e.
 The model reads a few ppm/C above the trim bench at tt, mostly because its
 finer grid finds the full box. Mismatch comes from the yield run
 (``make yield``, ``doc/yield_record.md``), which draws the device sigmas of

@@ -31,62 +31,67 @@ current.
 
 ## Results
 
-The results below come from `signoff run signoff/unaref.toml` in `.ci/run`
-on a clean clone of commit 7f4dd38, with unaref_core simulated from its
+The results below come from `.ci/run` on a clean clone of commit c66ed8e
+with an empty HOME: `signoff run signoff/unaref.toml` gave SIGNOFF OPEN, every
+failure on the pending list `signoff/pending`, and `signoff run
+signoff/unaref_core.toml` gave SIGNOFF PASS. unaref_core is simulated from its
 extracted layout (Magic, capacitance only), the other cells from their
-xschem netlists with estimated wire loads and the decoder as synthesised
+xschem netlists with estimated wire loads, and the decoder as synthesised
 sky130_fd_sc_hd cells at transistor level. The corners are tt (1.8 V, 27 C),
 ss_cold (ss, resistors and capacitors high, 1.62 V, -40 C) and ff_hot (ff,
-low, 1.98 V, 125 C), and 30 fixed-seed mismatch samples at tt where a row
-asks for them. No figure comes from a model yet. The verdict was SIGNOFF
-OPEN: every failing row is in `signoff/pending`.
+low, 1.98 V, 125 C), with 30 fixed-seed mismatch samples at tt where a row
+asks for them. Every row with its typical and worst figure and its source is
+in the datasheet, `doc/datasheet.rst`. The rows of the specification are
+summarised below.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Vref after trim, 1.62 to 1.98 V, 27 C | 597 to 603 mV | 598.29 mV | tt | met, every corner |
-| Vref after trim, mismatch | 597 to 603 mV | 597.6 to 602.0 mV | 29 samples | sample 8 gives no value (false state), pending |
-| box-method TC after trim | 100 ppm/C | 52.9 ppm/C | ff_hot | met, every corner (stretch 40 missed) |
-| box-method TC after trim, mismatch | 100 ppm/C | 175.3 ppm/C | sample 4 | 3 of 29 above 100, missed, pending |
-| PSRR at 1 kHz, 1 pF | 40 dB | 44.3 dB | ff_hot | met, every corner |
-| loop phase margin | 50 deg | 64.4 deg | ff_hot | met, every corner |
-| settling after a 10 us ramp to 1.62 V | 200 us | 161.3 us | ss_cold, -40 C | met, every corner, end and sample |
-| Vref at the end of start-up | 550 to 650 mV | 574.8 mV | sample 4, -40 C | met, every corner, end and sample |
-| supply current, 1.8 V, 27 C | 10 uA | 5.15 uA | tt | met (stretch 5 uA missed) |
-| amplifier offset sigma | 2 mV | 1.04 mV | 30 samples | met |
-| model against transistors | 1.5 mV | | | no model yet, pending |
-| decoder bench, reset test, flow | | | | not built yet, pending |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Vref after trim, 1.62 to 1.98 V, 27 C | 597 to 603 mV | 598.84 mV | every corner | transistors | met |
+| Vref after trim, mismatch | 597 to 603 mV | 601.71 mV | 30 samples | transistors | met |
+| box-method TC after trim | 100 ppm/C | 20.1 ppm/C | ff_hot | transistors | met (stretch 40 met) |
+| box-method TC after trim, mismatch | 100 ppm/C | 104.0 ppm/C | sample 26 | transistors | 1 of 30 above, missed after six recorded attempts, pending |
+| PSRR at 1 kHz, 1 pF | 40 dB | 54.9 dB | every corner | transistors | met |
+| loop phase margin | 50 deg | 74.1 deg | ff_hot | transistors | met |
+| settling after a 10 us ramp to 1.62 V | 200 us | 196.2 us | ss_cold, -40 C | transistors | met, every corner, end and sample |
+| Vref at the end of start-up | 550 to 650 mV | 588.2 mV | samples, -40 C | transistors | met |
+| supply current, 1.8 V, 27 C | 10 uA | 5.18 uA | tt | transistors | met (stretch 5 uA missed) |
+| amplifier offset sigma | 2 mV | 0.52 mV | 30 samples | transistors | met |
+| model against transistors, five temperatures | 1.5 mV | 0.37 mV | tt, 125 C | model | met |
+| decoder logic bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | Icarus | RTL | met |
+| routed decoder: violations, slack slow and fast (5 % derate) | 0, 0 ns | 0, 1.496 ns, 0.568 ns | OpenROAD | routed layout | met |
 
 The project's own rows, from the same run, are summarised below.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| TC after trim with the kit's resistor TC restored | 100 ppm/C | 46.0 ppm/C (ss_cold), 242.6 ppm/C (sample 4) | met at every corner, missed over the samples, pending |
-| Vref at code 16 before trim, within the trim's reach | 554 to 646 mV | 584.9 to 612.8 mV over 29 samples | met |
-| PSRR at 1 kHz with 6 dB of margin | 46 dB | 44.3 dB (ff_hot) | missed at ff_hot, pending |
-| Vref deviation for a 1.62 to 1.98 V step in 1 us | 30 mV | 7.1 mV | met, every corner |
-| headroom: mirror, cascode, tail, pair, fold sink | 150, 100, 80, 150, 100 mV | | met, every corner at -40 and 125 C |
-| peak Vref during start-up and after pd release | 630 mV | 607.3 and 617.6 mV, 624.7 mV over the samples | met, every corner, end and sample |
-| peak Vref while the supply is below 1.62 V, 1 ms ramp and dip to 0.6 V | 630 mV | 599.3 and 601.0 mV | met, every corner and end |
-| start-up lets go, supply current with pd high | 0.1 V, 0.5 uA | 48 nA at 125 C | met, every corner and end |
-| Vref after a 1 ms ramp and after a dip to 0.6 V | 550 to 650 mV | | met |
+| TC after trim with the kit's resistor TC restored | 100 ppm/C | 56.5 ppm/C (ss_cold), 148.4 ppm/C (sample 4) | met at every corner, 2 of 30 samples above, pending |
+| the same from the model | 100 ppm/C | 60.9 ppm/C (ss_cold) | met |
+| Vref at code 16 before trim, within the trim's reach | 554 to 646 mV | 609.2 mV (samples) | met |
+| PSRR at 1 kHz with 6 dB of margin | 46 dB | 54.9 dB | met |
+| Vref deviation for a 1.62 to 1.98 V step in 1 us | 30 mV | 8.5 mV | met |
+| headroom: mirror, cascode, tail, pair, fold sink | 150, 100, 80, 150, 100 mV | 436, 398, 294, 305, 125 mV | met, every corner at -40 and 125 C |
+| peak Vref during start-up and after pd release | 630 mV | 618.9 and 613.2 mV; 633.6 mV over the samples | met at the corners, 5 of 60 sample runs above, pending |
+| peak Vref while the supply is below 1.62 V, 1 ms ramp and dip to 0.6 V | 630 mV | 619.8 and 605.2 mV | met, every corner and end |
+| start-up lets go, supply current with pd high | 0.1 V, 0.5 uA | 0.3 mV, 48.8 nA | met, every corner and end |
+| open pins: Vref, distance from default, current driven against | 550 to 650 mV, 50 mV, 100 nA | 597.0 mV, 0.3 uV, 0.07 nA | met, every corner and end |
 
-The whole circuit is stable at every corner and starts without overshoot at
-every corner, end and mismatch sample, also while the supply is below its
-range (the start-up holds pg at vdd until the supply has headroom, design
-note 42). The kit's res_xhigh_po admits false solutions far beyond the rails;
-every start holds its resistor-string joints at zero for the operating point
-and repeats a run that lands on one at a finer step (design note 41), and one
-of the 30 trim samples still ends on one. The trimmed TC over the samples
-follows the untrimmed error, which the amplifier's offset sets, and misses
-at 3 of 29 samples. The drawn core passes DRC and LVS, its balance bench
-gives 600.45 mV at tt on the extracted layout, and its area is 37,742 um2
-(`signoff run signoff/unaref_core.toml`, SIGNOFF PASS, see
-`doc/layout.rst`). The crossings of process, supply and temperature are
-recorded in `doc/crossings_record.md` (`make crossings`).
-
-The error amplifier was reworked after that run (design notes 45 to 47):
-a longer MQ, a stacked tail, a larger pair and fold stacks, and RZ of
-about 1.17 MOhm. Figures with it are pending the next clean-clone run.
+The whole circuit is stable and starts at every corner, end and mismatch
+sample, the model agrees with the transistors within 0.37 mV, and the
+decoder passes its benches and routes clean. The TC after trim over the
+samples follows each sample's untrimmed error, which the amplifier offset
+and the mirror legs set about equally; it misses at one sample of 30 by
+4 %, and the attempts to halve the mirror mismatch slowed the loop past the
+start-up rows (design notes 61 to 63). The model's yield run meets 100 ppm/C
+in 99.8 % of 100,000 samples (`doc/yield_record.md`). The drawn core passes
+DRC and LVS, its balance bench gives 598.9 mV at ff_hot on the extracted
+layout, and its area is 37,742 um2 (`doc/layout.rst`); the whole IP is
+estimated at about 71,500 um2 (`doc/datasheet.rst`, section 8). The output
+noise is about 1.6 uV/rtHz at 1 kHz, an estimate (`doc/noise_record.md`).
+The crossings of process, supply and temperature are recorded in
+`doc/crossings_record.md` (one miss, listed). The run took 46 minutes on 8
+cores while other simulations shared the machine, and 36.5 minutes for the
+run before it on commit a25a53b without them, against the 30 minutes aimed
+at (`ci-time` in the pending list).
 
 ![unaref_core layout](doc/img/unaref_core_layout.png)
 
