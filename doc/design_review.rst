@@ -211,9 +211,11 @@ reported in the README and, where a row misses, in ``signoff/pending``.
        while the loop rises, so the loop never winds up (design note 33).
      - startup_peak, startup_fall_back and their mismatch rows (startup),
        pd_restart_peak, pd_restart_fall_back (supply), ramp_peak, dip_peak
-     - Covered at the corners: peak 607.4 mV after a 10 us ramp and
-       618.9 mV after pd release, no fall-back below 300 mV. One mismatch
-       run gives no value (design note 39)
+     - Covered at the corners: peak 618.9 mV after a 10 us ramp and
+       613.2 mV after pd release, no fall-back below 300 mV (.ci/run on
+       commit c66ed8e). Over the samples 5 of 60 runs peak above 630 mV at
+       125 C, 633.6 mV at most, since the amplifier rework of design notes
+       45 to 47. Open, in signoff/pending
    * - CR8
      - The comparator's tail comes from the current it detects, and at
        ss_cold its NOR has a dead band for cx from 0.45 to 0.75 V, so at zero
