@@ -83,9 +83,10 @@ reported in the README and, where a row misses, in ``signoff/pending``.
        within 550 to 650 mV.
      - startup_settle, startup_final (startup, -40 and 125 C),
        startup_final_mismatch, startup_settle_mismatch (30 samples)
-     - Covered by startup: 64.7 us worst (ss_cold, -40 C), final 598.1 to
-       600.0 mV. 30 samples at tt, -40 and 125 C: every sample starts and
-       lets go, final 579.4 to 620.5 mV, settled within 47.4 us
+     - Covered by startup (.ci/run on commit c66ed8e): 196.2 us worst
+       (ss_cold, -40 C). 30 samples at tt, -40 and 125 C: every sample
+       starts and lets go, final 588.2 to 609.7 mV, settled within
+       167.8 us
    * - DR6
      - The offset gain depends on the tap, and XTI follows the Is draw, an
        untrimmable tilt. At 0.7 mV offset the top code reaches 100 ppm/C.
