@@ -60,8 +60,9 @@ reported in the README and, where a row misses, in ``signoff/pending``.
      - pfet common-source second stage (MQ) from vdd, CC from pg to x1 on
        the pfet load mirror, so pg follows vdd by construction (see CR3).
      - psrr_1khz, psrr_margin (psrr, 1 kHz transient), pg_follow_db
-     - Covered: 59.2, 55.0 and 56.3 dB at tt, ss_cold and ff_hot (1 kHz
-       transient) after the amplifier rework of design note 45, so
+     - Covered: 59.3, 54.9 and 56.3 dB at tt, ss_cold and ff_hot (1 kHz
+       transient, .ci/run on commit c66ed8e) after the amplifier rework of
+       design note 45, so
        psrr_margin (46 dB) is met as well. Before it, 44.3 dB at ff_hot
    * - DR4
      - A tap switch at ss_cold has 0.84 V of drive. Its Ron puts a pole in the
@@ -166,10 +167,10 @@ reported in the README and, where a row misses, in ``signoff/pending``.
      - CF removed. x1 sits on a pfet load mirror, MQ is a pfet from vdd and
        CC (6 pF) with RZ runs from pg to x1.
      - psrr_margin, line_step (linestep), phase_margin (loop)
-     - Covered: line step 8.5 mV at most, phase margin 93.2, 108.9 and
+     - Covered: line step 8.5 mV at most, phase margin 93.1, 107.7 and
        74.1 deg at tt, ss_cold and ff_hot, psrr_margin met at every corner
-       (design note 45). The rejection curve (make psrr-plot) has not been
-       redrawn since
+       (design note 45, .ci/run on commit c66ed8e). The rejection curve is
+       redrawn (make psrr-plot, design note 65), about 33 dB at 100 kHz
    * - SR1
      - After power-down the cascode gate pc stays at vdd and the reference
        never restarts.
