@@ -1174,3 +1174,26 @@ start-up's string joints (rr, rr_1 to rr_3, rb, rb_1 to rb_7) guessed at
 ground as well, the same deck at ff_hot finds the working state (Vref
 597.0 mV, e2 0.399 V, b 0.484 V). The loop bench, which passes at every
 corner, is unchanged.
+
+66. Start-up peak over the samples after the amplifier rework
+=============================================================
+
+In ``.ci/run`` on commits a25a53b and c66ed8e, 5 of the 60 start-up runs over
+the samples peaked above the project's 630 mV, all at tt, 125 C and 1.62 V
+(633.6 mV at sample 18), where the first folded-cascode amplifier gave
+624.7 mV at most. The corners peak at 618.9 mV. The reworked amplifier
+(notes 45 to 47) has a slower loop, and the start-up's push on node A ends
+before the loop has caught Vref, so Vref runs a few millivolts further past
+its final value when hot. This cause is read from the figures, not from a
+run made to show it. No fix is made yet; the row stays in the pending list.
+
+67. Planted bias fault no longer caught after the amplifier rework
+==================================================================
+
+In ``.ci/run`` on commit a25a53b the planted fault bias_leg_wide (MB1 ten
+times too wide) no longer failed supply_current: the part drew 7.39 uA
+against 10 uA. The reworked amplifier runs its tail near 0.25 uA, so ten
+times the bias current no longer lifts the whole part past the limit. The
+fault now draws MB1 a hundred times too wide (a misplaced decimal point),
+and a patched copy draws 50.9 uA (``signoff sim signoff/unaref.toml supply
+--corner tt``); the CI run on c66ed8e catches it.
