@@ -6,40 +6,44 @@ unaref line step 1.62 to 1.98 V in 1 us
 .include benches/common_pins.spice
 
 * Ramp from 1 us to 1.62 V, settle until 300 us, step up at 300 us and back
-* at 500 us, each edge 1 us long.
-vsup   supply 0 pwl(0 1m 1u 1m 11u 1.62 300u 1.62 301u 1.98 500u 1.98 501u 1.62 700u 1.62)
+* at 500 us, each edge 1 us long. The corner at 0.9 us brings the step down
+* before the ramp (startup.sp).
+vsup   supply 0 pwl(0 1m 0.9u 1m 1u 1m 11u 1.62 300u 1.62 301u 1.98 500u 1.98 501u 1.62 700u 1.62)
 xref   vdd 0 vref pd trim0 trim1 trim2 trim3 trim4 unaref
 cload  vref 0 1p
 .include benches/zero_start.spice
 
 .control
 set num_threads=1
-tran 0.1u 700u
+set sentinels = ( vref xref.p xref.ax xref.pg xref.pc xref.xcore.b xref.xcore.e2 xref.xstart.rr xref.xstart.rr_1 xref.xstart.rr_2 xref.xstart.rr_3 xref.xstart.rb xref.xstart.rb_1 xref.xstart.rb_2 xref.xstart.rb_3 xref.xstart.rb_4 xref.xstart.rb_5 xref.xstart.rb_6 xref.xstart.rb_7 xref.xcore.t1 xref.xcore.t2 xref.xcore.t3 xref.xcore.t4 xref.xcore.t5 xref.xcore.t6 xref.xcore.t7 xref.xcore.t8 xref.xcore.t9 xref.xcore.t10 xref.xcore.t11 xref.xcore.t12 xref.xcore.t13 xref.xcore.t14 xref.xcore.t15 xref.xcore.t16 xref.xcore.t17 xref.xcore.t18 xref.xcore.t19 xref.xcore.t20 xref.xcore.t21 xref.xcore.t22 xref.xcore.t23 xref.xcore.t24 xref.xcore.t25 xref.xcore.t26 xref.xcore.t27 xref.xcore.t28 xref.xcore.t29 xref.xcore.t30 xref.xcore.t31 )
 
-* false state of the behavioural res_xhigh_po
+* run, repeated once on a false state
 * A node beyond the rails is a false solution of the kit's res_xhigh_po, not
 * a state of the part. The run is repeated once at a finer step (design note
-* 41), and a second one stops the run with an error.
-let span_hi = vecmax(v(vdd)) + 0.5
-let false_state = 0
-foreach node vref xref.p xref.ax xref.pg xref.pc xref.xcore.b xref.xcore.e2 xref.xstart.rr xref.xstart.rr_1 xref.xstart.rr_2 xref.xstart.rr_3 xref.xstart.rb xref.xstart.rb_1 xref.xstart.rb_2 xref.xstart.rb_3 xref.xstart.rb_4 xref.xstart.rb_5 xref.xstart.rb_6 xref.xstart.rb_7 xref.xcore.t1 xref.xcore.t2 xref.xcore.t3 xref.xcore.t4 xref.xcore.t5 xref.xcore.t6 xref.xcore.t7 xref.xcore.t8 xref.xcore.t9 xref.xcore.t10 xref.xcore.t11 xref.xcore.t12 xref.xcore.t13 xref.xcore.t14 xref.xcore.t15 xref.xcore.t16 xref.xcore.t17 xref.xcore.t18 xref.xcore.t19 xref.xcore.t20 xref.xcore.t21 xref.xcore.t22 xref.xcore.t23 xref.xcore.t24 xref.xcore.t25 xref.xcore.t26 xref.xcore.t27 xref.xcore.t28 xref.xcore.t29 xref.xcore.t30 xref.xcore.t31
-  if (vecmax(v($node)) > span_hi) | (vecmin(v($node)) < -0.5)
-    let false_state = 1
+* 41), and a second one stops the run with an error. Gear integration as in
+* startup.sp; at the 0.5 us step it reads the deviation within 0.13 mV of a
+* trapezoidal run at 0.1 us.
+option method=gear
+let attempt = 0
+let false_state = 1
+while false_state
+  let attempt = attempt + 1
+  if attempt gt 2
+    echo "ERROR: false state of the behavioural resistors at the finer step too"
+    quit 1
   end
-end
-if false_state
-  echo "false state of the behavioural resistors: run again at a finer step"
-  tran 0.1u 700u 0 0.025u
+  if attempt gt 1
+    echo "false state of the behavioural resistors: run again at a finer step"
+    tran 0.1u 700u 0 0.1u
+  else
+    tran 0.1u 700u 0 0.5u
+  end
   let span_hi = vecmax(v(vdd)) + 0.5
   let false_state = 0
-  foreach node vref xref.p xref.ax xref.pg xref.pc xref.xcore.b xref.xcore.e2 xref.xstart.rr xref.xstart.rr_1 xref.xstart.rr_2 xref.xstart.rr_3 xref.xstart.rb xref.xstart.rb_1 xref.xstart.rb_2 xref.xstart.rb_3 xref.xstart.rb_4 xref.xstart.rb_5 xref.xstart.rb_6 xref.xstart.rb_7 xref.xcore.t1 xref.xcore.t2 xref.xcore.t3 xref.xcore.t4 xref.xcore.t5 xref.xcore.t6 xref.xcore.t7 xref.xcore.t8 xref.xcore.t9 xref.xcore.t10 xref.xcore.t11 xref.xcore.t12 xref.xcore.t13 xref.xcore.t14 xref.xcore.t15 xref.xcore.t16 xref.xcore.t17 xref.xcore.t18 xref.xcore.t19 xref.xcore.t20 xref.xcore.t21 xref.xcore.t22 xref.xcore.t23 xref.xcore.t24 xref.xcore.t25 xref.xcore.t26 xref.xcore.t27 xref.xcore.t28 xref.xcore.t29 xref.xcore.t30 xref.xcore.t31
+  foreach node $sentinels
     if (vecmax(v($node)) > span_hi) | (vecmin(v($node)) < -0.5)
       let false_state = 1
     end
-  end
-  if false_state
-    echo "ERROR: false state of the behavioural resistors at the finer step too"
-    quit 1
   end
 end
 

@@ -47,10 +47,13 @@ iinj   0  pga dc 0 ac 0
 
 .control
 set num_threads=1
-* Operating points come from a 10 us supply ramp and 490 us of settling, the
+* Operating points come from a 10 us supply ramp and 190 us of settling, the
 * way the part starts. Newton from a guess can land on a false solution of
-* the behavioural res_xhigh_po with the R1 string below ground.
-optran 0 0 0 100n 500u 10u
+* the behavioural res_xhigh_po with the R1 string below ground. The op ends
+* on the transient's last state, so its step is kept at 100 ns: at 0.5 us the
+* gain moved by 0.7 dB and the unity-gain frequency by 20 %, and the length
+* made no difference from 200 to 500 us.
+optran 0 0 0 100n 200u 10u
 op
 print v(pg) v(vref) v(p) v(ax) v(xamp.x1) v(pc)
 

@@ -88,13 +88,21 @@ def interpolate(xs, ys, x):
     raise MeasureError(f"{x} lies outside the sweep")
 
 
-def settle_time(times, values, origin, band=0.01):
-    """Time from origin to the last entry into +-band of the final value."""
+def settle_time(times, values, origin, band=0.01, floor=None):
+    """Time from origin to the last entry into +-band of the final value.
+
+    With floor given, a final value below it is a part that never started,
+    and the run's length from origin is returned, so that the row fails on a
+    figure instead of a missing value."""
     if len(times) != len(values) or len(times) < 3:
         raise MeasureError("need matching time and value lists of three points or more")
     if any(later < earlier for earlier, later in zip(times, times[1:])):
         raise MeasureError("time is not monotonic")
+    if times[-1] <= origin:
+        raise MeasureError(f"the run ends at {times[-1]:g} s, not after the origin {origin:g} s")
     final = values[-1]
+    if floor is not None and final < floor:
+        return times[-1] - origin
     if final <= 0:
         raise MeasureError(f"final value {final} is not positive")
     limit = band * final
@@ -106,13 +114,22 @@ def settle_time(times, values, origin, band=0.01):
             last_out = index
     if last_out is None:
         return 0.0
-    if last_out == len(times) - 1:
-        raise MeasureError("the signal is still outside the band at the end")
     t0, v0 = times[last_out], values[last_out]
     t1, v1 = times[last_out + 1], values[last_out + 1]
     edge = final + limit if v0 > final else final - limit
     entry = t0 + (t1 - t0) * (edge - v0) / (v1 - v0) if v1 != v0 else t1
     return entry - origin
+
+
+def still_moving(times, values, span, share):
+    """True when the signal moves by more than share of its final value, peak
+    to peak, over the last span of the run."""
+    if len(times) != len(values) or not times:
+        raise MeasureError("time and value lists differ in length or are empty")
+    if times[-1] - times[0] < span:
+        raise MeasureError(f"the run lasts {times[-1] - times[0]:g} s, shorter than the quiet span {span:g} s")
+    tail = [value for time, value in zip(times, values) if time >= times[-1] - span]
+    return max(tail) - min(tail) > share * abs(values[-1])
 
 
 def check_range(xs, values, window, what):
@@ -156,14 +173,16 @@ def peak_after(times, values, origin, until=None):
     return max(v for _, v in window(times, values, origin, until))
 
 
-def low_after_rise(times, values, level, origin, until=None):
-    """Lowest value after the first upward crossing of level from origin on."""
+def low_after_reach(times, values, share, origin, until=None):
+    """Lowest value after the signal first reaches share of its final value,
+    from origin on. The final value is the last sample of the window."""
+    if not 0 < share < 1:
+        raise MeasureError(f"share {share:g} lies outside 0 to 1")
     kept = window(times, values, origin, until)
-    first = next((index for index in range(1, len(kept))
-                  if kept[index - 1][1] < level <= kept[index][1]), None)
-    if first is None:
-        raise MeasureError(f"the signal never reaches {level:g} after {origin:g} s")
-    return min(v for _, v in kept[first:])
+    final = kept[-1][1]
+    level = final - (1 - share) * abs(final)
+    first = next(index for index, (_, value) in enumerate(kept) if value >= level)
+    return min(value for _, value in kept[first:])
 
 
 def signoff_environment(bench, numbers):

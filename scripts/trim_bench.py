@@ -7,12 +7,14 @@
 The bench chooses the code closest to 600 mV at 27 C and 1.8 V from the
 reading at code 16, the 3 mV step and one neighbour, then measures Vref at
 1.62, 1.8 and 1.98 V at 27 C and from -40 to 125 C at the corner's supply.
-Every point is a start of the part, a 10 us supply ramp and 240 us of
-settling, in an ngspice of its own: Newton from a guess, ngspice's DC sweeps
-and its transient operating point, and a start that follows another in the
-same session, all landed on false solutions of the behavioural res_xhigh_po.
-Each point reads the same header and netlist, so it draws the same mismatch
-(same seed, same parse order). Figures are printed as "name = value".
+Every point is a start of the part, a 10 us supply ramp, in an ngspice of its
+own: Newton from a guess, ngspice's DC sweeps and its transient operating
+point, and a start that follows another in the same session, all landed on
+false solutions of the behavioural res_xhigh_po. The start pauses every 50 us
+from 100 us and ends once Vref has moved by less than 0.1 mV over the last
+30 us with the start-up let go, or at 400 us. Each point reads the same header
+and netlist, so it draws the same mismatch (same seed, same parse order).
+Figures are printed as "name = value".
 
 ngspice drops the temperature coefficient of the res_xhigh_po body, so the
 bench also runs the temperature sweep on a copy of the netlist in which the
@@ -44,6 +46,12 @@ RETRY_STEP = "0.2u"
 FINE_MAX   = "0.1u"
 DRIFT_MV   = 0.1
 TIMEOUT_S  = 1800
+
+# Settling checks of a start, paused and resumed in one session
+FIRST_CHECK = "100u"
+CHECK_EVERY = "50u"
+QUIET_SPAN  = "30u"
+LATEST      = "400u"
 
 # res_xhigh_po body temperature coefficients of the kit model card
 TC1_BASE   = -1.47e-3
@@ -107,6 +115,79 @@ echo "drift_mv = $&drift"
 """
 
 
+SETTLING_DECK = """unaref trim bench point
+.include {header}
+.include {netlist}
+.include {top}
+
+* supply ramp from 1 us, control pins through their source impedance; the
+* corner at 0.9 us brings the step down before the ramp (startup.sp)
+vsup   supply 0 pwl(0 1m 0.9u 1m 1u 1m 11u {supply})
+rsup   supply vdd 1
+vpd    pdsrc  0 dc 0
+rpd    pdsrc  pd 1k
+{trim_sources}
+xref   vdd 0 vref pd trim0 trim1 trim2 trim3 trim4 unaref
+cload  vref 0 1p
+.include {zero_start}
+
+.control
+set num_threads=1
+option temp={temp}
+set sentinels = ( {sentinels} )
+
+* start, paused at each check until Vref is quiet and the start-up let go
+* Each resume disturbs the trapezoidal rule a little: with a pause every
+* 10 us Vref cycled by 0.15 mV at 1.62 V, so the checks are 50 us apart.
+let tcheck = {first_check}
+stop when time > $&tcheck
+tran {step} {latest} 0 {max_step}
+let done = 0
+while done eq 0
+  delete all
+  let last = length(v(vref)) - 1
+  if time[last] lt tcheck - 1n
+    let stopped_us = time[last] * 1e6
+    echo "ERROR: the transient stopped at $&stopped_us us"
+    quit 1
+  end
+  let late = time ge (time[last] - {quiet_span})
+  let swing_mv = (vecmax(v(vref) * late) - vecmin(v(vref) + 1 - late)) * 1000
+  let released = (v(xref.xstart.s)[last] lt 0.05) & (v(xref.kick_n)[last] gt 0.9 * {supply})
+  let quiet = (swing_mv lt {quiet_mv}) & released
+  if quiet | (time[last] ge {latest} - 1n)
+    let done = 1
+  else
+    let tcheck = tcheck + {check_every}
+    stop when time > $&tcheck
+    resume
+  end
+end
+
+let span_hi = 0
+let span_lo = 0
+foreach node $sentinels
+  if vecmax(v($node)) > span_hi
+    let span_hi = vecmax(v($node))
+  end
+  if vecmin(v($node)) < span_lo
+    let span_lo = vecmin(v($node))
+  end
+end
+let last = length(v(vref)) - 1
+let vnow = v(vref)[last]
+let stop_us = time[last] * 1e6
+echo "span_hi = $&span_hi"
+echo "span_lo = $&span_lo"
+echo "point = $&vnow"
+echo "drift_mv = $&swing_mv"
+echo "released = $&released"
+echo "stop_us = $&stop_us"
+.endc
+.end
+"""
+
+
 class Point:
     """One start of the part at a code, temperature and supply, in its own ngspice."""
 
@@ -161,6 +242,62 @@ class Point:
         deck = DECK.format(header=self.header, netlist=netlist, top=self.top, supply=supply,
                            trim_sources=sources, temp=temp, step=step, stop=stop, late=late,
                            max_step=max_step or step, sentinels=SENTINELS, zero_start=self.zero_start)
+        with open(os.path.join(self.run_dir, name + ".sp"), "w") as stream:
+            stream.write(deck)
+        try:
+            result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=self.run_dir, capture_output=True,
+                                    text=True, timeout=TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise measure.MeasureError(f"{name}: ngspice did not finish in {TIMEOUT_S} s")
+        with open(os.path.join(self.run_dir, name + ".log"), "w") as stream:
+            stream.write(result.stdout + result.stderr)
+        return result, name
+
+
+class SettlingPoint(Point):
+    """One start that pauses at each check and ends once Vref is quiet, so no
+    start is run twice for its length."""
+
+    FIGURES = ["point", "drift_mv", "span_hi", "span_lo", "released", "stop_us"]
+
+    def __call__(self, code, temp, supply, netlist=None):
+        """One start. A start that ngspice stops with a timestep too small, or
+        that lands on a false state of the behavioural resistors, is run once
+        more at a finer step."""
+        netlist = netlist or self.netlist
+        figures, name = self.settle(code, temp, supply, netlist, STEP_S)
+        if self.false_state(figures, supply):
+            figures, name = self.settle(code, temp, supply, netlist, STEP_S, FINE_MAX)
+            if self.false_state(figures, supply):
+                raise measure.MeasureError(f"{name} (code {code}, {temp} C, {supply} V): false state of the "
+                                           f"behavioural resistors at the finer step too (nodes from "
+                                           f"{figures['span_lo']:.4g} to {figures['span_hi']:.4g} V)")
+        if figures["drift_mv"] >= DRIFT_MV or figures["released"] != 1:
+            raise measure.MeasureError(f"{name} (code {code}, {temp} C, {supply} V): Vref still moves "
+                                       f"{figures['drift_mv']:.3f} mV in the last {QUIET_SPAN}s, or the "
+                                       f"start-up holds on, at {figures['stop_us']:.0f} us")
+        measure.check_range([temp], [figures["point"]], PLAUSIBLE_V, "Vref")
+        return figures["point"]
+
+    def settle(self, code, temp, supply, netlist, step, max_step=None):
+        result, name = self.launch(code, temp, supply, netlist, step, max_step)
+        if result.returncode != 0 and "Timestep too small" in result.stdout + result.stderr:
+            result, name = self.launch(code, temp, supply, netlist, RETRY_STEP, max_step)
+        if result.returncode != 0:
+            raise measure.MeasureError(f"{name}: ngspice exited {result.returncode}, see {name}.log")
+        return measure.parse_figures(result.stdout, self.FIGURES), name
+
+    def launch(self, code, temp, supply, netlist, step, max_step=None):
+        self.count += 1
+        name = f"{self.prefix}{self.count:02d}"
+        sources = "\n".join(
+            f"vt{bit}    t{bit}src  0 dc {supply if code >> bit & 1 else 0}\nrt{bit}    t{bit}src  trim{bit} 1k"
+            for bit in range(5))
+        deck = SETTLING_DECK.format(header=self.header, netlist=netlist, top=self.top, supply=supply,
+                                    trim_sources=sources, temp=temp, step=step, max_step=max_step or step,
+                                    sentinels=SENTINELS, zero_start=self.zero_start, first_check=FIRST_CHECK,
+                                    check_every=CHECK_EVERY, quiet_span=QUIET_SPAN, quiet_mv=DRIFT_MV,
+                                    latest=LATEST)
         with open(os.path.join(self.run_dir, name + ".sp"), "w") as stream:
             stream.write(deck)
         try:
@@ -254,6 +391,17 @@ def choose_code(point, v16):
     return code, readings[code]
 
 
+def trim_and_sweep(point, vdd):
+    """Code 16, the chosen code, Vref at the three supplies and over temperature
+    at vdd. A point already read at 27 C is not started again."""
+    untrimmed = point(16, 27, 1.8)
+    code, chosen = choose_code(point, untrimmed)
+    supplies = [chosen if supply == 1.8 else point(code, 27, supply) for supply in SUPPLIES_V]
+    at_27 = dict(zip(SUPPLIES_V, supplies))
+    sweep = [at_27[vdd] if (temp == 27 and vdd in at_27) else point(code, temp, vdd) for temp in TEMPS]
+    return untrimmed, code, supplies, sweep
+
+
 def main():
     vdd, = measure.signoff_environment("trim_bench", ["SIGNOFF_VDD"])
     run_dir = os.environ["SIGNOFF_DIR"]
@@ -262,13 +410,10 @@ def main():
         sys.exit(f"trim_bench: {top} is missing (make netlists)")
     if not os.path.isfile("benches/zero_start.spice"):
         sys.exit("trim_bench: benches/zero_start.spice is missing")
-    point = Point(run_dir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], top)
+    point = SettlingPoint(run_dir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], top)
 
     try:
-        untrimmed = point(16, 27, 1.8)
-        code, chosen = choose_code(point, untrimmed)
-        supplies = [chosen if supply == 1.8 else point(code, 27, supply) for supply in SUPPLIES_V]
-        sweep = [chosen if (temp == 27 and vdd == 1.8) else point(code, temp, vdd) for temp in TEMPS]
+        untrimmed, code, supplies, sweep = trim_and_sweep(point, vdd)
         tc_ppm = measure.box_tc_ppm(list(TEMPS), sweep, TEMP_START, TEMP_STOP)
         silicon = silicon_netlists(run_dir, os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"], TEMPS)
         silicon_sweep = [point(code, temp, vdd, netlist=silicon[temp]) for temp in TEMPS]

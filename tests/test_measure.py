@@ -204,26 +204,97 @@ def test_peak_ignores_what_comes_before_the_origin():
     assert measure.peak_after(times, values, 20e-6) == pytest.approx(0.6, abs=1e-6)
 
 
-def test_fall_back_after_the_first_rise_is_caught():
-    times, values = piecewise([(0, 0), (10e-6, 0.4), (20e-6, 0.01), (40e-6, 0.6), (100e-6, 0.6)])
-    assert measure.low_after_rise(times, values, 0.3, 0.0) == pytest.approx(0.01, abs=1e-6)
+def test_sag_after_reaching_the_final_value_is_the_low():
+    # 0.6 V reached, sag to 310 mV, back to 0.6 V
+    times, values = piecewise([(0, 0), (30e-6, 0.6), (50e-6, 0.31), (70e-6, 0.6), (200e-6, 0.6)])
+    assert measure.low_after_reach(times, values, 0.9, 0.0) == pytest.approx(0.31, abs=1e-6)
 
 
-def test_clean_rise_keeps_the_low_at_the_level():
-    times, values = piecewise([(0, 0), (30e-6, 0.6), (100e-6, 0.6)])
-    assert measure.low_after_rise(times, values, 0.3, 0.0) == pytest.approx(0.3, abs=0.003)
+def test_dip_before_reaching_ninety_percent_is_ignored():
+    # plateau at 0.5 V and a dip to 0.4 V before the final rise
+    times, values = piecewise([(0, 0), (10e-6, 0.5), (20e-6, 0.4), (30e-6, 0.6), (100e-6, 0.6)])
+    assert measure.low_after_reach(times, values, 0.9, 0.0) == pytest.approx(0.54, abs=0.002)
 
 
-def test_falling_edge_is_not_a_rise():
-    # running at 0.6 V, supply dip to zero, clean recovery
+def test_overshoot_is_not_a_low():
+    high = piecewise([(0, 0), (30e-6, 0.6), (40e-6, 0.7), (50e-6, 0.6), (200e-6, 0.6)])
+    low = piecewise([(0, 0), (30e-6, 0.6), (40e-6, 0.5), (50e-6, 0.6), (200e-6, 0.6)])
+    assert measure.low_after_reach(*high, 0.9, 0.0) == pytest.approx(0.54, abs=0.002)
+    assert measure.low_after_reach(*low, 0.9, 0.0) == pytest.approx(0.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.45, 0.35), (0.35, 0.45)])
+def test_deeper_of_two_sags_is_taken_in_either_order(first, second):
+    times, values = piecewise([(0, 0), (20e-6, 0.6), (30e-6, first), (40e-6, 0.6), (60e-6, second),
+                               (80e-6, 0.6), (200e-6, 0.6)])
+    assert measure.low_after_reach(times, values, 0.9, 0.0) == pytest.approx(0.35, abs=1e-6)
+
+
+def test_low_window_starts_at_the_origin():
+    # running, pd pulls Vref to zero, restart from the origin
     times, values = piecewise([(0, 0.6), (10e-6, 0.6), (20e-6, 0.0), (50e-6, 0.0), (80e-6, 0.6), (150e-6, 0.6)])
-    assert measure.low_after_rise(times, values, 0.3, 0.0) >= 0.3
+    assert measure.low_after_reach(times, values, 0.9, 0.0) == pytest.approx(0.0, abs=1e-6)
+    assert measure.low_after_reach(times, values, 0.9, 50e-6) == pytest.approx(0.54, abs=0.002)
 
 
-def test_signal_that_never_rises_is_refused():
-    times, values = piecewise([(0, 0), (100e-6, 0.01)])
-    with pytest.raises(measure.MeasureError, match="never reaches"):
-        measure.low_after_rise(times, values, 0.3, 0.0)
+def test_part_that_never_starts_has_a_low_near_zero():
+    times, values = piecewise([(0, 0), (100e-6, 0.002)])
+    assert measure.low_after_reach(times, values, 0.9, 0.0) < 0.003
+
+
+def test_low_needs_a_share_inside_zero_to_one():
+    times, values = piecewise([(0, 0), (30e-6, 0.6), (100e-6, 0.6)])
+    with pytest.raises(measure.MeasureError):
+        measure.low_after_reach(times, values, 90, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Parts that never start or are still moving
+# ------------------------------------------------------------------------------
+def test_part_that_never_starts_settles_at_the_run_length():
+    times, values = piecewise([(0, 0), (100e-6, 0.002)])
+    assert measure.settle_time(times, values, 1e-6, floor=0.3) == pytest.approx(99e-6, abs=1e-12)
+
+
+def test_negative_final_value_settles_at_the_run_length():
+    times, values = piecewise([(0, 0), (100e-6, -0.004)])
+    assert measure.settle_time(times, values, 1e-6, floor=0.3) == pytest.approx(99e-6, abs=1e-12)
+
+
+def test_floor_leaves_a_started_part_alone():
+    times, values = first_order(2e-6, 100e-6)
+    assert measure.settle_time(times, values, 0.0, floor=0.3) == pytest.approx(2e-6 * math.log(100), rel=2e-3)
+
+
+def test_run_ending_before_the_origin_is_refused():
+    times, values = first_order(2e-6, 100e-6)
+    with pytest.raises(measure.MeasureError, match="origin"):
+        measure.settle_time(times, values, 200e-6)
+
+
+def test_creep_at_the_end_is_still_moving():
+    # 1 mV in the last 50 us of a 0.6 V signal, against 0.6 mV allowed
+    times, values = piecewise([(0, 0), (20e-6, 0.599), (250e-6, 0.599), (300e-6, 0.6)])
+    assert measure.still_moving(times, values, 50e-6, 0.001)
+    times, values = piecewise([(0, 0), (20e-6, 0.5997), (250e-6, 0.5997), (300e-6, 0.6)])
+    assert not measure.still_moving(times, values, 50e-6, 0.001)
+
+
+def test_falling_creep_is_still_moving_too():
+    times, values = piecewise([(0, 0), (20e-6, 0.601), (250e-6, 0.601), (300e-6, 0.6)])
+    assert measure.still_moving(times, values, 50e-6, 0.001)
+
+
+def test_movement_before_the_quiet_span_does_not_count():
+    times, values = piecewise([(0, 0), (20e-6, 0.6), (200e-6, 0.6), (240e-6, 0.61), (245e-6, 0.6), (300e-6, 0.6)])
+    assert not measure.still_moving(times, values, 50e-6, 0.001)
+    assert measure.still_moving(times, values, 60e-6, 0.001)
+
+
+def test_run_shorter_than_the_quiet_span_is_refused():
+    times, values = first_order(2e-6, 20e-6)
+    with pytest.raises(measure.MeasureError, match="shorter"):
+        measure.still_moving(times, values, 50e-6, 0.001)
 
 
 def run_settle(path, *extra):
@@ -232,15 +303,21 @@ def run_settle(path, *extra):
                           capture_output=True, text=True, env={**os.environ, "SIGNOFF_DIR": ""})
 
 
-def test_settle_script_prints_peak_and_low_in_mv(tmp_path):
-    times, values = piecewise([(0, 0), (10e-6, 0.4), (20e-6, 0.05), (40e-6, 0.7), (60e-6, 0.6), (300e-6, 0.6)])
-    path = tmp_path / "wave.txt"
+def write_wave(path, times, values):
     path.write_text("".join(f"{t:.9e} {v:.9e}\n" for t, v in zip(times, values)))
+
+
+def test_settle_script_prints_peak_and_low_in_mv(tmp_path):
+    times, values = piecewise([(0, 0), (10e-6, 0.4), (20e-6, 0.05), (40e-6, 0.7), (60e-6, 0.6), (80e-6, 0.45),
+                               (100e-6, 0.6), (300e-6, 0.6)])
+    path = tmp_path / "wave.txt"
+    write_wave(path, times, values)
     result = run_settle(path)
     assert result.returncode == 0, result.stderr
     figures = measure.parse_figures(result.stdout, ["settle_us", "peak_mv", "low_mv"])
+    assert figures["settle_us"] == pytest.approx(80 + 20 * 0.144 / 0.15, abs=0.01)
     assert figures["peak_mv"] == pytest.approx(700, abs=0.01)
-    assert figures["low_mv"] == pytest.approx(50, abs=0.01)
+    assert figures["low_mv"] == pytest.approx(450, abs=0.01)
 
 
 def test_settle_script_fails_on_garbled_waveform(tmp_path):
@@ -251,9 +328,58 @@ def test_settle_script_fails_on_garbled_waveform(tmp_path):
     assert "not a number" in result.stderr
 
 
-def test_settle_script_fails_when_vref_never_starts(tmp_path):
-    times, values = piecewise([(0, 0), (100e-6, 0.002)])
+def test_settle_script_fails_on_empty_waveform(tmp_path):
     path = tmp_path / "wave.txt"
-    path.write_text("".join(f"{t:.9e} {v:.9e}\n" for t, v in zip(times, values)))
+    path.write_text("")
     result = run_settle(path)
     assert result.returncode != 0
+    assert "points" in result.stderr
+
+
+def test_part_that_never_starts_gets_failing_figures(tmp_path):
+    times, values = piecewise([(0, 0), (100e-6, 0.002)])
+    path = tmp_path / "wave.txt"
+    write_wave(path, times, values)
+    result = run_settle(path, "--origin", "1e-6")
+    assert result.returncode == 0, result.stderr
+    figures = measure.parse_figures(result.stdout, ["settle_us", "peak_mv", "low_mv"])
+    assert figures["settle_us"] == pytest.approx(99.0, abs=1e-3)
+    assert figures["peak_mv"] == pytest.approx(2.0, abs=0.01)
+    assert figures["low_mv"] < 3.0
+
+
+def test_part_still_moving_at_the_end_gets_the_run_length(tmp_path):
+    # 2 mV of creep in the last 50 us, inside the 1% band
+    times, values = piecewise([(0, 0), (20e-6, 0.598), (250e-6, 0.598), (300e-6, 0.6)])
+    path = tmp_path / "wave.txt"
+    write_wave(path, times, values)
+    result = run_settle(path, "--origin", "1e-6")
+    assert result.returncode == 0, result.stderr
+    assert measure.parse_figures(result.stdout, ["settle_us"])["settle_us"] == pytest.approx(299.0, abs=1e-3)
+
+
+def test_late_settling_part_reads_its_own_time(tmp_path):
+    # enters the band at 191 us, quiet over the last 50 us of 300 us
+    times, values = piecewise([(0, 0), (20e-6, 0.5), (180e-6, 0.54), (200e-6, 0.6), (300e-6, 0.6)])
+    path = tmp_path / "wave.txt"
+    write_wave(path, times, values)
+    result = run_settle(path, "--origin", "1e-6")
+    assert result.returncode == 0, result.stderr
+    assert measure.parse_figures(result.stdout, ["settle_us"])["settle_us"] == pytest.approx(198.0 - 1.0, abs=0.01)
+
+
+def test_until_cuts_the_window_of_the_first_restart(tmp_path):
+    # restart at 100 us settles at 140 us, a second one at 400 us
+    times, values = piecewise([(0, 0.6), (100e-6, 0.0), (140e-6, 0.6), (400e-6, 0.6), (410e-6, 0.0),
+                               (430e-6, 0.64), (470e-6, 0.6), (700e-6, 0.6)])
+    path = tmp_path / "wave.txt"
+    write_wave(path, times, values)
+    first = run_settle(path, "--origin", "100e-6", "--until", "400e-6")
+    second = run_settle(path, "--origin", "410e-6")
+    assert first.returncode == 0 and second.returncode == 0, first.stderr + second.stderr
+    first = measure.parse_figures(first.stdout, ["settle_us", "peak_mv", "low_mv"])
+    second = measure.parse_figures(second.stdout, ["settle_us", "peak_mv", "low_mv"])
+    assert first["settle_us"] == pytest.approx(40 * 0.594 / 0.6, abs=0.01)
+    assert first["peak_mv"] == pytest.approx(600, abs=0.01)
+    assert second["settle_us"] == pytest.approx(20 + 40 * 0.034 / 0.04, abs=0.01)
+    assert second["peak_mv"] == pytest.approx(640, abs=0.01)

@@ -95,3 +95,90 @@ def test_false_state_is_a_node_beyond_the_rails():
     assert trim_bench.Point.false_state({"span_hi": 10.3, "span_lo": -0.02}, 1.8)
     assert trim_bench.Point.false_state({"span_hi": 1.2, "span_lo": -8.3}, 1.8)
     assert not trim_bench.Point.false_state({"span_hi": 2.1, "span_lo": 0.0}, 1.98)
+
+
+# ------------------------------------------------------------------------------
+# Settling starts
+# ------------------------------------------------------------------------------
+class CannedPoint(trim_bench.SettlingPoint):
+    """A settling point whose starts return figures from a list, and that
+    records the step of each start."""
+
+    def __init__(self, answers):
+        super().__init__("/nonexistent", "header.spice", "netlist.spice", "top.spice")
+        self.answers = list(answers)
+        self.steps = []
+
+    def settle(self, code, temp, supply, netlist, step, max_step=None):
+        self.steps.append(max_step)
+        return dict(self.answers.pop(0)), f"point{len(self.steps):02d}"
+
+
+def figures(**changes):
+    base = {"point": 0.5993, "drift_mv": 0.02, "span_hi": 1.8, "span_lo": -0.01, "released": 1, "stop_us": 150.0}
+    return dict(base, **changes)
+
+
+def test_quiet_released_start_gives_its_point():
+    point = CannedPoint([figures()])
+    assert point(16, 27, 1.8) == pytest.approx(0.5993)
+    assert point.steps == [None]
+
+
+@pytest.mark.parametrize("changes", [{"drift_mv": 0.15}, {"released": 0}])
+def test_start_still_moving_or_held_fails(changes):
+    with pytest.raises(measure.MeasureError, match="still moves"):
+        CannedPoint([figures(**changes, stop_us=400.0)])(16, 27, 1.8)
+
+
+def test_false_state_is_run_again_at_the_finer_step():
+    point = CannedPoint([figures(span_hi=10.3, span_lo=-8.3), figures(point=0.6011)])
+    assert point(16, 27, 1.8) == pytest.approx(0.6011)
+    assert point.steps == [None, trim_bench.FINE_MAX]
+
+
+def test_second_false_state_fails():
+    point = CannedPoint([figures(span_lo=-8.3), figures(span_lo=-8.3)])
+    with pytest.raises(measure.MeasureError, match="finer step too"):
+        point(16, -40, 1.62)
+
+
+def test_point_outside_the_plausible_window_fails():
+    with pytest.raises(measure.MeasureError, match="outside"):
+        CannedPoint([figures(point=1.2)])(16, 125, 1.98)
+
+
+def test_settling_deck_is_complete():
+    deck = trim_bench.SETTLING_DECK.format(
+        header="h.spice", netlist="n.spice", top="t.spice", supply=1.62, trim_sources="* pins", temp=-40,
+        step="0.5u", max_step="0.1u", sentinels="vref xref.p", zero_start="z.spice",
+        first_check=trim_bench.FIRST_CHECK, check_every=trim_bench.CHECK_EVERY, quiet_span=trim_bench.QUIET_SPAN,
+        quiet_mv=trim_bench.DRIFT_MV, latest=trim_bench.LATEST)
+    assert "{" not in deck and "}" not in deck
+    assert "tran 0.5u 400u 0 0.1u" in deck
+    assert "let tcheck = 100u" in deck and "let tcheck = tcheck + 50u" in deck
+    assert "pwl(0 1m 0.9u 1m 1u 1m 11u 1.62)" in deck
+    assert "option temp=-40" in deck
+
+
+# ------------------------------------------------------------------------------
+# Points read once
+# ------------------------------------------------------------------------------
+def linear_part(calls):
+    """Vref of a part with a 3 mV code step, 0.1 mV/V of line and 10 uV/C."""
+    def point(code, temp, supply, netlist=None):
+        calls.append((code, temp, supply))
+        return 0.5964 + 0.003 * (code - 16) + 1e-4 * (supply - 1.8) + 1e-5 * (temp - 27)
+    return point
+
+
+@pytest.mark.parametrize("vdd", [1.62, 1.8, 1.98])
+def test_no_point_is_started_twice(vdd):
+    calls = []
+    untrimmed, code, supplies, sweep = trim_bench.trim_and_sweep(linear_part(calls), vdd)
+    assert len(calls) == len(set(calls))
+    assert code == 17
+    assert untrimmed == pytest.approx(0.5964)
+    assert supplies == pytest.approx([0.5994 + 1e-4 * (supply - 1.8) for supply in trim_bench.SUPPLIES_V])
+    assert sweep[trim_bench.TEMPS.index(27)] == pytest.approx(0.5994 + 1e-4 * (vdd - 1.8))
+    assert sweep[0] == pytest.approx(0.5994 + 1e-4 * (vdd - 1.8) - 67e-5)
