@@ -136,6 +136,11 @@ set num_threads=1
 option temp={temp}
 set sentinels = ( {sentinels} )
 
+* A tighter truncation error than the default (trtol 7) keeps the step fine
+* through the kicks, where most false states came at -40 C, for about 6 %
+* more time a point.
+option trtol=3
+
 * start, paused at each check until Vref is quiet and the start-up let go
 * Each resume disturbs the trapezoidal rule a little: with a pause every
 * 10 us Vref cycled by 0.15 mV at 1.62 V, so the checks are 50 us apart.
