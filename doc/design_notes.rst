@@ -1197,3 +1197,54 @@ times the bias current no longer lifts the whole part past the limit. The
 fault now draws MB1 a hundred times too wide (a misplaced decimal point),
 and a patched copy draws 50.9 uA (``signoff sim signoff/unaref.toml supply
 --corner tt``); the CI run on c66ed8e catches it.
+
+68. Start benches ringing and slow at a coarse step
+===================================================
+
+The start benches ran 400 to 900 us transients at a 0.2 us step (0.1 us for
+the line step), and the trim bench ran every point for 250 us. At a 0.5 us
+step the trapezoidal rule rang on the start-up request s by 17 mV from one
+time point to the next once s had let go (startup at ss_cold, -40 C), and
+landed on a false state of the resistor bodies through the kicks at 22 us,
+so that run was repeated at 0.05 us. Gear integration at 0.5 us gives
+neither (813 time points and 29 s against 212 s) and settles within 3 us
+and 1.2 mV of the 0.2 us trapezoidal figures. A supply ramp that starts at
+1 us after a 0.5 us step stopped ngspice with a timestep too small on a
+decoder output (linestep, tt). A flat corner of the supply waveform at
+0.9 us adds a breakpoint that cuts the step before the ramp and removes it.
+
+The start, supply, ramp, dip, line-step, open-pin and offset benches now use
+Gear at 0.5 us. A start that has settled at its check (Vref within 0.1 %
+over 50 us, s low, kick_n high) ends there, and any other runs on to a
+length that reads a part settling near 200 us on its final value. settle.py
+reads a part that still moves by more than 0.1 % over the last 50 us, or
+never passes 0.3 V, as settling for the whole run. The trim bench keeps the
+trapezoidal rule, because Gear took 1.7 to 2.4 times as long a point. It
+pauses a start at 100 us and every 50 us after it, with ngspice's stop and
+resume, and ends it once Vref stays within 0.1 mV for 30 us with the
+start-up let go, so no start is run twice. Pauses every 10 us disturbed the
+trapezoidal rule enough to leave Vref cycling by 0.15 mV with a 70 us
+period at 1.62 V, and pauses 50 us apart do not. The figures come from
+``signoff sim signoff/unaref.toml startup supply ramp dip linestep --corner
+tt,ss_cold,ff_hot --samples 0 -j 2`` on the circuit of commit bfaa98f with
+the old and the new decks.
+
+69. Fall-back figure set by the crossing sample, and dead parts
+===============================================================
+
+The fall-back rows took the lowest Vref after its first rise through
+300 mV, so the sample at the crossing set every figure (300.03 to
+302.8 mV), and a sag to 310 mV after reaching 600 mV would have passed.
+They now take the lowest Vref after it first reaches 90 % of its final
+value. A clean start then reads 537.6 to 545.6 mV at the corners, and a sag
+after the start reads its own depth: after the 100 us pd pulse at ff_hot
+and 125 C, Vref reached 90 % and sagged to 423 mV on the circuit of commit
+bfaa98f, which the old rule hid.
+
+With the amplifier's inputs exchanged (tests/faults/amp_inputs_swapped.patch)
+the part sits at 98 to 161 mV with s high. settle.py stopped on the
+unreached final value, which signoff counted as an error and not as a catch.
+It now prints the run's length as the settling time and the measured
+figures, so startup_final fails at all six points (96.6 to 170.2 mV) in
+``signoff sim signoff/unaref.toml startup --corner tt,ss_cold,ff_hot`` on a
+patched copy.
