@@ -15,7 +15,7 @@ xcore  vdd 0 pg pc vref ax p
 +      sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 unaref_core
 xamp   vdd 0 p ax pga pc pt pd kick_n nb unaref_amp
 xbias  vdd 0 pg pc pt pd nb unaref_bias
-xstart vdd 0 pg pc ax pd kick_n unaref_start
+xstart vdd 0 pg pc ax pd kick_n nb unaref_start
 xdec   trim0 trim1 trim2 trim3 trim4 pd
 +      sel0  sel1  sel2  sel3  sel4  sel5  sel6  sel7  sel8  sel9  sel10 sel11
 +      sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23

@@ -13,7 +13,7 @@ xcore  vdd vss pg pc vref ax p
 +      sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 unaref_core
 xamp   vdd vss p ax pg pc pt pd kick_n nb unaref_amp
 xbias  vdd vss pg pc pt pd nb unaref_bias
-xstart vdd vss pg pc ax pd kick_n unaref_start
+xstart vdd vss pg pc ax pd kick_n nb unaref_start
 
 * keepers: pd low and trim 10000 on open pins
 xpins  vdd vss pd trim0 trim1 trim2 trim3 trim4 unaref_pins
