@@ -4,9 +4,10 @@
 # ------------------------------------------------------------------------------
 """The main job: every code at 27 C and 1.8 V, then code 16 from -40 to 125 C.
 
-Each point is a start of the part in its own ngspice, as in the trim bench,
-because several starts in one ngspice session can stop with a timestep too
-small or land on a false solution of the behavioural res_xhigh_po.
+Each point is a settling start of the part in its own ngspice, as in the trim
+bench, because several starts in one ngspice session can stop with a timestep
+too small or land on a false solution of the behavioural res_xhigh_po. Code 16
+at 27 C belongs to both lists and is started once.
 """
 import concurrent.futures
 import os
@@ -18,6 +19,11 @@ import trim_bench  # noqa: E402
 
 CELLS   = ("unaref_core", "unaref_amp", "unaref_bias", "unaref_start", "unaref_pins")
 WORKERS = 8
+
+
+def points():
+    """Code and temperature of every start, each once."""
+    return [(code, 27) for code in range(32)] + [(16, temp) for temp in trim_bench.TEMPS if temp != 27]
 
 
 def main():
@@ -38,11 +44,11 @@ def main():
     with open(netlist, "w") as stream:
         stream.write("".join(f".include {os.path.join(build, 'xschem', cell + '.spice')}\n" for cell in CELLS))
 
-    jobs = [(code, 27) for code in range(32)] + [(16, temp) for temp in trim_bench.TEMPS]
+    jobs = points()
 
     def run(job):
         code, temp = job
-        point = trim_bench.Point(run_dir, header, netlist, top, prefix=f"main_c{code}_t{temp}_")
+        point = trim_bench.SettlingPoint(run_dir, header, netlist, top, prefix=f"main_c{code}_t{temp}_")
         return point(code, temp, 1.8)
 
     try:

@@ -45,70 +45,46 @@ START_BAND   = 0.01
 PD_RELEASE_S = 150e-6
 VDD_ON_V     = 1.5
 OFFSET_TEMPS = (-40, 27, 125)
-# Vref creeps for more than 130 us after most starts, so every start runs
-# 300 us at once.
-STOPS        = {trim_bench.STOP_S: "300u", trim_bench.LATE_S: "290u",
-                trim_bench.LONG_STOP: "500u", trim_bench.LONG_LATE: "490u"}
-PD_STOPS     = {trim_bench.STOP_S: "330u", trim_bench.LATE_S: "320u",
-                trim_bench.LONG_STOP: "500u", trim_bench.LONG_LATE: "490u"}
 SOURCES      = ("rtl/unaref_model.sv", "rtl/unaref_trimdec.sv")
 
 # ------------------------------------------------------------------------------
 # Whole-part starts
 # ------------------------------------------------------------------------------
-EXTRA = """let last = length(v(vref)) - 1
-let vos_now = (v(xref.p)[last] - v(xref.ax)[last]) * 1000
+EXTRA = """let vos_now = (v(xref.p)[last] - v(xref.ax)[last]) * 1000
 echo "vos_mv = $&vos_now"
 set wr_singlescale
 wrdata {wave} v(vref)
 """
 
 
-class Start(trim_bench.Point):
-    """A start of the whole part that also reports the amplifier offset and keeps Vref(t)."""
+class Start(trim_bench.SettlingPoint):
+    """A settling start of the whole part that also reports the amplifier
+    offset and keeps Vref(t). With pd_release the part starts in power-down,
+    and its checks are timed from the release."""
+
+    FIGURES = trim_bench.SettlingPoint.FIGURES + ["vos_mv"]
 
     def __init__(self, run_dir, header, netlist, top, prefix, pd_release=None):
         super().__init__(run_dir, header, netlist, top, prefix)
         self.pd_release = pd_release
         self.figures = {}
+        if pd_release is not None:
+            self.first_check = f"{(pd_release + trim_bench.seconds(trim_bench.FIRST_CHECK)) * 1e6:.6g}u"
+            self.latest = f"{(pd_release + trim_bench.seconds(trim_bench.LATEST)) * 1e6:.6g}u"
 
-    def run(self, code, temp, supply, netlist, step, stop, late, max_step=None):
-        result, name = self.simulate(code, temp, supply, netlist, step, stop, late, max_step)
-        if result.returncode != 0 and "Timestep too small" in result.stdout + result.stderr:
-            result, name = self.simulate(code, temp, supply, netlist, trim_bench.RETRY_STEP, stop, late, max_step)
-        if result.returncode != 0:
-            raise measure.MeasureError(f"{name}: ngspice exited {result.returncode}, see {name}.log")
-        figures = measure.parse_figures(result.stdout, ["point", "drift_mv", "span_hi", "span_lo", "vos_mv"])
+    def settle(self, code, temp, supply, netlist, step, max_step=None):
+        figures, name = super().settle(code, temp, supply, netlist, step, max_step)
         self.figures = dict(figures, wave=os.path.join(self.run_dir, name + "_vref.txt"))
         return figures, name
 
-    def simulate(self, code, temp, supply, netlist, step, stop, late, max_step=None):
-        stop, late = (PD_STOPS if self.pd_release is not None else STOPS)[stop], \
-            (PD_STOPS if self.pd_release is not None else STOPS)[late]
-        self.count += 1
-        name = f"{self.prefix}{self.count:02d}"
-        sources = "\n".join(
-            f"vt{bit}    t{bit}src  0 dc {supply if code >> bit & 1 else 0}\nrt{bit}    t{bit}src  trim{bit} 1k"
-            for bit in range(5))
-        deck = trim_bench.DECK.replace(".endc", EXTRA.format(wave=name + "_vref.txt") + ".endc")
+    def deck(self, name, code, temp, supply, netlist, step, max_step, stop):
+        deck = super().deck(name, code, temp, supply, netlist, step, max_step, stop)
+        deck = deck.replace(".endc", EXTRA.format(wave=name + "_vref.txt") + ".endc")
         if self.pd_release is not None:
             deck = deck.replace("vpd    pdsrc  0 dc 0",
-                                f"vpd    pdsrc  0 pwl(0 {{supply}} {self.pd_release:.6g} {{supply}} "
+                                f"vpd    pdsrc  0 pwl(0 {supply} {self.pd_release:.6g} {supply} "
                                 f"{self.pd_release + 10e-9:.6g} 0)")
-        deck = deck.format(header=self.header, netlist=netlist, top=self.top, supply=supply,
-                           trim_sources=sources, temp=temp, step=step, stop=stop, late=late,
-                           max_step=max_step or step, sentinels=trim_bench.SENTINELS,
-                           zero_start=self.zero_start)
-        with open(os.path.join(self.run_dir, name + ".sp"), "w") as stream:
-            stream.write(deck)
-        try:
-            result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=self.run_dir, capture_output=True,
-                                    text=True, timeout=trim_bench.TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise measure.MeasureError(f"{name}: ngspice did not finish in {trim_bench.TIMEOUT_S} s")
-        with open(os.path.join(self.run_dir, name + ".log"), "w") as stream:
-            stream.write(result.stdout + result.stderr)
-        return result, name
+        return deck
 
 
 def temp_label(temp):

@@ -7,14 +7,18 @@
 The bench chooses the code closest to 600 mV at 27 C and 1.8 V from the
 reading at code 16, the 3 mV step and one neighbour, then measures Vref at
 1.62, 1.8 and 1.98 V at 27 C and from -40 to 125 C at the corner's supply.
-Every point is a start of the part, a 10 us supply ramp, in an ngspice of its
-own: Newton from a guess, ngspice's DC sweeps and its transient operating
-point, and a start that follows another in the same session, all landed on
-false solutions of the behavioural res_xhigh_po. The start pauses every 50 us
-from 100 us and ends once Vref has moved by less than 0.1 mV over the last
-30 us with the start-up let go, or at 400 us. Each point reads the same header
-and netlist, so it draws the same mismatch (same seed, same parse order).
-Figures are printed as "name = value".
+Every temperature begins with a start of the part, a 10 us supply ramp, in an
+ngspice of its own: Newton from a guess, ngspice's DC sweeps and its
+transient operating point, and a new start that follows another in the same
+session, all landed on false solutions of the behavioural res_xhigh_po. The
+start pauses every 50 us from 100 us and ends once Vref has moved by less
+than 0.1 mV over the last 30 us with the start-up let go, or at 400 us. The
+later points at 27 C change the trim and supply sources of the settled part
+and resume it, with the same checks from 50 us after the change; they read
+the same Vref as a start of their own to within a few microvolts. A resume
+keeps the temperature of the start, so every other temperature is a start.
+Each point reads the same header and netlist, so it draws the same mismatch
+(same seed, same parse order). Figures are printed as "name = value".
 
 ngspice drops the temperature coefficient of the res_xhigh_po body, so the
 bench also runs the temperature sweep on a copy of the netlist in which the
@@ -24,9 +28,14 @@ keeps w l mult and so every mismatch draw.
 """
 import math
 import os
+import queue
 import re
+import resource
+import signal
 import subprocess
 import sys
+import threading
+import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
@@ -38,20 +47,25 @@ TEMP_STOP  = 125
 TEMPS      = (-40, -10, 27, 50, 75, 100, 125)
 STEP_V     = 0.003
 STEP_S     = "0.5u"
-STOP_S     = "250u"
-LATE_S     = "240u"
-LONG_STOP  = "400u"
-LONG_LATE  = "390u"
 RETRY_STEP = "0.2u"
 FINE_MAX   = "0.1u"
 DRIFT_MV   = 0.1
 TIMEOUT_S  = 1800
+CPU_LIMIT_S = 600
 
 # Settling checks of a start, paused and resumed in one session
 FIRST_CHECK = "100u"
 CHECK_EVERY = "50u"
 QUIET_SPAN  = "30u"
 LATEST      = "400u"
+
+# Later points of a chained session, timed from their change
+CHAIN_CHECK   = "50u"
+CHAIN_LATEST  = "300u"
+CHAIN_RAMP_S  = 1e-6
+CHAIN_EDGE_S  = 10e-9
+SESSION_STOP  = 2000e-6
+MARK          = "@@trim_bench_done"
 
 # res_xhigh_po body temperature coefficients of the kit model card
 TC1_BASE   = -1.47e-3
@@ -74,47 +88,6 @@ SENTINELS   = " ".join(["vref", "xref.p", "xref.ax", "xref.pg", "xref.pc", "xref
                        + ["xref.xstart.rb"] + [f"xref.xstart.rb_{joint}" for joint in range(1, 8)])
 RAIL_MARGIN_V = 0.5
 
-DECK = """unaref trim bench point
-.include {header}
-.include {netlist}
-.include {top}
-
-* supply ramp from 1 us, control pins through their source impedance
-vsup   supply 0 pwl(0 1m 1u 1m 11u {supply})
-rsup   supply vdd 1
-vpd    pdsrc  0 dc 0
-rpd    pdsrc  pd 1k
-{trim_sources}
-xref   vdd 0 vref pd trim0 trim1 trim2 trim3 trim4 unaref
-cload  vref 0 1p
-.include {zero_start}
-
-.control
-set num_threads=1
-option temp={temp}
-tran {step} {stop} 0 {max_step}
-let span_hi = 0
-let span_lo = 0
-foreach node {sentinels}
-  if vecmax(v($node)) > span_hi
-    let span_hi = vecmax(v($node))
-  end
-  if vecmin(v($node)) < span_lo
-    let span_lo = vecmin(v($node))
-  end
-end
-echo "span_hi = $&span_hi"
-echo "span_lo = $&span_lo"
-let vnow = v(vref)[length(v(vref)) - 1]
-meas tran vlate find v(vref) at={late}
-let drift = (vnow - vlate) * 1000
-echo "point = $&vnow"
-echo "drift_mv = $&drift"
-.endc
-.end
-"""
-
-
 SETTLING_DECK = """unaref trim bench point
 .include {header}
 .include {netlist}
@@ -122,7 +95,7 @@ SETTLING_DECK = """unaref trim bench point
 
 * supply ramp from 1 us, control pins through their source impedance; the
 * corner at 0.9 us brings the step down before the ramp (startup.sp)
-vsup   supply 0 pwl(0 1m 0.9u 1m 1u 1m 11u {supply})
+vsup   supply 0 pwl({ramp})
 rsup   supply vdd 1
 vpd    pdsrc  0 dc 0
 rpd    pdsrc  pd 1k
@@ -130,6 +103,12 @@ rpd    pdsrc  pd 1k
 xref   vdd 0 vref pd trim0 trim1 trim2 trim3 trim4 unaref
 cload  vref 0 1p
 .include {zero_start}
+
+* 1 fF from every node to ground. Without it ngspice can spend many minutes
+* on steps of a few femtoseconds near the start of the ramp, where a node
+* between two devices that are both off has almost no capacitance. It moves
+* the start a little and leaves the settled Vref, which is all the bench reads.
+.option cshunt=1e-15
 
 .control
 set num_threads=1
@@ -146,7 +125,7 @@ option trtol=3
 * 10 us Vref cycled by 0.15 mV at 1.62 V, so the checks are 50 us apart.
 let tcheck = {first_check}
 stop when time > $&tcheck
-tran {step} {latest} 0 {max_step}
+tran {step} {stop} 0 {max_step}
 let done = 0
 while done eq 0
   delete all
@@ -192,37 +171,125 @@ echo "stop_us = $&stop_us"
 .end
 """
 
+# Commands for the next point of a chained session: new sources, then the
+# same pauses as a start, timed from the change, and the sentinels watched
+# from the change on. A false state ends the point at the next check.
+CHAIN_STEP = """echo "next point of the chain"
+{alters}
+let tstart = time[length(time) - 1]
+let tcheck = tstart + {first_check}
+let tlatest = tstart + {latest}
+let done = 0
+while done eq 0
+  delete all
+  stop when time > $&tcheck
+  resume
+  let last = length(v(vref)) - 1
+  if time[last] lt tcheck - 1n
+    let stopped_us = time[last] * 1e6
+    echo "ERROR: the transient stopped at $&stopped_us us"
+    quit 1
+  end
+  let late = time ge (time[last] - {quiet_span})
+  let swing_mv = (vecmax(v(vref) * late) - vecmin(v(vref) + 1 - late)) * 1000
+  let released = (v(xref.xstart.s)[last] lt 0.05) & (v(xref.kick_n)[last] gt 0.9 * {supply})
+  let quiet = (swing_mv lt {quiet_mv}) & released
+  let since = time ge tstart
+  let wild = 0
+  foreach node $sentinels
+    if (vecmax(v($node) * since) > {supply} + {rail_margin}) | (vecmin(v($node) * since) < -{rail_margin})
+      let wild = 1
+    end
+  end
+  if quiet | wild | (time[last] ge tlatest - 1n)
+    let done = 1
+  else
+    let tcheck = tcheck + {check_every}
+  end
+end
+let span_hi = 0
+let span_lo = 0
+foreach node $sentinels
+  if vecmax(v($node) * since) > span_hi
+    let span_hi = vecmax(v($node) * since)
+  end
+  if vecmin(v($node) * since) < span_lo
+    let span_lo = vecmin(v($node) * since)
+  end
+end
+let last = length(v(vref)) - 1
+let vnow = v(vref)[last]
+let stop_us = time[last] * 1e6
+echo "span_hi = $&span_hi"
+echo "span_lo = $&span_lo"
+echo "point = $&vnow"
+echo "drift_mv = $&swing_mv"
+echo "released = $&released"
+echo "stop_us = $&stop_us"
+"""
 
-class Point:
-    """One start of the part at a code, temperature and supply, in its own ngspice."""
+
+def limit_cpu():
+    """Child side of each ngspice: a start that grinds on tiny steps is stopped."""
+    resource.setrlimit(resource.RLIMIT_CPU, (CPU_LIMIT_S, CPU_LIMIT_S + 10))
+
+
+def ramp_points(supply):
+    return [(0.0, 1e-3), (0.9e-6, 1e-3), (1e-6, 1e-3), (11e-6, supply)]
+
+
+def pwl_text(points):
+    return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
+
+
+def pin_points(code, bit, supply):
+    level = supply if code >> bit & 1 else 0
+    return [(0.0, level), (1e-6, level)]
+
+
+def trim_sources(code, supply):
+    return "\n".join(f"vt{bit}    t{bit}src  0 pwl({pwl_text(pin_points(code, bit, supply))})\n"
+                     f"rt{bit}    t{bit}src  trim{bit} 1k" for bit in range(5))
+
+
+def seconds(text):
+    """Seconds from an ngspice time such as 50u."""
+    scale = {"m": 1e-3, "u": 1e-6, "n": 1e-9}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+class SettlingPoint:
+    """One start that pauses at each check and ends once Vref is quiet, so no
+    start is run twice for its length."""
+
+    FIGURES = ["point", "drift_mv", "span_hi", "span_lo", "released", "stop_us"]
 
     def __init__(self, run_dir, header, netlist, top, prefix="point"):
         self.run_dir, self.header, self.netlist, self.top = run_dir, header, netlist, top
         self.prefix = prefix
         self.count = 0
         self.zero_start = os.path.abspath("benches/zero_start.spice")
+        self.first_check, self.latest = FIRST_CHECK, LATEST
 
     def __call__(self, code, temp, supply, netlist=None):
-        """One start. A start that ngspice stops with a timestep too small is run
-        once more at a finer step, because the supply edge at 125 C can stop it,
-        one that lands on a false state of the behavioural resistors is run once
-        more at a finer step, and one that is still moving at 250 us is run once
-        more for 400 us."""
+        """One start. A start that ngspice stops with a timestep too small or
+        for its processor time, or that lands on a false state of the
+        behavioural resistors, is run once more at a finer step."""
         netlist = netlist or self.netlist
-        figures, name = self.run(code, temp, supply, netlist, STEP_S, STOP_S, LATE_S)
-        max_step = None
+        figures, name = self.settle(code, temp, supply, netlist, STEP_S)
+        return self.judge(code, temp, supply, netlist, figures, name)
+
+    def judge(self, code, temp, supply, netlist, figures, name):
         if self.false_state(figures, supply):
-            max_step = FINE_MAX
-            figures, name = self.run(code, temp, supply, netlist, STEP_S, STOP_S, LATE_S, max_step)
+            figures, name = self.settle(code, temp, supply, netlist, STEP_S, FINE_MAX)
             if self.false_state(figures, supply):
                 raise measure.MeasureError(f"{name} (code {code}, {temp} C, {supply} V): false state of the "
                                            f"behavioural resistors at the finer step too (nodes from "
                                            f"{figures['span_lo']:.4g} to {figures['span_hi']:.4g} V)")
-        if abs(figures["drift_mv"]) > DRIFT_MV:
-            figures, name = self.run(code, temp, supply, netlist, STEP_S, LONG_STOP, LONG_LATE, max_step)
-        if abs(figures["drift_mv"]) > DRIFT_MV:
+        if not self.settled(figures):
             raise measure.MeasureError(f"{name} (code {code}, {temp} C, {supply} V): Vref still moves "
-                                       f"{figures['drift_mv']:.3f} mV in the last 10 us")
+                                       f"{figures['drift_mv']:.3f} mV in the last {QUIET_SPAN}s, or the "
+                                       f"start-up holds on, at {figures['stop_us']:.0f} us")
         measure.check_range([temp], [figures["point"]], PLAUSIBLE_V, "Vref")
         return figures["point"]
 
@@ -230,89 +297,180 @@ class Point:
     def false_state(figures, supply):
         return figures["span_hi"] > supply + RAIL_MARGIN_V or figures["span_lo"] < -RAIL_MARGIN_V
 
-    def run(self, code, temp, supply, netlist, step, stop, late, max_step=None):
-        result, name = self.simulate(code, temp, supply, netlist, step, stop, late, max_step)
-        if result.returncode != 0 and "Timestep too small" in result.stdout + result.stderr:
-            result, name = self.simulate(code, temp, supply, netlist, RETRY_STEP, stop, late, max_step)
-        if result.returncode != 0:
-            raise measure.MeasureError(f"{name}: ngspice exited {result.returncode}, see {name}.log")
-        return measure.parse_figures(result.stdout, ["point", "drift_mv", "span_hi", "span_lo"]), name
-
-    def simulate(self, code, temp, supply, netlist, step, stop, late, max_step=None):
-        self.count += 1
-        name = f"{self.prefix}{self.count:02d}"
-        sources = "\n".join(
-            f"vt{bit}    t{bit}src  0 dc {supply if code >> bit & 1 else 0}\nrt{bit}    t{bit}src  trim{bit} 1k"
-            for bit in range(5))
-        deck = DECK.format(header=self.header, netlist=netlist, top=self.top, supply=supply,
-                           trim_sources=sources, temp=temp, step=step, stop=stop, late=late,
-                           max_step=max_step or step, sentinels=SENTINELS, zero_start=self.zero_start)
-        with open(os.path.join(self.run_dir, name + ".sp"), "w") as stream:
-            stream.write(deck)
-        try:
-            result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=self.run_dir, capture_output=True,
-                                    text=True, timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise measure.MeasureError(f"{name}: ngspice did not finish in {TIMEOUT_S} s")
-        with open(os.path.join(self.run_dir, name + ".log"), "w") as stream:
-            stream.write(result.stdout + result.stderr)
-        return result, name
-
-
-class SettlingPoint(Point):
-    """One start that pauses at each check and ends once Vref is quiet, so no
-    start is run twice for its length."""
-
-    FIGURES = ["point", "drift_mv", "span_hi", "span_lo", "released", "stop_us"]
-
-    def __call__(self, code, temp, supply, netlist=None):
-        """One start. A start that ngspice stops with a timestep too small, or
-        that lands on a false state of the behavioural resistors, is run once
-        more at a finer step."""
-        netlist = netlist or self.netlist
-        figures, name = self.settle(code, temp, supply, netlist, STEP_S)
-        if self.false_state(figures, supply):
-            figures, name = self.settle(code, temp, supply, netlist, STEP_S, FINE_MAX)
-            if self.false_state(figures, supply):
-                raise measure.MeasureError(f"{name} (code {code}, {temp} C, {supply} V): false state of the "
-                                           f"behavioural resistors at the finer step too (nodes from "
-                                           f"{figures['span_lo']:.4g} to {figures['span_hi']:.4g} V)")
-        if figures["drift_mv"] >= DRIFT_MV or figures["released"] != 1:
-            raise measure.MeasureError(f"{name} (code {code}, {temp} C, {supply} V): Vref still moves "
-                                       f"{figures['drift_mv']:.3f} mV in the last {QUIET_SPAN}s, or the "
-                                       f"start-up holds on, at {figures['stop_us']:.0f} us")
-        measure.check_range([temp], [figures["point"]], PLAUSIBLE_V, "Vref")
-        return figures["point"]
+    @staticmethod
+    def settled(figures):
+        return figures["drift_mv"] < DRIFT_MV and figures["released"] == 1
 
     def settle(self, code, temp, supply, netlist, step, max_step=None):
         result, name = self.launch(code, temp, supply, netlist, step, max_step)
-        if result.returncode != 0 and "Timestep too small" in result.stdout + result.stderr:
+        if result.returncode != 0 and step != RETRY_STEP and self.worth_retry(result):
             result, name = self.launch(code, temp, supply, netlist, RETRY_STEP, max_step)
         if result.returncode != 0:
             raise measure.MeasureError(f"{name}: ngspice exited {result.returncode}, see {name}.log")
         return measure.parse_figures(result.stdout, self.FIGURES), name
 
-    def launch(self, code, temp, supply, netlist, step, max_step=None):
-        self.count += 1
-        name = f"{self.prefix}{self.count:02d}"
-        sources = "\n".join(
-            f"vt{bit}    t{bit}src  0 dc {supply if code >> bit & 1 else 0}\nrt{bit}    t{bit}src  trim{bit} 1k"
-            for bit in range(5))
-        deck = SETTLING_DECK.format(header=self.header, netlist=netlist, top=self.top, supply=supply,
-                                    trim_sources=sources, temp=temp, step=step, max_step=max_step or step,
-                                    sentinels=SENTINELS, zero_start=self.zero_start, first_check=FIRST_CHECK,
+    @staticmethod
+    def worth_retry(result):
+        return "Timestep too small" in result.stdout + result.stderr or result.returncode == -signal.SIGXCPU
+
+    def deck(self, name, code, temp, supply, netlist, step, max_step, stop):
+        return SETTLING_DECK.format(header=self.header, netlist=netlist, top=self.top, supply=supply,
+                                    ramp=pwl_text(ramp_points(supply)), trim_sources=trim_sources(code, supply),
+                                    temp=temp, step=step, max_step=max_step or step, stop=stop,
+                                    sentinels=SENTINELS, zero_start=self.zero_start, first_check=self.first_check,
                                     check_every=CHECK_EVERY, quiet_span=QUIET_SPAN, quiet_mv=DRIFT_MV,
-                                    latest=LATEST)
+                                    latest=self.latest)
+
+    def next_name(self):
+        self.count += 1
+        return f"{self.prefix}{self.count:02d}"
+
+    def launch(self, code, temp, supply, netlist, step, max_step=None):
+        name = self.next_name()
         with open(os.path.join(self.run_dir, name + ".sp"), "w") as stream:
-            stream.write(deck)
+            stream.write(self.deck(name, code, temp, supply, netlist, step, max_step, self.latest))
         try:
             result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=self.run_dir, capture_output=True,
-                                    text=True, timeout=TIMEOUT_S)
+                                    text=True, timeout=TIMEOUT_S, preexec_fn=limit_cpu)
         except subprocess.TimeoutExpired:
             raise measure.MeasureError(f"{name}: ngspice did not finish in {TIMEOUT_S} s")
         with open(os.path.join(self.run_dir, name + ".log"), "w") as stream:
             stream.write(result.stdout + result.stderr)
         return result, name
+
+
+# ------------------------------------------------------------------------------
+# Chained points
+# ------------------------------------------------------------------------------
+class Session:
+    """ngspice in pipe mode: the deck's start, then commands one block at a time."""
+
+    def __init__(self, run_dir, name, deck):
+        self.name = name
+        with open(os.path.join(run_dir, name + ".sp"), "w") as stream:
+            stream.write(deck)
+        self.log = open(os.path.join(run_dir, name + ".log"), "w")
+        self.process = subprocess.Popen(["ngspice", "-p", name + ".sp"], cwd=run_dir, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                        preexec_fn=limit_cpu)
+        self.lines = queue.Queue()
+        threading.Thread(target=self.read, daemon=True).start()
+
+    def read(self):
+        for line in self.process.stdout:
+            self.log.write(line)
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def command(self, text):
+        """Output of the commands up to the mark echoed after them."""
+        try:
+            self.process.stdin.write(f"{text}\necho {MARK}\n")
+            self.process.stdin.flush()
+        except OSError:
+            pass
+        output = []
+        deadline = time.monotonic() + TIMEOUT_S
+        while True:
+            try:
+                line = self.lines.get(timeout=max(1.0, deadline - time.monotonic()))
+            except queue.Empty:
+                self.process.kill()
+                raise measure.MeasureError(f"{self.name}: ngspice did not answer in {TIMEOUT_S} s")
+            if line is None:
+                raise measure.MeasureError(f"{self.name}: ngspice exited {self.process.wait()}, "
+                                           f"see {self.name}.log")
+            if line.strip() == MARK:
+                return "".join(output)
+            output.append(line)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+                self.process.wait(timeout=60)
+            except (OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+
+class ChainedPoint(SettlingPoint):
+    """Settling points at one temperature and netlist taken in one ngspice:
+    the first is a start from zero, and each later one sets the trim and
+    supply sources of the settled part and resumes until it is quiet again.
+    A chained point that lands on a false state, stays unsettled or stops
+    ngspice begins a new session with a start of its own, and a session whose
+    start stops ngspice is followed by a start at the retry step."""
+
+    def __init__(self, run_dir, header, netlist, top, prefix="point"):
+        super().__init__(run_dir, header, netlist, top, prefix)
+        self.session = None
+        self.key = None
+        self.state = None
+
+    def __call__(self, code, temp, supply, netlist=None):
+        netlist = netlist or self.netlist
+        if self.session is not None and self.key == (temp, netlist) \
+                and self.state["stop_s"] + seconds(CHAIN_LATEST) + CHAIN_RAMP_S < SESSION_STOP:
+            try:
+                figures = self.step(code, supply)
+            except measure.MeasureError:
+                figures = None
+            if figures is not None and not self.false_state(figures, supply) and self.settled(figures) \
+                    and PLAUSIBLE_V[0] <= figures["point"] <= PLAUSIBLE_V[1]:
+                return figures["point"]
+
+        self.close()
+        name = self.next_name()
+        deck = self.deck(name, code, temp, supply, netlist, STEP_S, None, f"{SESSION_STOP * 1e6:.0f}u")
+        try:
+            self.session = self.open(name, deck)
+            figures = measure.parse_figures(self.session.command(""), self.FIGURES)
+        except measure.MeasureError:
+            self.close()
+            figures, name = self.settle(code, temp, supply, netlist, RETRY_STEP)
+            return self.judge(code, temp, supply, netlist, figures, name)
+        if self.false_state(figures, supply):
+            self.close()
+            return self.judge(code, temp, supply, netlist, figures, name)
+        self.key = (temp, netlist)
+        self.state = {"code": code, "supply": supply, "ramp": ramp_points(supply),
+                      "pins": [pin_points(code, bit, supply) for bit in range(5)],
+                      "stop_s": figures["stop_us"] * 1e-6}
+        return self.judge(code, temp, supply, netlist, figures, name)
+
+    def open(self, name, deck):
+        return Session(self.run_dir, name, deck)
+
+    def step(self, code, supply):
+        """The next point of the open session. The supply moves over a 1 us
+        ramp, and every trim pin that changes moves over CHAIN_EDGE_S from the
+        same instant, so that ngspice takes small steps through the change."""
+        start = self.state["stop_s"]
+        alters = []
+        if supply != self.state["supply"]:
+            self.state["ramp"] += [(start, self.state["supply"]), (start + CHAIN_RAMP_S, supply)]
+            alters.append(f"alter @vsup[pwl] = [ {pwl_text(self.state['ramp'])} ]")
+        for bit, points in enumerate(self.state["pins"]):
+            old, new = points[-1][1], (supply if code >> bit & 1 else 0)
+            if new != old:
+                edge = CHAIN_RAMP_S if self.state["code"] >> bit & 1 and code >> bit & 1 else CHAIN_EDGE_S
+                points += [(start, old), (start + edge, new)]
+                alters.append(f"alter @vt{bit}[pwl] = [ {pwl_text(points)} ]")
+        self.state.update(code=code, supply=supply)
+        text = CHAIN_STEP.format(alters="\n".join(alters), first_check=CHAIN_CHECK, latest=CHAIN_LATEST,
+                                 quiet_span=QUIET_SPAN, quiet_mv=DRIFT_MV, check_every=CHECK_EVERY, supply=supply,
+                                 rail_margin=RAIL_MARGIN_V)
+        figures = measure.parse_figures(self.session.command(text), self.FIGURES)
+        self.state["stop_s"] = figures["stop_us"] * 1e-6
+        return figures
+
+    def close(self):
+        if self.session is not None:
+            self.session.close()
+        self.session, self.key, self.state = None, None, None
 
 
 # ------------------------------------------------------------------------------
@@ -415,7 +573,7 @@ def main():
         sys.exit(f"trim_bench: {top} is missing (make netlists)")
     if not os.path.isfile("benches/zero_start.spice"):
         sys.exit("trim_bench: benches/zero_start.spice is missing")
-    point = SettlingPoint(run_dir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], top)
+    point = ChainedPoint(run_dir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], top)
 
     try:
         untrimmed, code, supplies, sweep = trim_and_sweep(point, vdd)
@@ -425,6 +583,8 @@ def main():
         tc_silicon_ppm = measure.box_tc_ppm(list(TEMPS), silicon_sweep, TEMP_START, TEMP_STOP)
     except (measure.MeasureError, OSError) as error:
         sys.exit(f"trim_bench: {error}")
+    finally:
+        point.close()
 
     print(f"code = {code}")
     print(f"vref_untrimmed_mv = {untrimmed * 1000:.4f}")

@@ -395,3 +395,24 @@ def test_settle_after_reads_the_wave(tmp_path):
     wave.write_text("0 0.1\n1e-6 oops\n")
     with pytest.raises(measure.MeasureError):
         model_bench.settle_after(str(wave), 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Whole-part starts
+# ------------------------------------------------------------------------------
+def test_start_deck_keeps_the_wave_and_offset():
+    start = model_bench.Start("/nonexistent", "h.spice", "n.spice", "t.spice", "part_27c_")
+    deck = start.deck("part_27c_01", 16, 27, 1.8, "n.spice", "0.5u", None, "400u")
+    assert "wrdata part_27c_01_vref.txt v(vref)" in deck and 'echo "vos_mv = $&vos_now"' in deck
+    assert deck.index("vos_now") < deck.index(".endc")
+    assert "let tcheck = 100u" in deck and "if quiet | (time[last] ge 400u - 1n)" in deck
+    assert "vpd    pdsrc  0 dc 0" in deck
+
+
+def test_release_start_is_checked_from_the_release():
+    start = model_bench.Start("/nonexistent", "h.spice", "n.spice", "t.spice", "release_27c_",
+                              pd_release=model_bench.PD_RELEASE_S)
+    deck = start.deck("release_27c_01", 16, 27, 1.8, "n.spice", "0.5u", None, start.latest)
+    assert "vpd    pdsrc  0 pwl(0 1.8 0.00015 1.8 0.00015001 0)" in deck
+    assert "let tcheck = 250u" in deck and "tran 0.5u 550u 0 0.5u" in deck
+    assert "if quiet | (time[last] ge 550u - 1n)" in deck

@@ -1,13 +1,15 @@
 # ------------------------------------------------------------------------------
-# test_trim_bench.py  Resistor TC restoration of the trim bench
+# test_trim_bench.py  Trim bench points, chains and resistor TC
 # ------------------------------------------------------------------------------
 import os
+import signal
 import sys
 
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import main_run  # noqa: E402
 import measure  # noqa: E402
 import trim_bench  # noqa: E402
 
@@ -91,10 +93,10 @@ def test_extracted_line_without_mult_gets_one():
 
 def test_false_state_is_a_node_beyond_the_rails():
     inside = {"span_hi": 1.80, "span_lo": -0.02}
-    assert not trim_bench.Point.false_state(inside, 1.8)
-    assert trim_bench.Point.false_state({"span_hi": 10.3, "span_lo": -0.02}, 1.8)
-    assert trim_bench.Point.false_state({"span_hi": 1.2, "span_lo": -8.3}, 1.8)
-    assert not trim_bench.Point.false_state({"span_hi": 2.1, "span_lo": 0.0}, 1.98)
+    assert not trim_bench.SettlingPoint.false_state(inside, 1.8)
+    assert trim_bench.SettlingPoint.false_state({"span_hi": 10.3, "span_lo": -0.02}, 1.8)
+    assert trim_bench.SettlingPoint.false_state({"span_hi": 1.2, "span_lo": -8.3}, 1.8)
+    assert not trim_bench.SettlingPoint.false_state({"span_hi": 2.1, "span_lo": 0.0}, 1.98)
 
 
 # ------------------------------------------------------------------------------
@@ -149,16 +151,117 @@ def test_point_outside_the_plausible_window_fails():
 
 
 def test_settling_deck_is_complete():
-    deck = trim_bench.SETTLING_DECK.format(
-        header="h.spice", netlist="n.spice", top="t.spice", supply=1.62, trim_sources="* pins", temp=-40,
-        step="0.5u", max_step="0.1u", sentinels="vref xref.p", zero_start="z.spice",
-        first_check=trim_bench.FIRST_CHECK, check_every=trim_bench.CHECK_EVERY, quiet_span=trim_bench.QUIET_SPAN,
-        quiet_mv=trim_bench.DRIFT_MV, latest=trim_bench.LATEST)
+    point = trim_bench.SettlingPoint("/nonexistent", "h.spice", "n.spice", "t.spice")
+    deck = point.deck("point01", 17, -40, 1.62, "n.spice", "0.5u", "0.1u", trim_bench.LATEST)
     assert "{" not in deck and "}" not in deck
     assert "tran 0.5u 400u 0 0.1u" in deck
     assert "let tcheck = 100u" in deck and "let tcheck = tcheck + 50u" in deck
-    assert "pwl(0 1m 0.9u 1m 1u 1m 11u 1.62)" in deck
-    assert "option temp=-40" in deck
+    assert "pwl(0 0.001 9e-07 0.001 1e-06 0.001 1.1e-05 1.62)" in deck
+    assert "vt0    t0src  0 pwl(0 1.62 1e-06 1.62)" in deck and "vt1    t1src  0 pwl(0 0 1e-06 0)" in deck
+    assert "vt4    t4src  0 pwl(0 1.62 1e-06 1.62)" in deck
+    assert "option temp=-40" in deck and ".option cshunt=1e-15" in deck
+
+
+def test_seconds_of_ngspice_times():
+    assert trim_bench.seconds("50u") == pytest.approx(50e-6)
+    assert trim_bench.seconds("0.5m") == pytest.approx(0.5e-3)
+    assert trim_bench.seconds("2e-6") == pytest.approx(2e-6)
+
+
+# ------------------------------------------------------------------------------
+# Chained points
+# ------------------------------------------------------------------------------
+class FakeSession:
+    """A session whose blocks answer with figures from a list."""
+
+    def __init__(self, answers):
+        self.answers = answers
+        self.sent = []
+        self.closed = False
+
+    def command(self, text):
+        self.sent.append(text)
+        answer = self.answers.pop(0)
+        if isinstance(answer, Exception):
+            raise answer
+        return "".join(f"{name} = {value}\n" for name, value in answer.items())
+
+    def close(self):
+        self.closed = True
+
+
+class CannedChain(trim_bench.ChainedPoint):
+    """Chained points on fake sessions; fresh starts come from their own list."""
+
+    def __init__(self, sessions, fresh=()):
+        super().__init__("/nonexistent", "header.spice", "netlist.spice", "top.spice")
+        self.sessions = list(sessions)
+        self.opened = []
+        self.fresh = list(fresh)
+
+    def open(self, name, deck):
+        self.opened.append(deck)
+        return self.sessions.pop(0)
+
+    def settle(self, code, temp, supply, netlist, step, max_step=None):
+        return dict(self.fresh.pop(0)), "fresh"
+
+
+def test_points_at_one_temperature_share_a_session():
+    session = FakeSession([figures(stop_us=100.0), figures(point=0.6023, stop_us=150.0),
+                           figures(point=0.6021, stop_us=200.0)])
+    point = CannedChain([session])
+    assert point(16, 27, 1.8) == pytest.approx(0.5993)
+    assert point(17, 27, 1.8) == pytest.approx(0.6023)
+    assert point(17, 27, 1.62) == pytest.approx(0.6021)
+    assert len(point.opened) == 1 and "tran 0.5u 2000u 0 0.5u" in point.opened[0]
+    code_step, supply_step = session.sent[1], session.sent[2]
+    assert "alter @vt0[pwl] = [ 0 0 1e-06 0 0.0001 0 0.00010001 1.8 ]" in code_step
+    assert "alter @vt4" not in code_step and "alter @vsup" not in code_step
+    assert "alter @vsup[pwl] = [ 0 0.001 9e-07 0.001 1e-06 0.001 1.1e-05 1.8 0.00015 1.8 0.000151 1.62 ]" \
+        in supply_step
+    assert "alter @vt0[pwl] = [ 0 0 1e-06 0 0.0001 0 0.00010001 1.8 0.00015 1.8 0.000151 1.62 ]" in supply_step
+    assert "alter @vt4[pwl] = [ 0 1.8 1e-06 1.8 0.00015 1.8 0.000151 1.62 ]" in supply_step
+    assert "kick_n)[last] gt 0.9 * 1.62" in supply_step and "> 1.62 + 0.5" in supply_step
+    point.close()
+    assert session.closed
+
+
+def test_new_temperature_opens_a_new_session():
+    first, second = FakeSession([figures()]), FakeSession([figures(point=0.5971)])
+    point = CannedChain([first, second])
+    point(16, 27, 1.8)
+    assert point(16, 125, 1.8) == pytest.approx(0.5971)
+    assert first.closed and not second.closed and len(point.opened) == 2
+
+
+@pytest.mark.parametrize("answer", [figures(span_hi=10.3), figures(drift_mv=0.4), figures(point=1.5),
+                                    measure.MeasureError("chain01: ngspice exited 1")])
+def test_chained_point_that_fails_begins_a_new_session(answer):
+    first, second = FakeSession([figures(), answer]), FakeSession([figures(point=0.6024), figures(point=0.6011)])
+    point = CannedChain([first, second])
+    point(16, 27, 1.8)
+    assert point(17, 27, 1.8) == pytest.approx(0.6024)
+    assert first.closed and not second.closed and len(point.opened) == 2
+    assert "vt0    t0src  0 pwl(0 1.8 1e-06 1.8)" in point.opened[1]
+    assert point(17, 27, 1.62) == pytest.approx(0.6011)
+    assert len(point.opened) == 2
+
+
+def test_session_near_its_end_is_not_continued():
+    stop_us = trim_bench.SESSION_STOP * 1e6 - 200
+    first, second = FakeSession([figures(stop_us=stop_us)]), FakeSession([figures(point=0.6022)])
+    point = CannedChain([first, second])
+    point(16, 27, 1.8)
+    assert point(17, 27, 1.8) == pytest.approx(0.6022)
+    assert first.closed and len(point.opened) == 2 and first.sent == [""]
+
+
+def test_false_state_of_a_session_start_is_run_again_at_the_finer_step():
+    session = FakeSession([figures(span_lo=-8.3)])
+    point = CannedChain([session], fresh=[figures(point=0.6011)])
+    assert point(16, -40, 1.62) == pytest.approx(0.6011)
+    assert session.closed and point.session is None
 
 
 # ------------------------------------------------------------------------------
@@ -182,3 +285,29 @@ def test_no_point_is_started_twice(vdd):
     assert supplies == pytest.approx([0.5994 + 1e-4 * (supply - 1.8) for supply in trim_bench.SUPPLIES_V])
     assert sweep[trim_bench.TEMPS.index(27)] == pytest.approx(0.5994 + 1e-4 * (vdd - 1.8))
     assert sweep[0] == pytest.approx(0.5994 + 1e-4 * (vdd - 1.8) - 67e-5)
+
+
+def test_main_run_starts_every_point_once():
+    points = main_run.points()
+    assert len(points) == len(set(points)) == 32 + len(trim_bench.TEMPS) - 1
+    assert {(16, temp) for temp in trim_bench.TEMPS} <= set(points)
+
+
+def test_session_start_that_stops_ngspice_is_run_at_the_retry_step():
+    session = FakeSession([measure.MeasureError("point01: ngspice exited -24")])
+    point = CannedChain([session], fresh=[figures(point=0.6012)])
+    steps = []
+    settle = point.settle
+    point.settle = lambda code, temp, supply, netlist, step, max_step=None: \
+        steps.append(step) or settle(code, temp, supply, netlist, step, max_step)
+    assert point(16, 125, 1.98) == pytest.approx(0.6012)
+    assert steps == [trim_bench.RETRY_STEP] and session.closed
+
+
+def test_grind_and_timestep_too_small_are_run_again():
+    class Result:
+        def __init__(self, returncode, stdout=""):
+            self.returncode, self.stdout, self.stderr = returncode, stdout, ""
+    assert trim_bench.SettlingPoint.worth_retry(Result(1, "Error: Timestep too small; time = 1e-06"))
+    assert trim_bench.SettlingPoint.worth_retry(Result(-signal.SIGXCPU))
+    assert not trim_bench.SettlingPoint.worth_retry(Result(1, "Error: unknown subckt"))
