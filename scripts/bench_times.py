@@ -5,15 +5,18 @@
 """Table of runs, wall-time sum and share for each bench of a signoff run.
 
 signoff reports time only for a whole check (the seconds of spec and faults
-in report.json and its log). A run folder holds the command line that signoff
-wrote when the run started (run.log.cmd, or command.log.cmd for a command
-bench) and the logs and waveforms written up to its end, so a run lasts from
-the first to the newest file time in its folder. On a loaded machine a run's
-wall time exceeds its core time.
+in report.json and its log). A run folder holds the command line (run.log.cmd,
+or command.log.cmd for a command bench), which signoff writes when it queues
+the run, the log, which the tool creates when the run starts, and the logs and
+waveforms written up to its end. A run lasts from the creation of its log to
+the newest file time in its folder; where the file system keeps no creation
+time, it starts at the command line. On a loaded machine a run's wall time
+exceeds its core time.
 """
 import argparse
 import json
 import os
+import subprocess
 import sys
 
 STARTS = ("run.log.cmd", "command.log.cmd")
@@ -27,15 +30,28 @@ class RecordError(Exception):
 # ------------------------------------------------------------------------------
 # Run folders
 # ------------------------------------------------------------------------------
+def birth_time(path):
+    """Creation time of a file, or None where the file system does not keep it."""
+    result = subprocess.run(["stat", "-c", "%.9W", path], capture_output=True, text=True)
+    try:
+        value = float(result.stdout)
+    except ValueError:
+        return None
+    return value if result.returncode == 0 and value > 0 else None
+
+
 def run_seconds(folder):
-    """Wall time of one run folder, from its command line to its newest file."""
+    """Wall time of one run folder, from the start of its log to its newest file."""
     names = os.listdir(folder)
     starts = [name for name in STARTS if name in names]
     if len(starts) != 1:
         raise RecordError(f"{folder}: expected one of {', '.join(STARTS)}, found {len(starts)}")
-    if not any(name in names for name in ENDS):
+    logs = [name for name in ENDS if name in names]
+    if not logs:
         raise RecordError(f"{folder}: no {' or '.join(ENDS)}, so the run did not finish")
-    start = os.path.getmtime(os.path.join(folder, starts[0]))
+    start = birth_time(os.path.join(folder, logs[0]))
+    if start is None:
+        start = os.path.getmtime(os.path.join(folder, starts[0]))
     end = max(os.path.getmtime(os.path.join(folder, name)) for name in names
               if os.path.isfile(os.path.join(folder, name)))
     return end - start
@@ -98,8 +114,8 @@ def record(out_folder, runs, checks):
     ordered = sorted(runs.items(), key=lambda item: -sum(item[1]))
     lines = ["# Bench times", "",
              f"The table below gives the wall time of every bench run of the signoff run in {out_folder}, "
-             "summed for each bench, from the file times of each run folder. Benches of a planted fault are "
-             "listed under the fault.", "",
+             "summed for each bench, from the file times of each run folder (creation of the log to its "
+             "newest file). Benches of a planted fault are listed under the fault.", "",
              "| Group | Bench | Runs | Wall sum (min) | Share (%) | Mean (s) | Longest (s) |",
              "|---|---|---:|---:|---:|---:|---:|"]
     for (group, bench), times in ordered:

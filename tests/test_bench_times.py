@@ -5,6 +5,7 @@ import json
 import os
 import subprocess
 import sys
+import time
 
 import pytest
 
@@ -13,13 +14,16 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import bench_times  # noqa: E402
 
 SCRIPT = os.path.join(ROOT, "scripts", "bench_times.py")
+BIRTH_TIME = bench_times.birth_time
+NOW = time.time()
 
 
 def touch(path, when):
+    """A file whose time is when seconds after the start of the tests."""
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path, "w") as stream:
         stream.write("x\n")
-    os.utime(path, (when, when))
+    os.utime(path, (NOW + when, NOW + when))
 
 
 def deck_run(folder, start, end, post=None):
@@ -34,6 +38,12 @@ def command_run(folder, start, end):
     touch(os.path.join(folder, "command.log.cmd"), start)
     touch(os.path.join(folder, "point01.log"), end - 5)
     touch(os.path.join(folder, "command.log"), end)
+
+
+@pytest.fixture(autouse=True)
+def no_birth_times(monkeypatch):
+    # The files of a test are created now, whatever times they are given.
+    monkeypatch.setattr(bench_times, "birth_time", lambda path: None)
 
 
 @pytest.fixture
@@ -57,6 +67,20 @@ def signoff_out(tmp_path):
 def test_run_lasts_from_its_command_line_to_its_newest_file(signoff_out):
     assert bench_times.run_seconds(os.path.join(signoff_out, "spec", "startup", "tt")) == pytest.approx(61)
     assert bench_times.run_seconds(os.path.join(signoff_out, "spec", "trim", "tt")) == pytest.approx(600)
+
+
+def test_run_queued_before_it_starts_counts_from_its_log(signoff_out, monkeypatch):
+    folder = os.path.join(signoff_out, "spec", "startup", "ss_cold")
+    monkeypatch.setattr(bench_times, "birth_time", lambda path: NOW + 1100 if path.endswith("run.log") else None)
+    assert bench_times.run_seconds(folder) == pytest.approx(19)
+
+
+def test_birth_time_of_a_new_file_is_now_or_unknown(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("x\n")
+    born = BIRTH_TIME(str(path))
+    assert born is None or abs(born - time.time()) < 60
+    assert BIRTH_TIME(str(tmp_path / "missing.log")) is None
 
 
 def test_runs_are_grouped_by_check_and_bench(signoff_out):
