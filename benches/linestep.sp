@@ -5,10 +5,17 @@ unaref line step 1.62 to 1.98 V in 1 us
 .include build/spice/unaref_top.spice
 .include benches/common_pins.spice
 
-* Ramp from 1 us to 1.62 V, settle until 300 us, step up at 300 us and back
-* at 500 us, each edge 1 us long. The corner at 0.9 us brings the step down
-* before the ramp (startup.sp).
-vsup   supply 0 pwl(0 1m 0.9u 1m 1u 1m 11u 1.62 300u 1.62 301u 1.98 500u 1.98 501u 1.62 700u 1.62)
+* Ramp from 1 us to 1.62 V, settle until tup, step up at tup and back 200 us
+* later, each edge 1 us long, and 200 us more to the end. tup is the 200 us
+* start limit, by which a part that meets it has settled. The corner at 0.9 us
+* brings the step down before the ramp (startup.sp).
+.param tup   = 200u
+.param tdown = {tup + 200u}
+.param tend  = {tdown + 200u}
+.csparam tup   = {tup}
+.csparam tdown = {tdown}
+.csparam tend  = {tend}
+vsup   supply 0 pwl(0 1m 0.9u 1m 1u 1m 11u 1.62 {tup} 1.62 {tup + 1u} 1.98 {tdown} 1.98 {tdown + 1u} 1.62 {tend} 1.62)
 xref   vdd 0 vref pd trim0 trim1 trim2 trim3 trim4 unaref
 cload  vref 0 1p
 .include benches/zero_start.spice
@@ -34,9 +41,9 @@ while false_state
   end
   if attempt gt 1
     echo "false state of the behavioural resistors: run again at a finer step"
-    tran 0.1u 700u 0 0.1u
+    tran 0.1u $&tend 0 0.1u
   else
-    tran 0.1u 700u 0 0.5u
+    tran 0.1u $&tend 0 0.5u
   end
   let span_hi = vecmax(v(vdd)) + 0.5
   let false_state = 0
@@ -48,10 +55,13 @@ while false_state
 end
 
 * working state before the step
-meas tran vref_low find v(vref) at=299u
-meas tran e2_low find v(xref.xcore.e2) at=299u
-meas tran b_low find v(xref.xcore.b) at=299u
-meas tran kick_low find v(xref.kick_n) at=299u
+let before_up = tup - 1u
+let before_down = tdown - 1u
+let before_end = tend - 1u
+meas tran vref_low find v(vref) at=$&before_up
+meas tran e2_low find v(xref.xcore.e2) at=$&before_up
+meas tran b_low find v(xref.xcore.b) at=$&before_up
+meas tran kick_low find v(xref.kick_n) at=$&before_up
 echo "state: vref $&vref_low e2 $&e2_low b $&b_low kick_n $&kick_low"
 if (vref_low < 0.3) | (vref_low > 0.9) | (e2_low < 0.2) | (b_low < e2_low) | (kick_low < 0.8)
   echo "ERROR: the part is not in the working state before the step"
@@ -59,12 +69,12 @@ if (vref_low < 0.3) | (vref_low > 0.9) | (e2_low < 0.2) | (b_low < e2_low) | (ki
 end
 
 * deviation from the settled values
-meas tran vref_high find v(vref) at=499u
-meas tran vref_back find v(vref) at=699u
-meas tran up_max max v(vref) from=300u to=499u
-meas tran up_min min v(vref) from=300u to=499u
-meas tran down_max max v(vref) from=500u to=699u
-meas tran down_min min v(vref) from=500u to=699u
+meas tran vref_high find v(vref) at=$&before_down
+meas tran vref_back find v(vref) at=$&before_end
+meas tran up_max max v(vref) from=$&tup to=$&before_down
+meas tran up_min min v(vref) from=$&tup to=$&before_down
+meas tran down_max max v(vref) from=$&tdown to=$&before_end
+meas tran down_min min v(vref) from=$&tdown to=$&before_end
 let up_over = abs(up_max - vref_high)
 let up_under = abs(up_min - vref_high)
 let down_over = abs(down_max - vref_back)

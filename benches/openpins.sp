@@ -5,9 +5,11 @@ unaref with pd and trim left open, and every pin driven against its keeper
 .include build/spice/unaref_top.spice
 
 * pd and trim open
-* Currents are averaged from tavg to the end of the run, tstop.
-.csparam tavg  = 300e-6
-.csparam tstop = 400e-6
+* Currents are averaged over the last 100 us of the run, from tavg, the
+* 200 us start limit, by which a part that meets it has settled.
+.param tavg = 200u
+.csparam tavg  = {tavg}
+.csparam tstop = {tavg + 100u}
 vsup   supply 0 pwl(0 1m 1u 1m 11u {vdd})
 rsup   supply vdd 1
 xref   vdd 0 vref pd trim0 trim1 trim2 trim3 trim4 unaref

@@ -7,12 +7,13 @@ unaref operating point and headroom
 
 * Ramp from 1 us. 50 nA into P from tread gives the tap switch resistance;
 * at ss and -40 C the switch is near threshold, and 1 uA read 347 kOhm. The
-* operating point is read 1 us before tread, so tread must follow the start.
+* operating point is read 1 us before tread, so tread must follow the start:
+* it is the 200 us start limit, by which a part that meets it has settled.
 vsup   supply 0 pwl(0 1m 1u 1m 11u {vdd})
 xref   vdd 0 vref pd trim0 trim1 trim2 trim3 trim4 unaref
 cload  vref 0 1p
 .include benches/zero_start.spice
-.param tread = 300u
+.param tread = 200u
 .csparam tread = {tread}
 .csparam tlook = {tread - 1u}
 .csparam tstop = {tread + 40u}
