@@ -3,6 +3,10 @@ unaref error-amplifier offset in operation
 * amp.sp  Input difference P - A of the closed loop
 * ------------------------------------------------------------------------------
 .include build/spice/unaref_top.spice
+
+* 1 fF from every node to ground. Without it ngspice can spend many minutes on
+* femtosecond steps where a node between two off devices has almost no capacitance.
+.option cshunt=1e-15
 .include benches/common_pins.spice
 
 * 10 us supply ramp from 1 us; the corner at 0.9 us brings the step down

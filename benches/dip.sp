@@ -3,6 +3,10 @@ unaref supply dip to 0.6 V while running
 * dip.sp  Running at 200 us, 0.6 V from 210 to 260 us, 1 ms return
 * ------------------------------------------------------------------------------
 .include build/spice/unaref_top.spice
+
+* 1 fF from every node to ground. Without it ngspice can spend many minutes on
+* femtosecond steps where a node between two off devices has almost no capacitance.
+.option cshunt=1e-15
 .include benches/common_pins.spice
 
 * The corner at 0.9 us brings the step down before the ramp (startup.sp).

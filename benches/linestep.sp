@@ -3,6 +3,10 @@ unaref line step 1.62 to 1.98 V in 1 us
 * linestep.sp  Vref deviation for a supply step up and back
 * ------------------------------------------------------------------------------
 .include build/spice/unaref_top.spice
+
+* 1 fF from every node to ground. Without it ngspice can spend many minutes on
+* femtosecond steps where a node between two off devices has almost no capacitance.
+.option cshunt=1e-15
 .include benches/common_pins.spice
 
 * Ramp from 1 us to 1.62 V, settle until tup, step up at tup and back 200 us

@@ -4,6 +4,10 @@ unaref with pd and trim left open, and every pin driven against its keeper
 * ------------------------------------------------------------------------------
 .include build/spice/unaref_top.spice
 
+* 1 fF from every node to ground. Without it ngspice can spend many minutes on
+* femtosecond steps where a node between two off devices has almost no capacitance.
+.option cshunt=1e-15
+
 * pd and trim open
 * Currents are averaged over the last 100 us of the run, from tavg, the
 * 200 us start limit, by which a part that meets it has settled.

@@ -3,6 +3,10 @@ unaref operating point and headroom
 * oppoint.sp  Headroom of every stacked path, pg, pc and tap resistance
 * ------------------------------------------------------------------------------
 .include build/spice/unaref_top.spice
+
+* 1 fF from every node to ground. Without it ngspice can spend many minutes on
+* femtosecond steps where a node between two off devices has almost no capacitance.
+.option cshunt=1e-15
 .include benches/common_pins.spice
 
 * Ramp from 1 us. 50 nA into P from tread gives the tap switch resistance;

@@ -3,6 +3,10 @@ unaref supply rejection at 1 kHz
 * psrr.sp  Supply rejection with a 1 pF load
 * ------------------------------------------------------------------------------
 .include build/spice/unaref_top.spice
+
+* 1 fF from every node to ground. Without it ngspice can spend many minutes on
+* femtosecond steps where a node between two off devices has almost no capacitance.
+.option cshunt=1e-15
 .include benches/common_pins.spice
 
 * vramp holds the supply at 1 mV for 20 us and ramps it up in 10 us, so the

@@ -3,6 +3,10 @@ unaref start-up on a 1 ms supply ramp
 * ramp.sp  1 ms ramp to the corner supply, code 16
 * ------------------------------------------------------------------------------
 .include build/spice/unaref_top.spice
+
+* 1 fF from every node to ground. Without it ngspice can spend many minutes on
+* femtosecond steps where a node between two off devices has almost no capacitance.
+.option cshunt=1e-15
 .include benches/common_pins.spice
 
 * The first 0.3 V come in 10 us: a slower start stops ngspice at 125 C with a

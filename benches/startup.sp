@@ -3,6 +3,10 @@ unaref start-up after a 10 us supply ramp
 * startup.sp  10 us ramp to the corner supply, code 16
 * ------------------------------------------------------------------------------
 .include build/spice/unaref_top.spice
+
+* 1 fF from every node to ground. Without it ngspice can spend many minutes on
+* femtosecond steps where a node between two off devices has almost no capacitance.
+.option cshunt=1e-15
 .include benches/common_pins.spice
 
 * The ramp starts at 1 us from 1 mV: a ramp from t = 0, or from exactly

@@ -7,6 +7,10 @@ unaref supply current, power-down and restart
 * The post of bench supply in signoff/unaref.toml reads the same times.
 .include build/spice/unaref_top.spice
 
+* 1 fF from every node to ground. Without it ngspice can spend many minutes on
+* femtosecond steps where a node between two off devices has almost no capacitance.
+.option cshunt=1e-15
+
 .param tpd1   = 200u
 .param tlong  = 100u
 .param twin   = 300u

@@ -30,8 +30,6 @@ import math
 import os
 import queue
 import re
-import resource
-import signal
 import subprocess
 import sys
 import threading
@@ -51,7 +49,6 @@ RETRY_STEP = "0.2u"
 FINE_MAX   = "0.1u"
 DRIFT_MV   = 0.1
 TIMEOUT_S  = 1800
-CPU_LIMIT_S = 600
 
 # Settling checks of a start, paused and resumed in one session
 FIRST_CHECK = "100u"
@@ -229,9 +226,6 @@ echo "stop_us = $&stop_us"
 """
 
 
-def limit_cpu():
-    """Child side of each ngspice: a start that grinds on tiny steps is stopped."""
-    resource.setrlimit(resource.RLIMIT_CPU, (CPU_LIMIT_S, CPU_LIMIT_S + 10))
 
 
 def ramp_points(supply):
@@ -272,9 +266,9 @@ class SettlingPoint:
         self.first_check, self.latest = FIRST_CHECK, LATEST
 
     def __call__(self, code, temp, supply, netlist=None):
-        """One start. A start that ngspice stops with a timestep too small or
-        for its processor time, or that lands on a false state of the
-        behavioural resistors, is run once more at a finer step."""
+        """One start. A start that ngspice stops with a timestep too small, or
+        that lands on a false state of the behavioural resistors, is run once
+        more at a finer step."""
         netlist = netlist or self.netlist
         figures, name = self.settle(code, temp, supply, netlist, STEP_S)
         return self.judge(code, temp, supply, netlist, figures, name)
@@ -311,7 +305,7 @@ class SettlingPoint:
 
     @staticmethod
     def worth_retry(result):
-        return "Timestep too small" in result.stdout + result.stderr or result.returncode == -signal.SIGXCPU
+        return "Timestep too small" in result.stdout + result.stderr
 
     def deck(self, name, code, temp, supply, netlist, step, max_step, stop):
         return SETTLING_DECK.format(header=self.header, netlist=netlist, top=self.top, supply=supply,
@@ -331,7 +325,7 @@ class SettlingPoint:
             stream.write(self.deck(name, code, temp, supply, netlist, step, max_step, self.latest))
         try:
             result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=self.run_dir, capture_output=True,
-                                    text=True, timeout=TIMEOUT_S, preexec_fn=limit_cpu)
+                                    text=True, timeout=TIMEOUT_S)
         except subprocess.TimeoutExpired:
             raise measure.MeasureError(f"{name}: ngspice did not finish in {TIMEOUT_S} s")
         with open(os.path.join(self.run_dir, name + ".log"), "w") as stream:
@@ -351,8 +345,7 @@ class Session:
             stream.write(deck)
         self.log = open(os.path.join(run_dir, name + ".log"), "w")
         self.process = subprocess.Popen(["ngspice", "-p", name + ".sp"], cwd=run_dir, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                        preexec_fn=limit_cpu)
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         self.lines = queue.Queue()
         threading.Thread(target=self.read, daemon=True).start()
 

@@ -2,7 +2,6 @@
 # test_trim_bench.py  Trim bench points, chains and resistor TC
 # ------------------------------------------------------------------------------
 import os
-import signal
 import sys
 
 import pytest
@@ -304,10 +303,9 @@ def test_session_start_that_stops_ngspice_is_run_at_the_retry_step():
     assert steps == [trim_bench.RETRY_STEP] and session.closed
 
 
-def test_grind_and_timestep_too_small_are_run_again():
+def test_timestep_too_small_is_run_again():
     class Result:
         def __init__(self, returncode, stdout=""):
             self.returncode, self.stdout, self.stderr = returncode, stdout, ""
     assert trim_bench.SettlingPoint.worth_retry(Result(1, "Error: Timestep too small; time = 1e-06"))
-    assert trim_bench.SettlingPoint.worth_retry(Result(-signal.SIGXCPU))
     assert not trim_bench.SettlingPoint.worth_retry(Result(1, "Error: unknown subckt"))
