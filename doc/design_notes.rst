@@ -1248,3 +1248,197 @@ It now prints the run's length as the settling time and the measured
 figures, so startup_final fails at all six points (96.6 to 170.2 mV) in
 ``signoff sim signoff/unaref.toml startup --corner tt,ss_cold,ff_hot`` on a
 patched copy.
+
+70. Amplifier without bias for the first 100 us of a start
+==========================================================
+
+The amplifier's nb came only from MB1, a copy of the core current on pg,
+so with the core off the amplifier had no bias. At ss, 1.62 V, -40 C nb
+stayed near zero until 40 us and the tail node sat at the input level
+until 150 us, while the kick fired and let go five times. The 5 pF of sink
+gates on nb and the 7 pF between the pair's gates and its well need about
+3 and 4 pC before the first stage works, 20 us each at the start-up's bias
+current. unaref_start now drives nb (a new port) through a follower (MFF)
+from a replica of MB2 (MFA) fed from pb (MFR) while s is high, so nb is up
+within 10 us of pb. After s lets go the follower's gate node vr is
+discharged by a 64th of the bias current, and the floor fades over 10 to
+20 us. Switching the floor off at once cost 35 us (a 70 mV dip while Vref
+stood at 90 %). With a floor of eight bias currents the start at ss_cold,
+-40 C settled in 83.7 us on the old amplifier (196.2 us before). The floor
+is four bias currents since note 79. The figures come from scratch runs of
+the deck that ``signoff sim signoff/unaref.toml startup --corner ss_cold
+--samples 0`` writes, with the start-up netlist changed.
+
+71. Start-up bias lagging a fast supply ramp
+============================================
+
+The start-up's own bias pb is a 1/20 diode on 25 to 32 MOhm, about 23 nA
+at ss, -40 C. During the 10 us ramp the 1 pF of pfet gates on pb rose with
+vdd and only the resistor pulled pb back, so at the end of the ramp the bias
+current was 4 % of its value and reached 63 % only at 16 us. Every current
+of the start-up came late, and the kick detector, its sink still off, let go
+at 19 us with Vref at 30 mV. A 0.8 pF capacitor from pb to vss
+overcorrected: four to five times the bias current at the end of the ramp,
+which doubled the kick threshold at 125 C, and Vref peaked at 737 to
+804 mV at ss, 125 C. CPB, a 9 x 9 um MIM capacitor (0.16 pF), holds the
+bias current between 0.79 and 1.34 of its final value from the end of the
+ramp at ss_cold and ff_hot, -40 and 125 C (block deck of unaref_start with
+the ramp, not committed).
+
+72. Kick without hysteresis
+===========================
+
+The kick let go when the core passed eight bias currents and fired again
+just below, so at ss_cold, -40 C it toggled five times between 20 and
+70 us. The detector's sink now has a part (MZH) that is switched in while
+the kick is on. The kick lets go at 12 bias currents (30 to 60 % of the
+working current over the corners) and fires again below eight. At 16 bias
+currents the kick never let go at ff, 125 C, where the 0.5/20 detector
+devices read low, and Vref settled at 767 mV.
+
+73. Start-up comparator offset
+==============================
+
+The comparator (MC1 and MC2, 4/1 lvt) had about 7.7 mV of offset sigma for
+the pair, and its threshold came from the ratio of a sink mirrored from pb
+through nbs to a tail on pb, with MC3 and MCN in the chain. The pair is now
+16/2 (2.7 mV). The tail MC0 is fed from pbc, a pfet diode (MCD) on a copy
+(MCT) of nbs, so that the sink-to-tail ratio is set by MC4 against MCT and
+MC0 against MCD only, and the tail and the sink rise together while nbs
+settles. The margins over 200 samples are in the start-up record.
+
+74. Amplifier bias floor during the supply hold
+===============================================
+
+With the floor of note 70 the 1 ms supply ramp at ff_hot, -40 C peaked at
+830.2 mV, and the dip at 832.1 mV, while the supply was below 1.62 V
+(598 to 601 mV before). The floor was on through the whole supply hold
+(s high, pb up) and x1 sat at vdd from the push. When the hold let go at
+1.50 V the boosted MN2 and the kick pulled pg from 1.5 to 0.47 V in 12 us,
+before the amplifier had headroom. The floor's replica is now switched by
+hs as well (MFH, a 1/1 pfet that is off while the hold is on), and the
+ramp at ff_hot, -40 C peaks at 597.6 mV. The start at ss_cold, -40 C took
+0.6 us longer. The figures come from ``signoff sim signoff/unaref.toml
+startup supply ramp dip oppoint loop psrr --corner tt,ss_cold,ff_hot
+--samples 0 -j 2`` and a scratch run of its ramp deck.
+
+75. Restart overshoot from the push on node A
+=============================================
+
+A push of twice the bias current into node A (MJ, one 1/10) started the
+part at ss_cold, -40 C 3 us sooner than two thirds of it (three 1/10 in
+series), but after the 100 us pd pulse at tt, -40 C it held s on too long.
+pb took 12 us to fall from vdd after pd, the kick fired, let go and fired
+again, and s let go only at 524 us with Vref at 600 mV, so the restart
+peaked at 645.3 mV, and at 645.0 mV at ff_hot, 125 C. With three 1/10 in
+series the restart at tt, -40 C peaks at 606.0 mV. The figures come from
+the run of note 74 and scratch runs of its supply deck.
+
+76. Kick fired before its detector had current
+==============================================
+
+After the pd pulse at ff_hot, 125 C, 1.98 V, pb took 3 to 12 us to come
+down from vdd and nbs followed it. The kick started at once, while the
+detector's sink on nbs was not yet up, so it let go at 504 us with Vref at
+50 mV, fired again at 509 us, and the core then climbed back unaided to a
+642.4 mV overshoot. The kick is now enabled through MNC (1/1 lvt pfet on
+pbc) in the source of MN1, so it cannot start before the comparator's tail
+has current, and MCP (0.42/1) holds nbs at vss in power-down, so that nbs,
+pbc and the kick wait for pb after pd. MCT, MC4 and MC5 were halved in area
+(8/2, 5/2 and 0.6/2 from 16/4, 10/4 and 1.2/4), because their 104 um2 of
+gates on nbs held the kick 11 to 18 us after pd at one bias current. The
+restart at ff_hot, 125 C then peaked at 602.7 mV, and the start at
+ss_cold, -40 C settled in 86.7 us, both on the amplifier before note 77.
+The figures come from scratch runs of the supply and startup decks that
+signoff writes.
+
+77. Fall-back and restart overshoot with cascode compensation
+=============================================================
+
+With the compensation capacitor moved from x1 to lc2, the source of the
+output cascode MPC2, the start at ff_hot, 125 C fell back to 230 mV at
+61 us, and the restart after the 100 us pd pulse there peaked at 1460 mV
+(123 mV at its lowest). x1 now carries only the gate of MQ (0.5/8, about
+0.1 pF), so nothing slows it when the two sides of the fold are out of
+balance. In the start, nb and pt rise with the core current, and the sinks
+pull x1 down through MC2 before the load mirror follows, because pm
+carries about 2.6 pF of load gates. x1 fell to 0.2 V, MQ turned fully on
+and lifted pg by 0.2 V in 1 us. In the restart, the lvt tail still
+conducted with pt a few tens of millivolts below vdd while nb (6 pF of sink
+gates) lagged, so the pair current exceeded the sinks, f2 rose to 0.8 V,
+x1 went to the top and MN2 pulled pg down alone.
+
+Larger sinks (three 9/20) cured the start but left the restart at 836 mV,
+and a Miller capacitor from pg to x1 alongside (15 x 15 and 22 x 22 um)
+cost phase margin (44.1 and 33.4 deg with the 16/80 legs at ff_hot) and
+still peaked at 1209 mV. MXD (nfet_01v8 0.5/20, drain x1, gate f2) was
+added instead. It pulls x1 down only while the fold node f2 stands far
+above its working level of about 0.2 V, that is while the pair current
+exceeds the sinks, and it is off in operation (38 pA at fs, 1.62 V,
+125 C). With it all six starts and nine restarts reached their final value
+without overshoot (598.6 to 600.7 mV) on the start-up of commit bfaa98f,
+and the supply current at tt rose from 5.175 to 5.186 uA. The figures come
+from the startup and supply decks of ``signoff sim signoff/unaref.toml
+startup supply --corner tt,ss_cold,ff_hot --samples 0`` on commit bfaa98f,
+rerun with each amplifier netlist.
+
+78. No start in the supply ramp at ff, 125 C
+============================================
+
+With MXD of note 77 the supply ramp at ff_hot, 125 C never started. Vref
+stood at 2.3 mV at the end of the run with kick_n low and s high. In the
+state with no current the leaky lvt tail lifts f2 with no sink current to
+hold it, so MXD pulled x1 down and MQ held pg at vdd against the kick. MXB
+(nfet_01v8 0.5/20, gate nb) is now in series with MXD, so the catch acts
+only once the bias is partly up. The ramp at ff_hot, 125 C then started
+(598.9 mV final and peak), and the loop kept its figures (94.05 dB,
+66.4 kHz, 89.1 deg at tt). The figures come from ``signoff sim
+signoff/unaref.toml ramp dip --corner tt,ss_cold,ff_hot --samples 0 -j 2``.
+
+79. Start overshoot of the fast loop under the bias floor
+=========================================================
+
+The start-up of notes 70 to 76 and the amplifier of notes 77 and 78 were
+sized apart, and together the start at ff_hot overshot to 653.5 mV at
+-40 C and 677.0 mV at 125 C, and the restart after pd at ff_hot, -40 C,
+1.98 V to 747.9 mV. In the last part of the approach x1 sits at lc2 with
+MPC2 in triode and MQ off, so pg slews at the rate of MN2 on the floored
+nb, and x1 needs about 1.2 us to come back from the top once A passes P.
+With a floor of eight bias currents nb stood at twice its working value at
+the end of the hold. The floor is now four bias currents (MFR 1/20). Six
+bias currents gave 617.9 mV at ff_hot, 125 C but 654 mV for the restart at
+ff_hot, -40 C, 1.98 V, where the bias current is 1.4 times its 1.62 V value
+and the kick current 2 to 2.5 times. Faster kicks (MKP 2/16, a pull-up on
+x1 while kicking) started the part at ss_cold, -40 C in 53 to 62 us but
+left x1 pinned at lc2 after the release, and the hot corners overshot to
+703 to 1242 mV. With four bias currents the starts settle in 33.4 to
+80.5 us and peak at 619.5 mV at most, and the restarts peak at 600.7 mV at
+most (runs of note 80). The trials come from scratch copies of the decks of
+``signoff sim signoff/unaref.toml startup supply --corner tt,ss_cold,ff_hot
+--samples 0``.
+
+80. Femtosecond steps on nodes between two off devices
+======================================================
+
+With the amplifier of notes 77 and 78 ngspice could spend many minutes on
+steps of 10^-13 to 10^-12 s early in the supply ramp. In the first
+integration run six of 30 start-deck runs took 374 to 1219 s against 11 to
+52 s for the others, and trim, operating-point and open-pin runs ground in
+the same way. The node between MXD and MXB, both off at that supply, has
+about 0.1 fF and no conductance but the junctions, and it jumped by tens of
+nV between accepted points. Removing the two devices ended the grind in the
+trim deck but not in every start deck, since other series stacks of long
+devices (the kick and push chains) leave such nodes too. A width of
+0.55 um, a length of 19 um, a maximum step of 0.2 or 0.1 us, trtol 7 and
+itl4 100 did not help. Every bench that starts the part now adds 1 fF from
+each node to ground (``.option cshunt=1e-15``), less than the wiring of any
+drawn node, and the grind is gone (supply at tt 52.6 s against 1219 s).
+The shunts move a start: on the first integration circuit the start peak at
+tt, -40 C rose from 606.0 to 618.9 mV and the restart peak at tt from
+623.0 to 631.7 mV. A start's peak depends on the capacitance of the nodes
+of the kick and push chains at that level, and the rows are judged with the
+shunts. The figures come from copies of the decks of ``signoff sim
+signoff/unaref.toml startup supply ramp dip loop --corner tt,ss_cold,ff_hot
+--samples 0 -j 8`` with and without the option, and ``signoff sim
+signoff/unaref.toml startup supply --corner tt,ss_cold,ff_hot --samples 0
+-j 5`` with it.

@@ -299,14 +299,14 @@ C {lab_pin.sym} 100 0 0 1 {name=l82 sig_type=std_logic lab=vss}
 T {lvt pull-ups: 0.6 V or more of drive at ss, -40 C, 1.62 V} -160 60 0 0 0.2 0.2 {}
 T {wire load} 120 -20 0 0 0.2 0.2 {}
 T {push on node A} 200 -380 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -120 0 0 {name=MJ L=10 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -120 0 0 {name=MJ L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -120 0 0 {name=l83 sig_type=std_logic lab=pb}
 N 260 -170 260 -150 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -200 0 0 {name=MJ2 L=10 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -200 0 0 {name=MJ2 L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -200 0 0 {name=l115 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 260 -200 0 1 {name=l116 sig_type=std_logic lab=vdd}
 N 260 -250 260 -230 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -280 0 0 {name=MJ3 L=10 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -280 0 0 {name=MJ3 L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -280 0 0 {name=l117 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 260 -310 0 1 {name=l84 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 -280 0 1 {name=l118 sig_type=std_logic lab=vdd}
@@ -316,12 +316,12 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 0 0 0 {name=MJS L=1 W=0.42 nf=1 mult=1 ad
 C {lab_pin.sym} 220 0 0 0 {name=l86 sig_type=std_logic lab=s}
 C {lab_pin.sym} 260 30 0 1 {name=l87 sig_type=std_logic lab=a}
 C {lab_pin.sym} 260 0 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {three 1/10 in series: about two thirds of the bias current
-(15 to 38 nA) into node A gives 20 mV or more of A - P while
-both PNPs are off. With the lvt MQ the amplifier stays linear
-on the way up, so this error sets the rate of rise. One 1/10
-(twice the bias current) started 3 us sooner at ss, -40 C but
-held s on too long after pd, and the restart peaked at 645 mV} 180 60 0 0 0.2 0.2 {}
+T {three 1/20 in series: about a third of the bias current
+(8 to 19 nA) into node A keeps 8 to 15 mV of A - P while both
+PNPs are off, so the loop does not rest on the amplifier's
+offset once the kick lets go. Three 1/10 (two thirds) took the
+restart at ff, -40 C, 1.98 V to 633 mV, one 1/10 (twice the
+bias current) to 645 mV at tt, -40 C} 180 60 0 0 0.2 0.2 {}
 T {nfet switch like the copy switch in the A path: at low
 supply, while that switch is off, node A cannot be pushed
 above vdd less one threshold} 180 210 0 0 0.2 0.2 {}
