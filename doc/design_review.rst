@@ -271,3 +271,133 @@ reported in the README and, where a row misses, in ``signoff/pending``.
      - Covered: the open part runs at code 16 at every corner and end, and
        the six pins driven against their keepers draw under 0.1 nA. A pin
        driven away from its default and released is not held
+
+3. Review of the closed circuit
+===============================
+
+The circuit with its drawn core, the model, the decoder's flow and the
+datasheet was reviewed on commit bfaa98f: ``.ci/run`` on a clean clone with
+an empty HOME, a reading of the netlists, benches, scripts, start-up
+waveforms, layout picture and documents, cases simulated outside CI through
+``signoff sim``, and one more pass that looked for faults by reading only.
+Its findings are RR1 to RR13. The status gives what this design's runs
+showed and what is left for later work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 15 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Status
+   * - RR1
+     - The model bench fits the amplifier's offset through P - A read from
+       the same whole-part starts with which model_agreement compares the
+       model at three of its five temperatures.
+     - Moderate
+     - The offset and its drift from a block deck of unaref_amp alone;
+       fitted and predicted figures labelled.
+     - model_agreement (model)
+     - Open, for the model work that follows the matching work
+   * - RR2
+     - startup_settle was met by 1.9 % (196.2 us at ss_cold, -40 C), the
+       sample rows ran at tt only, and three of ten samples at ss_cold,
+       -40 C missed 200 us. The README claimed every sample.
+     - Serious
+     - A fast start (design notes 70 to 80) and project rows at 100 us
+       over the corners and over 30 samples at tt and at ss_cold, -40 C.
+       The README says which samples ran.
+     - startup_settle_fast, startup_settle_fast_mismatch,
+       startup_*_mismatch_cold (startup)
+     - See the README's results for the figures of the last CI run
+   * - RR3
+     - The yield record's 99.8 % comes from a model whose TC sigma is
+       14.8 ppm/C against 23.3 ppm/C over the transistor samples.
+     - Moderate
+     - Model mismatch terms calibrated against two draws of transistor
+       samples.
+     - The yield record against the samples
+     - Open, for the model work
+   * - RR4
+     - The start-up comparator (4/1 pair) released 6 to 23 mV from the
+       dead zone at -40 C, 2 to 5 sigma of its own offset.
+     - Moderate
+     - 16/2 pair, tail and sink ratio from two matched pairs (design notes
+       73 and 76).
+     - 200 samples of benches/start_comparator.sp at ss, 1.62 V, -40 C
+       (start-up record)
+     - Met: release 17.5 mV mean, 5.8 mV sigma, 6.3 sigma from the dead
+       zone; no release with no current in 200 samples; fire point 43.9
+       sigma from the working point
+   * - RR5
+     - The fall-back rows read the minimum from the sample where Vref first
+       crosses 300 mV, so a sag after reaching 600 mV passed.
+     - Moderate
+     - Minimum after Vref first reaches 90 % of its final value (design
+       note 69).
+     - startup_fall_back, pd_restart_fall_back and their sample forms
+     - Fixed
+   * - RR6
+     - A part that never starts made the settle script stop with an error,
+       so amp_inputs_swapped was not caught.
+     - Moderate
+     - The run's length as settling time and the final Vref as measured
+       (design note 69).
+     - amp_inputs_swapped caught by startup_final
+     - Fixed
+   * - RR7
+     - unaref_start held two instances named MX.
+     - Minor
+     - The power-down clamp is MXC.
+     - tests/test_instance_names.py over every leaf netlist
+     - Fixed
+   * - RR8
+     - The core schematic is written by a script, and the layout's device
+       table by a second one.
+     - Moderate
+     - The core drawn by hand in xschem with vectored instances.
+     - LVS of the drawn core
+     - Open, for the model work
+   * - RR9
+     - ``.ci/run`` took 74 min 40 s on 8 cores, 530 core-minutes.
+     - Moderate
+     - Faster starts, starts that end once settled, trim points chained in
+       one ngspice (design notes 68, 80 and 81).
+     - The time of each bench in the CI time record
+     - See the README and the CI time record
+   * - RR10
+     - Trimmed TC over mismatch 104.0 ppm/C at one of 30 samples after six
+       attempts.
+     - Serious
+     - A measured contribution table and changes at the largest terms, on
+       the faster loop.
+     - tc_trimmed_mismatch, tc_silicon_mismatch
+     - Open, for the matching work (signoff/pending)
+   * - RR11
+     - At fs, 1.62 V, 125 C the loop's DC gain fell to 62.8 dB, with x1 at
+       1.257 V and 363 mV left on the load mirror.
+     - Serious
+     - Cascoded load and a small lvt MQ (0.5/8) in strong inversion, so x1
+       sits near 0.87 V there (design note 77).
+     - loop_dc_gain (80 dB, every corner), ``make crossings``
+     - Met at fs, 1.62 V, 125 C: 87.8 dB, x1 0.872 V, load stack 747 mV
+       (crossings runs of the loop and operating point). The off pfet MP1
+       of unaref_bias (1/0.15) carries 60 to 80 % of the conductance on pg
+       at the hot fast corners, which a longer device would remove; not
+       changed yet
+   * - RR12
+     - A 10 us pd pulse at tt restarted with a 631.9 mV peak.
+     - Moderate
+     - The restart after a long and a short pulse held to the same rows.
+     - pd_restart_* and pd_short_* (supply)
+     - See the README's results
+   * - RR13
+     - R3 sits in its own ring beside the R2 array, so a gradient moves
+       R3/R2.
+     - Moderate
+     - R3 interleaved with R2a and R2b in one common-centroid array.
+     - LVS and core_vref_balance of the redrawn core
+     - Open, for the matching work
