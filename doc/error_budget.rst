@@ -266,3 +266,35 @@ silicon TC misses 100 ppm/C in about one part in ten. In the model the misses
 follow the amplifier offset (correlation -0.71 with the silicon TC, and a mean
 offset magnitude of 0.99 mV among the misses against 0.55 mV over all
 samples) and the leg B ratio, which acts like an offset (section 3).
+
+11. Start-up decision margin
+============================
+
+The start-up must tell the state with no core current, and the dead zone in
+which the mirror runs but both PNPs are off, from the working point, and it
+must do so with its own mismatch. Its comparator releases the start request
+once the replica node rr stands above node A by the release threshold, and
+fires it again below a lower threshold. At ss, 1.62 V, -40 C, where the
+states lie closest, the dead zone puts rr - a at -19 mV (A at rr / 0.97) and
+the working point at 381 mV. The threshold's own spread is set by the 16/2
+lvt pair (2.7 mV of offset sigma) and by the sink-to-tail ratio of MC4
+against MCT and MC0 against MCD (about 5 % sigma at 8/2 and 5/2). The
+budget and the measured figures are given below, the latter from 200
+samples of benches/start_comparator.sp (start-up record).
+
+=====================================  ===============  ===============
+Figure                                 Budget           200 samples
+=====================================  ===============  ===============
+Release threshold, mean                                 17.5 mV
+Release threshold, sigma               under 9 mV       5.8 mV
+Distance to the dead zone              4 sigma          36.5 mV, 6.3 sigma
+Release with no current                never            never, 200 of 200
+Fire point at the working point, mean                   115.6 mV (6.0 mV sigma)
+Distance to the working point          4 sigma          265.4 mV, 43.9 sigma
+=====================================  ===============  ===============
+
+The measured sigma is about twice the pair's offset, because the ratio's
+devices were halved in area to let the kick start sooner after power-down
+(design note 76). Four sigma of it is 23 mV, inside the 36.5 mV to the dead
+zone. The whole part's starts over the samples are judged in CI by the
+startup rows at tt, -40 and 125 C, and at ss_cold, -40 C.
