@@ -1411,10 +1411,15 @@ ff_hot, -40 C, 1.98 V, where the bias current is 1.4 times its 1.62 V value
 and the kick current 2 to 2.5 times. Faster kicks (MKP 2/16, a pull-up on
 x1 while kicking) started the part at ss_cold, -40 C in 53 to 62 us but
 left x1 pinned at lc2 after the release, and the hot corners overshot to
-703 to 1242 mV. With four bias currents the starts settle in 33.4 to
-80.5 us and peak at 619.5 mV at most, and the restarts peak at 600.7 mV at
-most (runs of note 80). The trials come from scratch copies of the decks of
-``signoff sim signoff/unaref.toml startup supply --corner tt,ss_cold,ff_hot
+703 to 1242 mV. With four bias currents and the node shunts of note 80
+the starts settle in 33.4 to 80.5 us and peak at 619.5 mV at most, but the
+restart after the long pd pulse at ff_hot, -40 C, 1.98 V still peaked at
+633.4 mV. The push on node A was then cut from two thirds to a third of the
+bias current (MJ, MJ2 and MJ3 from 1/10 to 1/20), which brought that
+restart to 620.7 mV and moved the start at ss_cold, -40 C from 80.5 to
+82.7 us. Three bias currents in the floor instead gave 598.6 mV there but
+97.9 us at ss_cold, -40 C. The trials come from scratch copies of the decks
+of ``signoff sim signoff/unaref.toml startup supply --corner tt,ss_cold,ff_hot
 --samples 0``.
 
 80. Femtosecond steps on nodes between two off devices
@@ -1442,3 +1447,23 @@ signoff/unaref.toml startup supply ramp dip loop --corner tt,ss_cold,ff_hot
 --samples 0 -j 8`` with and without the option, and ``signoff sim
 signoff/unaref.toml startup supply --corner tt,ss_cold,ff_hot --samples 0
 -j 5`` with it.
+
+81. Trim points at 27 C chained in one ngspice
+==============================================
+
+The trim bench started every point of a set from zero, 17 starts a set,
+about 9 s of each in the first 40 us. The points at 27 C on the nominal
+netlist (code 16, one or two neighbours, the two other supplies) now run in
+one ngspice in pipe mode. The first is a start, and each later point moves
+the trim pins (10 ns edges) and the supply (1 us ramp) of the settled part
+and resumes it, with the start's checks from 50 us after the change. A
+resume keeps the temperature of the start (Vref stayed at 600.142 mV after
+``option temp=125``), so each temperature remains a start. At ss and ff,
+-40, 27 and 125 C, chained points read the Vref of fresh starts to within
+3 uV. The change from code 16 to 15 at tt, 1.8 V (four pins at once) twice
+landed on a false state of the resistor bodies. A chained point that does so
+stops at its next check and opens a new session with a start of its own, so
+the figures stay those of a start. A set now takes 14 to 16 ngspice runs.
+The figures come from a scratch driver that ran both kinds side by side on
+the decks of ``signoff sim signoff/unaref.toml trim --corner ss_cold,ff_hot
+--samples 0``.

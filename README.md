@@ -23,7 +23,7 @@ current.
              |                   |          |            +--> vref, R3 to vss
         +----+-------------+     Q1, R2a    R2b, R1 string to Q2 (x8)
         | error amplifier  |<-- A           |
-        | two-stage Miller |<-- P <-- tap switches <-- sel[31:0]
+        | two-stage, casc. |<-- P <-- tap switches <-- sel[31:0]
         +------------------+                           |
         start-up --> kick_n, A, pc             trim decoder <-- trim[4:0], pd
         bias and power-down --> pg, pc, amplifier, start-up
@@ -102,9 +102,9 @@ The cells are listed in the table below.
 | Cell | Source | Contents |
 |---|---|---|
 | unaref_core | `xschem/unaref_core.sch`, typed out by `scripts/gen_core.py`; layout `layout/unaref_core.tcl` (Magic) | Q1, Q2 (x8), R1 tap string and 32 tap switches, R2a, R2b, R3 in 2.85 um segments, mirror legs A, B and OUT of 2 x 2 units |
-| unaref_amp | `xschem/unaref_amp.sch` | two-stage Miller error amplifier: folded-cascode first stage on a pfet load, pfet second stage from vdd, so pg follows vdd |
+| unaref_amp | `xschem/unaref_amp.sch` | two-stage error amplifier: folded-cascode first stage on a cascoded pfet load, small lvt pfet second stage from vdd, so pg follows vdd; cascode compensation from pg into the load cascode's source |
 | unaref_bias | `xschem/unaref_bias.sch` | cascode gate pc, amplifier tail bias, power-down |
-| unaref_start | `xschem/unaref_start.sch` | start-up with its own bias: kick while the core current is low, push on node A until Q1 clamps it, pg held at vdd while the supply is below about 1.5 V at -40 C |
+| unaref_start | `xschem/unaref_start.sch` | start-up with its own bias: kick with hysteresis while the core current is low, an amplifier bias floor while the start is requested, push on node A until Q1 clamps it, pg held at vdd while the supply is below about 1.5 V at -40 C |
 | unaref_pins | `xschem/unaref_pins.sch` | half-latch keepers that hold open pd and trim pins at their defaults (pd low, code 16) |
 | unaref_trimdec | `rtl/unaref_trimdec.sv`, synthesised to sky130_fd_sc_hd, netlisted by Yosys's write_spice | trim[4:0] and pd to one-hot sel[31:0] |
 | unaref | `spice/unaref.spice`, symbol `xschem/unaref.sym` | top level with estimated wire loads |
@@ -174,3 +174,6 @@ the sky130A PDK under `PDK_ROOT`
 | `doc/yield_record.md` | trim-coverage yield from the model |
 | `doc/noise_record.md` | output noise estimate |
 | `doc/crossings_record.md` | block benches at the crossings of process, supply and temperature |
+| `doc/startup_record.md` | the start-up's decision margins over 200 samples |
+| `doc/leg_trial.md` | trial of longer mirror legs on the fast loop, not kept |
+| `doc/ci_time_record.md` | time of each bench in the last CI run |
