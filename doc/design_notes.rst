@@ -1467,3 +1467,17 @@ the figures stay those of a start. A set now takes 14 to 16 ngspice runs.
 The figures come from a scratch driver that ran both kinds side by side on
 the decks of ``signoff sim signoff/unaref.toml trim --corner ss_cold,ff_hot
 --samples 0``.
+
+82. Trim points stopped on a timestep too small
+===============================================
+
+In ``.ci/run`` on commit 2240263 eight of the 30 trim samples at tt gave no
+value. One point of each (for example sample 11, code 16, 100 C, 1.8 V)
+stopped at 6.07 us of the supply ramp with a timestep too small on the
+node between MFA and the four 1/16 devices of the start-up's floor replica,
+and its retry at the finer step (0.2 us, still trapezoidal at trtol 3)
+stopped at the same place. The same deck with Gear integration, or with
+the default trtol of 7, settles to 597.798 mV. The retry now integrates
+with Gear, as the start benches do, and the first try keeps the
+trapezoidal rule at trtol 3. The figures come from copies of the point's
+deck from that run, with signoff's own ngspice settings.

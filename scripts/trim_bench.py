@@ -114,8 +114,9 @@ set sentinels = ( {sentinels} )
 
 * A tighter truncation error than the default (trtol 7) keeps the step fine
 * through the kicks, where most false states came at -40 C, for about 6 %
-* more time a point.
-option trtol=3
+* more time a point. A start that stops on a timestep too small is run again
+* with Gear integration at a finer step.
+{integration}
 
 * start, paused at each check until Vref is quiet and the start-up let go
 * Each resume disturbs the trapezoidal rule a little: with a pause every
@@ -232,6 +233,11 @@ def ramp_points(supply):
     return [(0.0, 1e-3), (0.9e-6, 1e-3), (1e-6, 1e-3), (11e-6, supply)]
 
 
+def integration(step):
+    """Trapezoidal with a tight truncation error, Gear for the retry step."""
+    return "option method=gear" if step == RETRY_STEP else "option trtol=3"
+
+
 def pwl_text(points):
     return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
 
@@ -313,7 +319,7 @@ class SettlingPoint:
                                     temp=temp, step=step, max_step=max_step or step, stop=stop,
                                     sentinels=SENTINELS, zero_start=self.zero_start, first_check=self.first_check,
                                     check_every=CHECK_EVERY, quiet_span=QUIET_SPAN, quiet_mv=DRIFT_MV,
-                                    latest=self.latest)
+                                    latest=self.latest, integration=integration(step))
 
     def next_name(self):
         self.count += 1

@@ -309,3 +309,9 @@ def test_timestep_too_small_is_run_again():
             self.returncode, self.stdout, self.stderr = returncode, stdout, ""
     assert trim_bench.SettlingPoint.worth_retry(Result(1, "Error: Timestep too small; time = 1e-06"))
     assert not trim_bench.SettlingPoint.worth_retry(Result(1, "Error: unknown subckt"))
+
+
+def test_retry_step_integrates_with_gear():
+    assert trim_bench.integration(trim_bench.RETRY_STEP) == "option method=gear"
+    assert trim_bench.integration(trim_bench.STEP_S) == "option trtol=3"
+    assert trim_bench.integration(trim_bench.FINE_MAX) == "option trtol=3"
