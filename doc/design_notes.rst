@@ -1477,7 +1477,12 @@ stopped at 6.07 us of the supply ramp with a timestep too small on the
 node between MFA and the four 1/16 devices of the start-up's floor replica,
 and its retry at the finer step (0.2 us, still trapezoidal at trtol 3)
 stopped at the same place. The same deck with Gear integration, or with
-the default trtol of 7, settles to 597.798 mV. The retry now integrates
-with Gear, as the start benches do, and the first try keeps the
-trapezoidal rule at trtol 3. The figures come from copies of the point's
-deck from that run, with signoff's own ngspice settings.
+the default trtol of 7, settles to 597.798 mV. A retry with Gear alone
+(``.ci/run`` on commit 3c8f671) left five other samples (14, 18, 23, 25
+and 27) stopped at the same node, each of which settles with the default
+trtol of 7 at 0.2 us (597.445, 599.861, 597.267, 598.409 and 595.720 mV),
+while 1 TOhm from every node to ground cured four of them and moved Vref by
+0.07 mV. The retry now runs at 0.2 us with the default trtol, and then with
+Gear, and the first try keeps the trapezoidal rule at trtol 3. The figures
+come from copies of the points' decks from those runs, with signoff's own
+ngspice settings.

@@ -115,7 +115,7 @@ set sentinels = ( {sentinels} )
 * A tighter truncation error than the default (trtol 7) keeps the step fine
 * through the kicks, where most false states came at -40 C, for about 6 %
 * more time a point. A start that stops on a timestep too small is run again
-* with Gear integration at a finer step.
+* at a finer step, first with the default trtol and then with Gear.
 {integration}
 
 * start, paused at each check until Vref is quiet and the start-up let go
@@ -233,9 +233,8 @@ def ramp_points(supply):
     return [(0.0, 1e-3), (0.9e-6, 1e-3), (1e-6, 1e-3), (11e-6, supply)]
 
 
-def integration(step):
-    """Trapezoidal with a tight truncation error, Gear for the retry step."""
-    return "option method=gear" if step == RETRY_STEP else "option trtol=3"
+FIRST_TRY   = "option trtol=3"
+RETRY_TRIES = ("option trtol=7", "option method=gear")
 
 
 def pwl_text(points):
@@ -302,9 +301,13 @@ class SettlingPoint:
         return figures["drift_mv"] < DRIFT_MV and figures["released"] == 1
 
     def settle(self, code, temp, supply, netlist, step, max_step=None):
-        result, name = self.launch(code, temp, supply, netlist, step, max_step)
-        if result.returncode != 0 and step != RETRY_STEP and self.worth_retry(result):
-            result, name = self.launch(code, temp, supply, netlist, RETRY_STEP, max_step)
+        tries = [(step, FIRST_TRY)] + [(RETRY_STEP, text) for text in RETRY_TRIES]
+        if step == RETRY_STEP:
+            tries = tries[1:]
+        for step, integration in tries:
+            result, name = self.launch(code, temp, supply, netlist, step, max_step, integration)
+            if result.returncode == 0 or not self.worth_retry(result):
+                break
         if result.returncode != 0:
             raise measure.MeasureError(f"{name}: ngspice exited {result.returncode}, see {name}.log")
         return measure.parse_figures(result.stdout, self.FIGURES), name
@@ -313,22 +316,22 @@ class SettlingPoint:
     def worth_retry(result):
         return "Timestep too small" in result.stdout + result.stderr
 
-    def deck(self, name, code, temp, supply, netlist, step, max_step, stop):
+    def deck(self, name, code, temp, supply, netlist, step, max_step, stop, integration=FIRST_TRY):
         return SETTLING_DECK.format(header=self.header, netlist=netlist, top=self.top, supply=supply,
                                     ramp=pwl_text(ramp_points(supply)), trim_sources=trim_sources(code, supply),
                                     temp=temp, step=step, max_step=max_step or step, stop=stop,
                                     sentinels=SENTINELS, zero_start=self.zero_start, first_check=self.first_check,
                                     check_every=CHECK_EVERY, quiet_span=QUIET_SPAN, quiet_mv=DRIFT_MV,
-                                    latest=self.latest, integration=integration(step))
+                                    latest=self.latest, integration=integration)
 
     def next_name(self):
         self.count += 1
         return f"{self.prefix}{self.count:02d}"
 
-    def launch(self, code, temp, supply, netlist, step, max_step=None):
+    def launch(self, code, temp, supply, netlist, step, max_step=None, integration=FIRST_TRY):
         name = self.next_name()
         with open(os.path.join(self.run_dir, name + ".sp"), "w") as stream:
-            stream.write(self.deck(name, code, temp, supply, netlist, step, max_step, self.latest))
+            stream.write(self.deck(name, code, temp, supply, netlist, step, max_step, self.latest, integration))
         try:
             result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=self.run_dir, capture_output=True,
                                     text=True, timeout=TIMEOUT_S)

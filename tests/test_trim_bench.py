@@ -311,7 +311,19 @@ def test_timestep_too_small_is_run_again():
     assert not trim_bench.SettlingPoint.worth_retry(Result(1, "Error: unknown subckt"))
 
 
-def test_retry_step_integrates_with_gear():
-    assert trim_bench.integration(trim_bench.RETRY_STEP) == "option method=gear"
-    assert trim_bench.integration(trim_bench.STEP_S) == "option trtol=3"
-    assert trim_bench.integration(trim_bench.FINE_MAX) == "option trtol=3"
+def test_timestep_too_small_tries_default_trtol_then_gear(tmp_path):
+    point = trim_bench.SettlingPoint.__new__(trim_bench.SettlingPoint)
+    tried = []
+
+    class Result:
+        def __init__(self, returncode, stdout):
+            self.returncode, self.stdout, self.stderr = returncode, stdout, ""
+
+    def launch(code, temp, supply, netlist, step, max_step=None, integration=trim_bench.FIRST_TRY):
+        tried.append((step, integration))
+        return Result(1, "Error: Timestep too small; time = 6e-06"), f"point{len(tried):02d}"
+    point.launch = launch
+    with pytest.raises(trim_bench.measure.MeasureError, match="point03"):
+        point.settle(16, 100, 1.8, "net", trim_bench.STEP_S)
+    assert tried == [(trim_bench.STEP_S, "option trtol=3"), (trim_bench.RETRY_STEP, "option trtol=7"),
+                     (trim_bench.RETRY_STEP, "option method=gear")]
