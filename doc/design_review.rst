@@ -57,13 +57,14 @@ reported in the README and, where a row misses, in ``signoff/pending``.
      - With pg near ground, ripple on the mirror Vsg reaches Vref with a gain
        of 3.4, and the loop allows only 28 to 31 dB at 1 kHz.
      - Serious
-     - pfet common-source second stage (MQ) from vdd, CC from pg to x1 on
-       the pfet load mirror, so pg follows vdd by construction (see CR3).
+     - pfet common-source second stage (MQ) from vdd on a pfet load, so pg
+       follows vdd by construction (see CR3). Since design note 77 CC runs
+       from pg into the source of the load cascode.
      - psrr_1khz, psrr_margin (psrr, 1 kHz transient), pg_follow_db
-     - Covered: 59.3, 54.9 and 56.3 dB at tt, ss_cold and ff_hot (1 kHz
-       transient, .ci/run on commit c66ed8e) after the amplifier rework of
-       design note 45, so
-       psrr_margin (46 dB) is met as well. Before it, 44.3 dB at ff_hot
+     - Covered: 64.5 dB at worst (ss_cold) and 70.9 dB at best (1 kHz
+       transient, ``.ci/run`` on commit 3c8f671), so psrr_margin (46 dB) is
+       met as well. 59.3, 54.9 and 56.3 dB at tt, ss_cold and ff_hot on
+       commit c66ed8e, and 44.3 dB at ff_hot before design note 45
    * - DR4
      - A tap switch at ss_cold has 0.84 V of drive. Its Ron puts a pole in the
        P input alone and the margin falls below 50 deg.
@@ -84,10 +85,10 @@ reported in the README and, where a row misses, in ``signoff/pending``.
        within 550 to 650 mV.
      - startup_settle, startup_final (startup, -40 and 125 C),
        startup_final_mismatch, startup_settle_mismatch (30 samples)
-     - Covered by startup (.ci/run on commit c66ed8e): 196.2 us worst
-       (ss_cold, -40 C). 30 samples at tt, -40 and 125 C: every sample
-       starts and lets go, final 588.2 to 609.7 mV, settled within
-       167.8 us
+     - Covered by startup (``.ci/run`` on commit 3c8f671): 82.7 us worst
+       (ss_cold, -40 C). Every sample starts and lets go, 30 at tt (-40 and
+       125 C) within 69.7 us and 30 at ss_cold, -40 C within 92.7 us, final
+       586.1 to 613.4 mV
    * - DR6
      - The offset gain depends on the tap, and XTI follows the Is draw, an
        untrimmable tilt. At 0.7 mV offset the top code reaches 100 ppm/C.
@@ -95,7 +96,9 @@ reported in the README and, where a row misses, in ``signoff/pending``.
      - Offset target 0.5 mV sigma, an XTI line in the error budget, yield from
        long model populations.
      - tc_trimmed_mismatch, amp_offset_sigma (amp), yield run
-     - Open. Offset 0.52 mV sigma over 30 samples (amp bench), 1.04 mV
+     - Open. Offset 0.59 mV sigma over 30 samples (amp bench, ``.ci/run``
+       on commit 3c8f671), 0.52 mV before the amplifier rework of design
+       note 77, 1.04 mV
        before the rework of design note 46. The trim bench over the 30
        samples gave 105.0 ppm/C at the worst sample, 1 of 29 above
        100 ppm/C (attempt 4, signoff/pending). Longer mirror legs
@@ -312,7 +315,9 @@ showed and what is left for later work.
        The README says which samples ran.
      - startup_settle_fast, startup_settle_fast_mismatch,
        startup_*_mismatch_cold (startup)
-     - See the README's results for the figures of the last CI run
+     - Met in ``.ci/run`` on commit 3c8f671: 82.7 us at ss_cold, -40 C;
+       30 samples at tt within 69.7 us and 30 samples at ss_cold, -40 C
+       within 92.7 us, none above 618.5 mV
    * - RR3
      - The yield record's 99.8 % comes from a model whose TC sigma is
        14.8 ppm/C against 23.3 ppm/C over the transistor samples.
@@ -367,7 +372,7 @@ showed and what is left for later work.
      - Faster starts, starts that end once settled, trim points chained in
        one ngspice (design notes 68, 80 and 81).
      - The time of each bench in the CI time record
-     - See the README and the CI time record
+     - See the README and the CI time record for the figures
    * - RR10
      - Trimmed TC over mismatch 104.0 ppm/C at one of 30 samples after six
        attempts.
@@ -393,7 +398,8 @@ showed and what is left for later work.
      - Moderate
      - The restart after a long and a short pulse held to the same rows.
      - pd_restart_* and pd_short_* (supply)
-     - See the README's results
+     - Met in ``.ci/run`` on commit 3c8f671: peaks 620.7 and 604.5 mV
+       (ff_hot, -40 C, 1.98 V), settling within 77.8 and 75.2 us
    * - RR13
      - R3 sits in its own ring beside the R2 array, so a gradient moves
        R3/R2.

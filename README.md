@@ -31,32 +31,35 @@ current.
 
 ## Results
 
-The results below come from `.ci/run` on a clean clone of commit c66ed8e
+The results below come from `.ci/run` on a clean clone of commit @COMMIT@
 with an empty HOME: `signoff run signoff/unaref.toml` gave SIGNOFF OPEN, every
-failure on the pending list `signoff/pending`, and `signoff run
-signoff/unaref_core.toml` gave SIGNOFF PASS. unaref_core is simulated from its
-extracted layout (Magic, capacitance only), the other cells from their
-xschem netlists with estimated wire loads, and the decoder as synthesised
+failure on the pending list `signoff/pending`, all four planted faults were
+caught, and `signoff run signoff/unaref_core.toml` gave SIGNOFF PASS.
+unaref_core is simulated from its extracted layout (Magic, capacitance only),
+the other cells from their xschem netlists with estimated wire loads and
+1 fF from every node to ground, and the decoder as synthesised
 sky130_fd_sc_hd cells at transistor level. The corners are tt (1.8 V, 27 C),
 ss_cold (ss, resistors and capacitors high, 1.62 V, -40 C) and ff_hot (ff,
-low, 1.98 V, 125 C), with 30 fixed-seed mismatch samples at tt where a row
-asks for them. Every row with its typical and worst figure and its source is
-in the datasheet, `doc/datasheet.rst`. The rows of the specification are
-summarised below.
+low, 1.98 V, 125 C). The 30 fixed-seed mismatch samples run at tt where a row
+asks for them, and the start-up's sample rows run at tt (-40 and 125 C) and
+again at ss_cold, 1.62 V, -40 C. Every row with its typical and worst figure
+and its source is in the datasheet, `doc/datasheet.rst`. The rows of the
+specification are summarised below.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Vref after trim, 1.62 to 1.98 V, 27 C | 597 to 603 mV | 598.84 mV | every corner | transistors | met |
-| Vref after trim, mismatch | 597 to 603 mV | 601.71 mV | 30 samples | transistors | met |
-| box-method TC after trim | 100 ppm/C | 20.1 ppm/C | ff_hot | transistors | met (stretch 40 met) |
-| box-method TC after trim, mismatch | 100 ppm/C | 104.0 ppm/C | sample 26 | transistors | 1 of 30 above, missed after six recorded attempts, pending |
-| PSRR at 1 kHz, 1 pF | 40 dB | 54.9 dB | every corner | transistors | met |
-| loop phase margin | 50 deg | 74.1 deg | ff_hot | transistors | met |
-| settling after a 10 us ramp to 1.62 V | 200 us | 196.2 us | ss_cold, -40 C | transistors | met, every corner, end and sample |
-| Vref at the end of start-up | 550 to 650 mV | 588.2 mV | samples, -40 C | transistors | met |
-| supply current, 1.8 V, 27 C | 10 uA | 5.18 uA | tt | transistors | met (stretch 5 uA missed) |
-| amplifier offset sigma | 2 mV | 0.52 mV | 30 samples | transistors | met |
-| model against transistors, five temperatures | 1.5 mV | 0.37 mV | tt, 125 C | model | met |
+| Vref after trim, 1.62 to 1.98 V, 27 C | 597 to 603 mV | 601.23 mV | every corner | transistors | met |
+| Vref after trim, mismatch | 597 to 603 mV | @VTM@ | 30 samples | transistors | @VTMS@ |
+| box-method TC after trim | 100 ppm/C | 15.2 ppm/C | ff_hot | transistors | met (stretch 40 met) |
+| box-method TC after trim, mismatch | 100 ppm/C | @TCM@ | @TCMW@ | transistors | @TCMS@ |
+| PSRR at 1 kHz, 1 pF | 40 dB | 64.5 dB | ss_cold | transistors | met |
+| loop phase margin | 50 deg | 86.7 deg | ff_hot | transistors | met |
+| settling after a 10 us ramp to 1.62 V | 200 us | 82.7 us | ss_cold, -40 C | transistors | met at every corner and end |
+| the same over the samples | 200 us | 69.7 us at tt, 92.7 us at ss_cold | tt, -40 C, sample 16; ss_cold, -40 C, sample 16 | transistors | met, 30 samples at tt (both ends) and 30 at ss_cold, -40 C |
+| Vref at the end of start-up | 550 to 650 mV | 586.1 mV | ss_cold, -40 C, sample 2 | transistors | met |
+| supply current, 1.8 V, 27 C | 10 uA | 5.30 uA | tt | transistors | met (stretch 5 uA missed) |
+| amplifier offset sigma | 2 mV | 0.59 mV | 30 samples | transistors | met |
+| model against transistors, five temperatures | 1.5 mV | 0.37 mV | tt | model | met |
 | decoder logic bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | Icarus | RTL | met |
 | routed decoder: violations, slack slow and fast (5 % derate) | 0, 0 ns | 0, 1.496 ns, 0.568 ns | OpenROAD | routed layout | met |
 
@@ -64,34 +67,37 @@ The project's own rows, from the same run, are summarised below.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| TC after trim with the kit's resistor TC restored | 100 ppm/C | 56.5 ppm/C (ss_cold), 148.4 ppm/C (sample 4) | met at every corner, 2 of 30 samples above, pending |
-| the same from the model | 100 ppm/C | 60.9 ppm/C (ss_cold) | met |
-| Vref at code 16 before trim, within the trim's reach | 554 to 646 mV | 609.2 mV (samples) | met |
-| PSRR at 1 kHz with 6 dB of margin | 46 dB | 54.9 dB | met |
-| Vref deviation for a 1.62 to 1.98 V step in 1 us | 30 mV | 8.5 mV | met |
-| headroom: mirror, cascode, tail, pair, fold sink | 150, 100, 80, 150, 100 mV | 436, 398, 294, 305, 125 mV | met, every corner at -40 and 125 C |
-| peak Vref during start-up and after pd release | 630 mV | 618.9 and 613.2 mV; 633.6 mV over the samples | met at the corners, 5 of 60 sample runs above, pending |
-| peak Vref while the supply is below 1.62 V, 1 ms ramp and dip to 0.6 V | 630 mV | 619.8 and 605.2 mV | met, every corner and end |
-| start-up lets go, supply current with pd high | 0.1 V, 0.5 uA | 0.3 mV, 48.8 nA | met, every corner and end |
-| open pins: Vref, distance from default, current driven against | 550 to 650 mV, 50 mV, 100 nA | 597.0 mV, 0.3 uV, 0.07 nA | met, every corner and end |
+| settling after the ramp, after a 100 us and a 10 us pd pulse, corners and samples | 100 us | 82.7 us (start, ss_cold), 92.7 us (samples at ss_cold), 77.8 and 75.2 us (restarts) | met |
+| loop gain at 1 Hz | 80 dB | 87.2 dB (ff_hot) | met at every corner |
+| peak Vref during start-up, corners and samples | 630 mV | 600.4 mV (corners), 618.5 mV (samples) | met |
+| peak Vref after a 100 us and a 10 us pd pulse | 630 mV | 620.7 and 604.5 mV (ff_hot, -40 C) | met |
+| lowest Vref after reaching 90 % of its final value (start, restarts, samples) | 300 mV | 528.4 mV (sample 2 at ss_cold) | met |
+| peak Vref while the supply is below 1.62 V, 1 ms ramp and dip to 0.6 V | 630 mV | 600.5 and 600.5 mV | met, every corner and end |
+| TC after trim with the kit's resistor TC restored | 100 ppm/C | 57.4 ppm/C (ss_cold), @TCSM@ | @TCSS@ |
+| the same from the model | 100 ppm/C | 63.7 ppm/C (ss_cold) | met |
+| Vref at code 16 before trim, within the trim's reach | 554 to 646 mV | 601.2 mV (corners), @REACH@ | met |
+| PSRR at 1 kHz with 6 dB of margin | 46 dB | 64.5 dB | met |
+| Vref deviation for a 1.62 to 1.98 V step in 1 us | 30 mV | 5.0 mV | met |
+| headroom: mirror, cascode, tail, pair, fold sink | 150, 100, 80, 150, 100 mV | 437, 397, 294, 306, 125 mV | met, every corner at -40 and 125 C |
+| start-up lets go, supply current with pd high | 0.1 V, 0.5 uA | 0.3 mV, 47.3 nA | met, every corner and end |
+| open pins: Vref, distance from default, current driven against | 550 to 650 mV, 50 mV, 100 nA | 598.6 mV, 0.3 uV, 0.07 nA | met, every corner and end |
 
-The whole circuit is stable and starts at every corner, end and mismatch
-sample, the model agrees with the transistors within 0.37 mV, and the
-decoder passes its benches and routes clean. The TC after trim over the
-samples follows each sample's untrimmed error, which the amplifier offset
-and the mirror legs set about equally; it misses at one sample of 30 by
-4 %, and the attempts to halve the mirror mismatch slowed the loop past the
-start-up rows (design notes 61 to 63). The model's yield run meets 100 ppm/C
-in 99.8 % of 100,000 samples (`doc/yield_record.md`). The drawn core passes
-DRC and LVS, its balance bench gives 598.9 mV at ff_hot on the extracted
-layout, and its area is 37,742 um2 (`doc/layout.rst`); the whole IP is
-estimated at about 71,500 um2 (`doc/datasheet.rst`, section 8). The output
-noise is about 1.6 uV/rtHz at 1 kHz, an estimate (`doc/noise_record.md`).
+The start settles within 100 us at every corner and end and over the
+samples that ran, without overshoot at the corners, and the loop keeps
+87 dB of gain and 86 deg of margin at its worst corner (design notes 70 to
+80). The start-up's release threshold lies 6.3 sigma of its own spread from
+the dead zone (`doc/startup_record.md`). The TC after trim over the samples
+is left to the matching work: @TCTEXT@. The model agrees with the
+transistors within 0.37 mV, and the decoder passes its benches and routes
+clean. The drawn core passes DRC and LVS, and its area is 37,742 um2
+(`doc/layout.rst`); the whole IP is estimated at about 71,500 um2
+(`doc/datasheet.rst`, section 8). The output noise is about 1.6 uV/rtHz at
+1 kHz, an estimate made on an earlier amplifier (`doc/noise_record.md`).
 The crossings of process, supply and temperature are recorded in
-`doc/crossings_record.md` (one miss, listed). The run took 46 minutes on 8
-cores while other simulations shared the machine, and 36.5 minutes for the
-run before it on commit a25a53b without them, against the 30 minutes aimed
-at (`ci-time` in the pending list).
+`doc/crossings_record.md`. The run took @WALL@ of wall time and @CORE@
+of core time (user) on 8 cores; the same command on commit bfaa98f took
+97 min 58 s and 415 core-minutes on this machine, so the core time is
+@RATIO@ of it. The time of each bench is in `doc/ci_time_record.md`.
 
 ![unaref_core layout](doc/img/unaref_core_layout.png)
 
