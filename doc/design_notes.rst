@@ -1485,4 +1485,7 @@ while 1 TOhm from every node to ground cured four of them and moved Vref by
 0.07 mV. The retry now runs at 0.2 us with the default trtol, and then with
 Gear, and the first try keeps the trapezoidal rule at trtol 3. The figures
 come from copies of the points' decks from those runs, with signoff's own
-ngspice settings.
+ngspice settings. In ``.ci/run`` on commit 8466989 every trim
+sample gave a figure, but the model bench's own deck method did not take
+the new integration argument and stopped with a type error at every
+corner; it now passes it on.

@@ -380,7 +380,10 @@ showed and what is left for later work.
      - A measured contribution table and changes at the largest terms, on
        the faster loop.
      - tc_trimmed_mismatch, tc_silicon_mismatch
-     - Open, for the matching work (signoff/pending)
+     - tc_trimmed_mismatch met on the fast loop with no matching change,
+       91.2 ppm/C at sample 26 (``.ci/run`` on commit 8466989);
+       tc_silicon_mismatch 141.8 ppm/C at sample 4, 8 of 30 above, and the
+       70 ppm/C aim open for the matching work (signoff/pending)
    * - RR11
      - At fs, 1.62 V, 125 C the loop's DC gain fell to 62.8 dB, with x1 at
        1.257 V and 363 mV left on the load mirror.

@@ -77,8 +77,8 @@ class Start(trim_bench.SettlingPoint):
         self.figures = dict(figures, wave=os.path.join(self.run_dir, name + "_vref.txt"))
         return figures, name
 
-    def deck(self, name, code, temp, supply, netlist, step, max_step, stop):
-        deck = super().deck(name, code, temp, supply, netlist, step, max_step, stop)
+    def deck(self, name, code, temp, supply, netlist, step, max_step, stop, integration=trim_bench.FIRST_TRY):
+        deck = super().deck(name, code, temp, supply, netlist, step, max_step, stop, integration)
         deck = deck.replace(".endc", EXTRA.format(wave=name + "_vref.txt") + ".endc")
         if self.pd_release is not None:
             deck = deck.replace("vpd    pdsrc  0 dc 0",

@@ -31,10 +31,16 @@ current.
 
 ## Results
 
-The results below come from `.ci/run` on a clean clone of commit @COMMIT@
-with an empty HOME: `signoff run signoff/unaref.toml` gave SIGNOFF OPEN, every
-failure on the pending list `signoff/pending`, all four planted faults were
-caught, and `signoff run signoff/unaref_core.toml` gave SIGNOFF PASS.
+The results below come from `.ci/run` on a clean clone of commit 8466989
+with an empty HOME. There `signoff run signoff/unaref.toml` gave SIGNOFF FAIL
+for one cause only: the model bench stopped on a type error at every corner
+(design note 82), so model_agreement and model_tc_silicon gave no value and
+the planted fault sel_pins_exchanged was not caught. The fix was run alone
+(`signoff sim signoff/unaref.toml model --corner tt`: both rows met at tt,
+0.37 mV and 58.1 ppm/C), and the model figures below are those of the run of
+commit 2240263, where all four planted faults were caught. The whole run of
+the fixed commit has not been made. `signoff run signoff/unaref_core.toml`
+gave SIGNOFF PASS (on commit 2240263; the core has not changed since).
 unaref_core is simulated from its extracted layout (Magic, capacitance only),
 the other cells from their xschem netlists with estimated wire loads and
 1 fF from every node to ground, and the decoder as synthesised
@@ -49,9 +55,9 @@ specification are summarised below.
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Vref after trim, 1.62 to 1.98 V, 27 C | 597 to 603 mV | 601.23 mV | every corner | transistors | met |
-| Vref after trim, mismatch | 597 to 603 mV | @VTM@ | 30 samples | transistors | @VTMS@ |
+| Vref after trim, mismatch | 597 to 603 mV | 601.8 mV | 30 samples | transistors | met |
 | box-method TC after trim | 100 ppm/C | 15.2 ppm/C | ff_hot | transistors | met (stretch 40 met) |
-| box-method TC after trim, mismatch | 100 ppm/C | @TCM@ | @TCMW@ | transistors | @TCMS@ |
+| box-method TC after trim, mismatch | 100 ppm/C | 91.2 ppm/C | sample 26 | transistors | met, every sample (stretch 40 missed) |
 | PSRR at 1 kHz, 1 pF | 40 dB | 64.5 dB | ss_cold | transistors | met |
 | loop phase margin | 50 deg | 86.7 deg | ff_hot | transistors | met |
 | settling after a 10 us ramp to 1.62 V | 200 us | 82.7 us | ss_cold, -40 C | transistors | met at every corner and end |
@@ -73,9 +79,9 @@ The project's own rows, from the same run, are summarised below.
 | peak Vref after a 100 us and a 10 us pd pulse | 630 mV | 620.7 and 604.5 mV (ff_hot, -40 C) | met |
 | lowest Vref after reaching 90 % of its final value (start, restarts, samples) | 300 mV | 528.4 mV (sample 2 at ss_cold) | met |
 | peak Vref while the supply is below 1.62 V, 1 ms ramp and dip to 0.6 V | 630 mV | 600.5 and 600.5 mV | met, every corner and end |
-| TC after trim with the kit's resistor TC restored | 100 ppm/C | 57.4 ppm/C (ss_cold), @TCSM@ | @TCSS@ |
+| TC after trim with the kit's resistor TC restored | 100 ppm/C | 57.4 ppm/C (ss_cold), 141.8 ppm/C (sample 4) | met at every corner, 8 of 30 samples above, pending |
 | the same from the model | 100 ppm/C | 63.7 ppm/C (ss_cold) | met |
-| Vref at code 16 before trim, within the trim's reach | 554 to 646 mV | 601.2 mV (corners), @REACH@ | met |
+| Vref at code 16 before trim, within the trim's reach | 554 to 646 mV | 601.2 mV (corners), 609.4 mV (samples) | met |
 | PSRR at 1 kHz with 6 dB of margin | 46 dB | 64.5 dB | met |
 | Vref deviation for a 1.62 to 1.98 V step in 1 us | 30 mV | 5.0 mV | met |
 | headroom: mirror, cascode, tail, pair, fold sink | 150, 100, 80, 150, 100 mV | 437, 397, 294, 306, 125 mV | met, every corner at -40 and 125 C |
@@ -87,17 +93,17 @@ samples that ran, without overshoot at the corners, and the loop keeps
 87 dB of gain and 86 deg of margin at its worst corner (design notes 70 to
 80). The start-up's release threshold lies 6.3 sigma of its own spread from
 the dead zone (`doc/startup_record.md`). The TC after trim over the samples
-is left to the matching work: @TCTEXT@. The model agrees with the
+is left to the matching work: it is met at every sample by 8.8 % at its worst, and with the kit's resistor TC restored 8 of 30 samples still miss (signoff/pending). The model agrees with the
 transistors within 0.37 mV, and the decoder passes its benches and routes
 clean. The drawn core passes DRC and LVS, and its area is 37,742 um2
-(`doc/layout.rst`); the whole IP is estimated at about 71,500 um2
+(`doc/layout.rst`); the whole IP is estimated at about 66,500 um2
 (`doc/datasheet.rst`, section 8). The output noise is about 1.6 uV/rtHz at
 1 kHz, an estimate made on an earlier amplifier (`doc/noise_record.md`).
 The crossings of process, supply and temperature are recorded in
-`doc/crossings_record.md`. The run took @WALL@ of wall time and @CORE@
-of core time (user) on 8 cores; the same command on commit bfaa98f took
+`doc/crossings_record.md`, made on commit c111397; its rerun on commit 54c309b did not finish in time. The run took 22 min 32 s of wall time and 143.8 minutes
+of core time (user) on 8 cores, about 10 core-minutes short of a whole run because of the model bench; the same command on commit bfaa98f took
 97 min 58 s and 415 core-minutes on this machine, so the core time is
-@RATIO@ of it. The time of each bench is in `doc/ci_time_record.md`.
+0.35 of it. The time of each bench is in `doc/ci_time_record.md`.
 
 ![unaref_core layout](doc/img/unaref_core_layout.png)
 
