@@ -85,6 +85,31 @@ SENTINELS   = " ".join(["vref", "xref.p", "xref.ax", "xref.pg", "xref.pc", "xref
                        + ["xref.xstart.rb"] + [f"xref.xstart.rb_{joint}" for joint in range(1, 8)])
 RAIL_MARGIN_V = 0.5
 
+# Check at each pause of a start or a chained point
+CHECK = """  let last = length(v(vref)) - 1
+  if time[last] lt tcheck - 1n
+    let stopped_us = time[last] * 1e6
+    echo "ERROR: the transient stopped at $&stopped_us us"
+    quit 1
+  end
+  let late = time ge (time[last] - {quiet_span})
+  let swing_mv = (vecmax(v(vref) * late) - vecmin(v(vref) + 1 - late)) * 1000
+  let released = (v(xref.xstart.s)[last] lt 0.05) & (v(xref.kick_n)[last] gt 0.9 * {supply})
+  let quiet = (swing_mv lt {quiet_mv}) & released
+"""
+
+# Figures that every start and every chained point prints at its end
+REPORT = """let last = length(v(vref)) - 1
+let vnow = v(vref)[last]
+let stop_us = time[last] * 1e6
+echo "span_hi = $&span_hi"
+echo "span_lo = $&span_lo"
+echo "point = $&vnow"
+echo "drift_mv = $&swing_mv"
+echo "released = $&released"
+echo "stop_us = $&stop_us"
+"""
+
 SETTLING_DECK = """unaref trim bench point
 .include {header}
 .include {netlist}
@@ -127,16 +152,7 @@ tran {step} {stop} 0 {max_step}
 let done = 0
 while done eq 0
   delete all
-  let last = length(v(vref)) - 1
-  if time[last] lt tcheck - 1n
-    let stopped_us = time[last] * 1e6
-    echo "ERROR: the transient stopped at $&stopped_us us"
-    quit 1
-  end
-  let late = time ge (time[last] - {quiet_span})
-  let swing_mv = (vecmax(v(vref) * late) - vecmin(v(vref) + 1 - late)) * 1000
-  let released = (v(xref.xstart.s)[last] lt 0.05) & (v(xref.kick_n)[last] gt 0.9 * {supply})
-  let quiet = (swing_mv lt {quiet_mv}) & released
+@CHECK@
   if quiet | (time[last] ge {latest} - 1n)
     let done = 1
   else
@@ -156,16 +172,7 @@ foreach node $sentinels
     let span_lo = vecmin(v($node))
   end
 end
-let last = length(v(vref)) - 1
-let vnow = v(vref)[last]
-let stop_us = time[last] * 1e6
-echo "span_hi = $&span_hi"
-echo "span_lo = $&span_lo"
-echo "point = $&vnow"
-echo "drift_mv = $&swing_mv"
-echo "released = $&released"
-echo "stop_us = $&stop_us"
-.endc
+{report}.endc
 .end
 """
 
@@ -182,16 +189,7 @@ while done eq 0
   delete all
   stop when time > $&tcheck
   resume
-  let last = length(v(vref)) - 1
-  if time[last] lt tcheck - 1n
-    let stopped_us = time[last] * 1e6
-    echo "ERROR: the transient stopped at $&stopped_us us"
-    quit 1
-  end
-  let late = time ge (time[last] - {quiet_span})
-  let swing_mv = (vecmax(v(vref) * late) - vecmin(v(vref) + 1 - late)) * 1000
-  let released = (v(xref.xstart.s)[last] lt 0.05) & (v(xref.kick_n)[last] gt 0.9 * {supply})
-  let quiet = (swing_mv lt {quiet_mv}) & released
+@CHECK@
   let since = time ge tstart
   let wild = 0
   foreach node $sentinels
@@ -215,16 +213,10 @@ foreach node $sentinels
     let span_lo = vecmin(v($node) * since)
   end
 end
-let last = length(v(vref)) - 1
-let vnow = v(vref)[last]
-let stop_us = time[last] * 1e6
-echo "span_hi = $&span_hi"
-echo "span_lo = $&span_lo"
-echo "point = $&vnow"
-echo "drift_mv = $&swing_mv"
-echo "released = $&released"
-echo "stop_us = $&stop_us"
-"""
+{report}"""
+
+SETTLING_DECK = SETTLING_DECK.replace("@CHECK@\n", CHECK)
+CHAIN_STEP    = CHAIN_STEP.replace("@CHECK@\n", CHECK)
 
 
 
@@ -317,7 +309,7 @@ class SettlingPoint:
         return "Timestep too small" in result.stdout + result.stderr
 
     def deck(self, name, code, temp, supply, netlist, step, max_step, stop, integration=FIRST_TRY):
-        return SETTLING_DECK.format(header=self.header, netlist=netlist, top=self.top, supply=supply,
+        return SETTLING_DECK.format(report=REPORT, header=self.header, netlist=netlist, top=self.top, supply=supply,
                                     ramp=pwl_text(ramp_points(supply)), trim_sources=trim_sources(code, supply),
                                     temp=temp, step=step, max_step=max_step or step, stop=stop,
                                     sentinels=SENTINELS, zero_start=self.zero_start, first_check=self.first_check,
@@ -462,7 +454,7 @@ class ChainedPoint(SettlingPoint):
                 points += [(start, old), (start + edge, new)]
                 alters.append(f"alter @vt{bit}[pwl] = [ {pwl_text(points)} ]")
         self.state.update(code=code, supply=supply)
-        text = CHAIN_STEP.format(alters="\n".join(alters), first_check=CHAIN_CHECK, latest=CHAIN_LATEST,
+        text = CHAIN_STEP.format(report=REPORT, alters="\n".join(alters), first_check=CHAIN_CHECK, latest=CHAIN_LATEST,
                                  quiet_span=QUIET_SPAN, quiet_mv=DRIFT_MV, check_every=CHECK_EVERY, supply=supply,
                                  rail_margin=RAIL_MARGIN_V)
         figures = measure.parse_figures(self.session.command(text), self.FIGURES)
