@@ -34,4 +34,4 @@ This record lists the trials of the work on the start and loop speed, kept or no
 
 ## 3. Trials of the helpers
 
-The start-up trials T01 to T54 on the old amplifier, and v1 to v17 and w_c to w_f on the new one, are summarised with their figures in design notes 70 to 79. Each ran as a scratch copy of the startup or supply deck from `signoff sim signoff/unaref.toml startup supply --corner tt,ss_cold,ff_hot --samples 0`, at one corner while iterating and at the three before a change was kept. The amplifier trials A1 to A12, M1, B1a, B1b and B3 are in design notes 77 and 78, and ran as `signoff sim signoff/unaref.toml loop psrr startup supply --corner tt,ss_cold,ff_hot --samples 0 -j 2` with each amplifier netlist. The trim-bench chaining and run-length trials are in notes 80 and 81. The per-trial tables of the helpers stayed in their scratch notes and are not kept here. Only the figures quoted in those notes survive.
+The start-up trials T01 to T54 on the old amplifier, and v1 to v17 and w_c to w_f on the new one, are summarised with their figures in design notes 70 to 79. Each ran as a scratch copy of the startup or supply deck from `signoff sim signoff/unaref.toml startup supply --corner tt,ss_cold,ff_hot --samples 0`, at one corner while iterating and at the three before a change was kept. The amplifier trials A1 to A12, M1, B1a, B1b and B3 are summarised in design notes 77 and 78, which do not name every one, and ran as `signoff sim signoff/unaref.toml loop psrr startup supply --corner tt,ss_cold,ff_hot --samples 0 -j 2` with each amplifier netlist. The node-shunt and chaining trials are in notes 80 and 81. The run lengths of the operating-point, open-pin and line-step benches (read at 200 us instead of 300 us) were run side by side with `signoff sim signoff/unaref.toml oppoint --corner tt,ss_cold,ff_hot --samples 0 -j 1`, and the same for openpins, on the two lengths. Headroom moved by at most 0.007 mV and tap resistance by 0.7 % (commit dd96b0d). The per-trial tables of the helpers stayed in their scratch notes and are not kept here. Only the figures quoted in those notes survive.
