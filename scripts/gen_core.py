@@ -125,7 +125,7 @@ def devices():
         for stack in range(MIRROR_STACKS):
             top_net = "vdd"
             for level in range(MIRROR_SERIES):
-                drain = f"m{low}" if level == MIRROR_SERIES - 1 else f"m{low}{stack}"
+                drain = f"m{low}" if level == MIRROR_SERIES - 1 else f"m{low}{stack}" + (f"_{level}" if level else "")
                 found.append(Device(f"MM{leg}{stack}{level}", "pfet_01v8_lvt",
                                     {"D": drain, "G": "pg", "S": top_net, "B": "vdd"},
                                     MIRROR_W_UM, MIRROR_L_UM,
@@ -256,7 +256,8 @@ def build():
         sheet.pin(kind, -700, -900 + 20 * index, net)
 
     # mirror: vdd rail, stacks, pg bus, cascodes
-    rail_y, pg_y = -900, -740
+    level_y = [-680 - 120 * (MIRROR_SERIES - 1 - level) for level in range(MIRROR_SERIES)]
+    rail_y, pg_y = level_y[0] - 100, -740
     leg_x = {"A": 0, "B": 500, "O": 1000}
     rail_points, pg_points, node_pins = [], [], {}
     for leg, node in LEGS:
@@ -264,16 +265,17 @@ def build():
         join_y = -590
         for stack in range(MIRROR_STACKS):
             x = leg_x[leg] + 160 * stack
-            upper = sheet.place(by_name[f"MM{leg}{stack}0"], x, -800)
-            lower = sheet.place(by_name[f"MM{leg}{stack}1"], x, -680)
+            levels = [sheet.place(by_name[f"MM{leg}{stack}{level}"], x, level_y[level]) for level in range(MIRROR_SERIES)]
+            upper, lower = levels[0], levels[-1]
             cascode = sheet.place(by_name[f"MC{leg}{stack}"], x, -500)
-            for pins in (upper, lower, cascode):
+            for pins in levels + [cascode]:
                 sheet.label(*pins["B"], "vdd", 1)
             sheet.wire([upper["S"], (upper["S"][0], rail_y)], "vdd")
             rail_points.append((upper["S"][0], rail_y))
-            sheet.wire([upper["D"], lower["S"]], f"m{low}{stack}")
-            sheet.wire([upper["G"], (upper["G"][0] - 20, upper["G"][1]), (upper["G"][0] - 20, pg_y)], "pg")
-            sheet.wire([lower["G"], (lower["G"][0] - 20, lower["G"][1]), (lower["G"][0] - 20, pg_y)], "pg")
+            for level, (above, below) in enumerate(zip(levels, levels[1:])):
+                sheet.wire([above["D"], below["S"]], f"m{low}{stack}" if level == 0 else f"m{low}{stack}_{level}")
+            for pins in levels:
+                sheet.wire([pins["G"], (pins["G"][0] - 20, pins["G"][1]), (pins["G"][0] - 20, pg_y)], "pg")
             pg_points.append((upper["G"][0] - 20, pg_y))
             sheet.wire([lower["D"], (lower["D"][0], join_y), cascode["S"]], f"m{low}")
             sheet.label(*cascode["G"], "pc")
