@@ -12,7 +12,8 @@ from the kit's own Magic generators (``sky130_fd_pr__pfet_01v8_lvt``,
 the script itself. Sizes are read from ``layout/unaref_core_devices.tcl``,
 which ``scripts/core_table.py`` types out from ``gen_core.devices()``, so a
 change of size in the schematic generator reaches the layout through
-``make layout``. The cell measures 224.6 by 168.7 um.
+``make layout``. With two stacks of two devices in series, as committed, the
+cell measures 224.6 by 168.1 um.
 
 The blocks are listed in the table below, from the top of the cell down.
 
@@ -20,7 +21,7 @@ The blocks are listed in the table below, from the top of the cell down.
 Block              Contents                                                    Size (um)
 =================  ==========================================================  ==============
 mirror             two rows of four units in one n-well; a unit is a stack     205.5 x 24.0
-                   of two 4/20 pfet_01v8_lvt and its 4/2 cascode
+                   of 4/20 pfet_01v8_lvt in series and its 4/2 cascode
 bus channel        nine metal3 buses between the rows (vdd, pg, pc, ma, mb,    inside mirror
                    mo, a, b, vref)
 array channel      metal3 tracks vss, a, b and vref above the resistors        205 x 6
@@ -37,15 +38,52 @@ MSA                always-on switch, left of the R2 array                      3
 1.1 Mirror
 ----------
 
-Each leg (A, B and OUT) has two stacks, and each stack is drawn as one unit
-of its two series devices side by side with the cascode at the end, joined
-by metal1. The top row holds the units D, A0, B0, O0 and the lower row O1,
-B1, A1, D, so the two units of every leg share the same centroid and the
-dummy units D sit at the row ends. Each device has the generator's own n-tap
-ring inside a common n-well, tied to vdd on the side facing the bus channel.
-Terminals of the upper row reach the channel downwards and those of the
-lower row upwards, at different places in each row so that the two sets of
-metal2 risers never share a column.
+Each leg (A, B and OUT) has ``MIRROR_STACKS`` stacks of ``MIRROR_SERIES``
+devices in series, and each stack is drawn as one unit. The series devices
+sit side by side in level order, level 0 at the vdd end and the last level
+next to the cascode, and neighbours are joined by metal1. The top row holds
+the units D, A0, B0, O0 and the lower row O1, B1, A1, D, so the two units of
+every leg share the same centroid and the dummy units D sit at the row ends.
+A dummy unit holds as many devices as a stack. Each device has the
+generator's own n-tap ring inside a common n-well. The ring of level 0 is
+tied to vdd by the source riser and the rings of the other series levels by
+risers of their own, on the side facing the bus channel. Terminals of the
+upper row reach the channel downwards and those of the lower row upwards, at
+different places in each row so that the two sets of metal2 risers never
+share a column. Only the leg nodes (ma, mb, mo) leave a unit, and the nodes
+between levels stay inside it.
+
+Four stacks are drawn as a second block of the same two rows with its own
+bus channel, 2 um above the first, with stacks 2 and 3 in the places of 0
+and 1. Nine metal2 columns right of the rows join each bus to its partner in
+the lower channel. The script stops with an error for a single series
+device or an odd number of stacks.
+
+Each device added in series lengthens a unit by 23.0 um and a row by
+91.8 um, and the rest of the core stays in place. The sizes of the drawn
+cases are given in the table below, from ``signoff run
+signoff/unaref_core.toml`` on each case, with the constants set in
+``scripts/gen_core.py`` and both generated files remade by ``make
+xschem/unaref_core.sch layout/unaref_core_devices.tcl layout``.
+
+========  ======  ==============  ==============  =========  =========  ===================
+Stacks    Series  Mirror (um)     Cell (um)       Area um2   Dummy      Verdict
+                                                             devices
+========  ======  ==============  ==============  =========  =========  ===================
+2         2       205.5 x 24.0    224.6 x 168.1   37,742     6          SIGNOFF PASS
+2         3       297.4 x 24.0    311.0 x 168.1   52,265     8          SIGNOFF PASS
+2         4       389.2 x 24.0    402.8 x 168.1   67,701     10         SIGNOFF PASS
+4         3       297.4 x 50.0    320.5 x 194.1   62,187     16         SIGNOFF FAIL (lvs)
+4         4       389.2 x 50.0    412.3 x 194.1   80,009     20         SIGNOFF FAIL (lvs)
+========  ======  ==============  ==============  =========  =========  ===================
+
+DRC was clean and core_vref_balance was met in every case. With four stacks
+LVS, and with it the planted fault, fails against the drawn schematic,
+because ``gen_core.build()`` wires only stacks 0 and 1 of a leg to its leg
+node and output and leaves the cascodes of stacks 2 and 3 on nets of their
+own. The same layouts matched a netlist whose mirror lines were typed from
+``gen_core.devices()`` (172 and 184 devices), so four stacks need the
+schematic writer fixed before they can be signed off.
 
 1.2 Resistors
 -------------
@@ -86,7 +124,8 @@ Dummy              Count   Connection
 R2 array ends      2       both ends on the array's ring (vss)
 R3 array ends      2       both ends on the array's ring (vss)
 mirror units D     6       source, drain, gate and ring of each device joined in metal1
-                           (vdd)
+                           (vdd), two units of n + 1 devices for each pair of stacks of
+                           n in series
 =================  ======  ===========================================================
 
 The substrate rings of the R2 and R3 arrays, the tap string, R1B, the PNP
@@ -117,16 +156,19 @@ sel0 to sel31   metal2      end of each switch's gate riser
 The figures below come from ``signoff run signoff/unaref_core.toml``, which
 ran the kit's KLayout DRC deck and Magic's full rule set, matched Magic's
 extraction against ``build/xschem/unaref_core.spice`` with Netgen, extracted
-capacitance only and simulated the core bench on that netlist. The verdict
-was SIGNOFF PASS.
+capacitance only and simulated the core bench on that netlist. The run was
+made on the committed core (two stacks of two), whose geometry is the same
+as before the mirror units took any number of series devices, and the
+verdict was SIGNOFF PASS.
 
 ==================================  ============================================
 Check                               Result
 ==================================  ============================================
 DRC, KLayout deck and Magic         0 errors
-LVS                                 match, shorted dummies dropped
+LVS                                 142 devices and 39 ports match, shorted
+                                    dummies dropped
 extraction                          1447 fF of wiring capacitance
-area (unaref_core.area_um2)         37,875 um2
+area (unaref_core.area_um2)         37,742 um2
 planted fault pnp_emitter_via       caught by LVS
 ==================================  ============================================
 
@@ -140,9 +182,9 @@ the schematic (``signoff sim signoff/unaref_core.toml core --schematic``).
 =========  ======  =======  ================  ================  ============
 Corner     vdd     Temp     Extracted (mV)    Schematic (mV)    pg (V)
 =========  ======  =======  ================  ================  ============
-tt         1.80    27 C     600.45            600.40            0.838
-ss_cold    1.62    -40 C    599.93            599.88            0.563
-ff_hot     1.98    125 C    598.47            598.42            1.123
+tt         1.80    27 C     600.47            600.47            0.838
+ss_cold    1.62    -40 C    599.66            599.65            0.563
+ff_hot     1.98    125 C    598.93            598.93            1.122
 =========  ======  =======  ================  ================  ============
 
 The row core_vref_balance asks for 554 to 646 mV at every corner. At tt a

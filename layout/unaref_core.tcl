@@ -402,7 +402,7 @@ foreach {center_x center_y n length} [list $r2x $r2y $r2n $r2l $r3x $r3y $r3n $r
 }
 
 # ------------------------------------------------------------------------------
-# Mirror: two rows of four units, each unit a stack of two and its cascode
+# Mirror: rows of four units, each unit a series stack and its cascode
 # ------------------------------------------------------------------------------
 proc leg_devices {leg stack} {
     set found {}
@@ -416,88 +416,140 @@ proc leg_devices {leg stack} {
     return [concat [lmap item [lsort -integer -index 0 $found] {lindex $item 1}] [list $cascode]]
 }
 set template [leg_devices A 0]
+set series [expr {[llength $template] - 1}]
+set last [expr {$series - 1}]
+set stacks 0
+foreach entry $devices {
+    lassign $entry name kind width length group pins extra
+    if {$group eq "cascode" && [dict get $extra leg] eq "A"} {incr stacks}
+}
+if {$series < 2 || $stacks < 2 || $stacks % 2} {error "mirror: no row plan for $stacks stacks of $series"}
+
 set ml [size [lindex $template 0] l]
 set mw [size [lindex $template 0] w]
-set cl [size [lindex $template 2] l]
-set cw [size [lindex $template 2] w]
+set cl [size [lindex $template end] l]
+set cw [size [lindex $template end] w]
 set mhx [expr {$ml / 2.0 + 0.98}]
 set chx [expr {$cl / 2.0 + 0.98}]
 set mhy [expr {max($mw, $cw) / 2.0 + 1.095}]
 set gap 1.0
-set unit_w [expr {4 * $mhx + 2 * $chx + 2 * $gap}]
+set unit_w [expr {2 * $series * $mhx + 2 * $chx + $series * $gap}]
 set unit_pitch [expr {$unit_w + 2.0}]
 set mirror_x0 $ring_x0
+set mirror_x1 [expr {$mirror_x0 + 4 * $unit_pitch - 2.0}]
 
+# blocks of two rows around their own bus channel, one block for each pair of stacks
 set mirror_nets {vdd pg pc ma mb mo a b vref}
-set row2_y [expr {$channel_top + 2.0 + $mhy}]
-set bus_y0 [expr {$row2_y + $mhy + 1.0}]
-set i 0
-foreach name $mirror_nets {set bus($name) [expr {$bus_y0 + $i * 1.2}]; incr i}
-set row1_y [expr {$bus($name) + 1.0 + $mhy}]
+set blocks [expr {$stacks / 2}]
+set block_base [expr {$channel_top + 2.0}]
+set rows {}
+for {set block 0} {$block < $blocks} {incr block} {
+    set lower_y [expr {$block_base + $mhy}]
+    set bus_y0 [expr {$lower_y + $mhy + 1.0}]
+    set i 0
+    foreach name $mirror_nets {set bus($block,$name) [expr {$bus_y0 + $i * 1.2}]; incr i}
+    set upper_y [expr {$bus($block,vref) + 1.0 + $mhy}]
+    if {$block == 0} {set mirror_y0 [expr {$lower_y - $mhy}]}
 
-# rows: units by leg, common centroid with a dummy unit at each end
-set rows [list [list D {A 0} {B 0} {O 0}] [list {O 1} {B 1} {A 1} D]]
-foreach row_y [list $row1_y $row2_y] units $rows side {-1 1} {
+    # common centroid in the block, with a dummy unit at each end
+    set first [expr {2 * $block}]
+    set second [expr {$first + 1}]
+    lappend rows [list $upper_y -1 $block [list D [list A $first] [list B $first] [list O $first]]]
+    lappend rows [list $lower_y 1 $block [list [list O $second] [list B $second] [list A $second] D]]
+    set block_base [expr {$upper_y + $mhy + 2.0}]
+}
+set mirror_y1 [expr {$upper_y + $mhy}]
+
+foreach row $rows {
+    lassign $row row_y side block units
+    set via_side [expr {$side > 0 ? "viagt" : "viagb"}]
     set ux $mirror_x0
     foreach unit $units {
-        set cx0 [expr {$ux + $mhx}]
-        set cx1 [expr {$cx0 + 2 * $mhx + $gap}]
-        set cx2 [expr {$cx1 + $mhx + $gap + $chx}]
-        set via_side [expr {$side > 0 ? "viagt" : "viagb"}]
+        set level_x(0) [expr {$ux + $mhx}]
+        for {set k 1} {$k < $series} {incr k} {
+            set level_x($k) [expr {$level_x([expr {$k - 1}]) + 2 * $mhx + $gap}]
+        }
+        set level_x($series) [expr {$level_x($last) + $mhx + $gap + $chx}]
         if {$unit eq "D"} {
-            set names [list "" "" ""]
+            set names [lrepeat [expr {$series + 1}] ""]
         } else {
             lassign $unit leg stack
             set names [leg_devices $leg $stack]
-            set leg_net [net [lindex $names 2] S]
-            set gate_net [net [lindex $names 0] G]
-            set cascode_gate [net [lindex $names 2] G]
-            set node [net [lindex $names 2] D]
-        }
-        set index 0
-        foreach cx [list $cx0 $cx1 $cx2] l [list $ml $ml $cl] w [list $mw $mw $cw] {
-            set name [lindex $names $index]
-            if {$name eq ""} {set name DUMMY[incr ::dummies]}
-            place $name sky130_fd_pr__pfet_01v8_lvt [list w $w l $l nf 1 guard 1 $via_side 100] $cx $row_y
-            set sd($index) [expr {$l / 2.0 + 0.145}]
-            set gate_y($index) [expr {$row_y + $side * ($w / 2.0 + 0.32)}]
-            set ring($index) [expr {$row_y + $side * ($w / 2.0 + 0.83)}]
-            incr index
+            set cascode [lindex $names end]
         }
 
-        # stack joins
-        rect metal1 [expr {$cx0 + $sd(0) - 0.1}] [expr {$row_y - 0.2}] [expr {$cx1 - $sd(1) + 0.1}] [expr {$row_y + 0.2}]
-        rect metal1 [expr {$cx1 + $sd(1) - 0.1}] [expr {$row_y - 0.2}] [expr {$cx2 - $sd(2) + 0.1}] [expr {$row_y + 0.2}]
+        # series levels from vdd down, then the cascode, joined in metal1
+        for {set k 0} {$k <= $series} {incr k} {
+            if {$k < $series} {set l $ml; set w $mw} else {set l $cl; set w $cw}
+            set name [lindex $names $k]
+            if {$name eq ""} {set name DUMMY[incr dummies]}
+            place $name sky130_fd_pr__pfet_01v8_lvt [list w $w l $l nf 1 guard 1 $via_side 100] $level_x($k) $row_y
+            set sd($k) [expr {$l / 2.0 + 0.145}]
+            set body($k) [expr {$l / 2.0 + 0.26}]
+            set gate_y($k) [expr {$row_y + $side * ($w / 2.0 + 0.32)}]
+            set ring($k) [expr {$row_y + $side * ($w / 2.0 + 0.83)}]
+            if {$k > 0} {
+                set previous [expr {$k - 1}]
+                rect metal1 [expr {$level_x($previous) + $sd($previous) - 0.1}] [expr {$row_y - 0.2}] \
+                    [expr {$level_x($k) - $sd($k) + 0.1}] [expr {$row_y + 0.2}]
+            }
+        }
 
         # terminals to the bus channel, at other places in each row so drops never meet
-        set source_x [expr {$cx0 - $sd(0)}]
+        set source_x [expr {$level_x(0) - $sd(0)}]
         via1 $source_x $ring(0)
-        drop $source_x $row_y $bus(vdd)
+        drop $source_x $row_y $bus($block,vdd)
         if {$unit eq "D"} {
-            foreach cx [list $cx0 $cx1 $cx2] l [list $ml $ml $cl] index {0 1 2} {
-                rect metal1 [expr {$cx - $l / 2.0 - 0.26}] $row_y [expr {$cx + $l / 2.0 + 0.26}] $ring($index)
+            for {set k 0} {$k <= $series} {incr k} {
+                rect metal1 [expr {$level_x($k) - $body($k)}] $row_y [expr {$level_x($k) + $body($k)}] $ring($k)
             }
-        } elseif {$side < 0} {
-            drop [expr {$cx0 - 3.0}] $gate_y(0) $bus($gate_net)
-            drop [expr {$cx1 - 3.0}] $gate_y(1) $bus($gate_net)
-            drop [expr {$cx1 + 3.0}] $ring(1) $bus(vdd)
-            drop [expr {$cx1 + $mhx + $gap / 2.0}] $row_y $bus($leg_net)
-            drop $cx2 $gate_y(2) $bus($cascode_gate)
-            drop [expr {$cx2 + $sd(2)}] $row_y $bus($node)
         } else {
-            drop [expr {$cx0 + 3.0}] $gate_y(0) $bus($gate_net)
-            drop [expr {$cx1 + 5.0}] $gate_y(1) $bus($gate_net)
-            drop [expr {$cx1 - 5.0}] $ring(1) $bus(vdd)
-            drop [expr {$cx1 + $sd(1)}] $row_y $bus($leg_net)
-            drop $cx2 $gate_y(2) $bus($cascode_gate)
-            rect metal1 [expr {$cx2 + $sd(2) - 0.1}] [expr {$row_y - 0.2}] [expr {$cx2 + 2.7}] [expr {$row_y + 0.2}]
-            drop [expr {$cx2 + 2.5}] $row_y $bus($node)
+            for {set k 0} {$k < $series} {incr k} {
+                set gate [net [lindex $names $k] G]
+                if {$k == 0} {
+                    drop [expr {$level_x(0) + $side * 3.0}] $gate_y(0) $bus($block,$gate)
+                } elseif {$side < 0} {
+                    drop [expr {$level_x($k) - 3.0}] $gate_y($k) $bus($block,$gate)
+                    drop [expr {$level_x($k) + 3.0}] $ring($k) $bus($block,vdd)
+                } else {
+                    drop [expr {$level_x($k) + 5.0}] $gate_y($k) $bus($block,$gate)
+                    drop [expr {$level_x($k) - 5.0}] $ring($k) $bus($block,vdd)
+                }
+            }
+            set leg_net [net $cascode S]
+            set node [net $cascode D]
+            drop $level_x($series) $gate_y($series) $bus($block,[net $cascode G])
+            if {$side < 0} {
+                drop [expr {$level_x($last) + $mhx + $gap / 2.0}] $row_y $bus($block,$leg_net)
+                drop [expr {$level_x($series) + $sd($series)}] $row_y $bus($block,$node)
+            } else {
+                drop [expr {$level_x($last) + $sd($last)}] $row_y $bus($block,$leg_net)
+                rect metal1 [expr {$level_x($series) + $sd($series) - 0.1}] [expr {$row_y - 0.2}] \
+                    [expr {$level_x($series) + 2.7}] [expr {$row_y + 0.2}]
+                drop [expr {$level_x($series) + 2.5}] $row_y $bus($block,$node)
+            }
         }
         set ux [expr {$ux + $unit_pitch}]
     }
 }
-set mirror_x1 [expr {$mirror_x0 + 4 * $unit_pitch - 2.0}]
-rect nwell [expr {$mirror_x0 - 0.5}] [expr {$row2_y - $mhy - 0.5}] [expr {$mirror_x1 + 0.5}] [expr {$row1_y + $mhy + 0.5}]
+rect nwell [expr {$mirror_x0 - 0.5}] [expr {$mirror_y0 - 0.5}] [expr {$mirror_x1 + 0.5}] [expr {$mirror_y1 + 0.5}]
+
+# bus channels of the blocks joined right of the rows
+set bus_end [expr {$mirror_x1 + 1.0}]
+if {$blocks > 1} {
+    set i 0
+    foreach name $mirror_nets {
+        set x [expr {$mirror_x1 + 1.5 + $i * 1.0}]
+        for {set block 1} {$block < $blocks} {incr block} {
+            set below $bus([expr {$block - 1}],$name)
+            via2 $x $below
+            m2v $x $below $bus($block,$name)
+            via2 $x $bus($block,$name)
+        }
+        incr i
+    }
+    set bus_end [expr {$x + 1.0}]
+}
 
 # ------------------------------------------------------------------------------
 # Left side: verticals from the mirror channel, MSA
@@ -507,7 +559,10 @@ set lane(vdd)  [expr {$left - 0.0}]
 set lane(a)    [expr {$left - 1.2}]
 set lane(b)    [expr {$left - 2.4}]
 set lane(vref) [expr {$left - 3.6}]
-foreach name $mirror_nets {m3h $bus($name) [expr {$lane(vref) - 1.0}] [expr {$mirror_x1 + 1.0}]}
+for {set block 0} {$block < $blocks} {incr block} {
+    set bus_start [expr {$block == 0 ? $lane(vref) - 1.0 : $mirror_x0 - 1.0}]
+    foreach name $mirror_nets {m3h $bus($block,$name) $bus_start $bus_end}
+}
 foreach name {a b vref} {
     m3h $track($name) $lane($name) [expr {$pnp_x + $pnp_size}]
     via2 $lane($name) $track($name)
@@ -541,15 +596,15 @@ tag [net MSA S] metal2 [expr {$msa_x + 1.45}] $msa_y
 
 foreach name {vdd a b vref} {
     set low [expr {$name eq "vdd" ? $msa_gate : ($name eq "a" ? $msa_y : ($name eq "b" ? $b_track : $track(vref)))}]
-    m2v $lane($name) $low $bus($name)
-    via2 $lane($name) $bus($name)
+    m2v $lane($name) $low $bus(0,$name)
+    via2 $lane($name) $bus(0,$name)
 }
 
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
 set label_x [expr {$lane(vref) - 0.5}]
-foreach name {vdd pg pc vref} {tag $name metal3 $label_x $bus($name)}
+foreach name {vdd pg pc vref} {tag $name metal3 $label_x $bus(0,$name)}
 tag vss metal3 [expr {$r2x}] $track(vss)
 m3h $track(vss) [expr {$r2x - $r2w}] [expr {$r3x + $r3w}]
 
