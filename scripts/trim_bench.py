@@ -46,6 +46,7 @@ TEMPS      = (-40, -10, 27, 50, 75, 100, 125)
 STEP_V     = 0.003
 STEP_S     = "0.5u"
 RETRY_STEP = "0.2u"
+FINE_STEP  = "0.1u"
 FINE_MAX   = "0.1u"
 DRIFT_MV   = 0.1
 TIMEOUT_S  = 1800
@@ -225,8 +226,11 @@ def ramp_points(supply):
     return [(0.0, 1e-3), (0.9e-6, 1e-3), (1e-6, 1e-3), (11e-6, supply)]
 
 
+# A start at 100 C stopped through all three of the first tries on one node
+# of the start-up's supply hold, 6 us into the ramp, in a few samples of a
+# second draw; Gear at half the retry step took it through (design note 83).
 FIRST_TRY   = "option trtol=3"
-RETRY_TRIES = ("option trtol=7", "option method=gear")
+RETRY_TRIES = ((RETRY_STEP, "option trtol=7"), (RETRY_STEP, "option method=gear"), (FINE_STEP, "option method=gear"))
 
 
 def pwl_text(points):
@@ -293,7 +297,7 @@ class SettlingPoint:
         return figures["drift_mv"] < DRIFT_MV and figures["released"] == 1
 
     def settle(self, code, temp, supply, netlist, step, max_step=None):
-        tries = [(step, FIRST_TRY)] + [(RETRY_STEP, text) for text in RETRY_TRIES]
+        tries = [(step, FIRST_TRY)] + list(RETRY_TRIES)
         if step == RETRY_STEP:
             tries = tries[1:]
         for step, integration in tries:

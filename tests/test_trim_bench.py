@@ -311,7 +311,7 @@ def test_timestep_too_small_is_run_again():
     assert not trim_bench.SettlingPoint.worth_retry(Result(1, "Error: unknown subckt"))
 
 
-def test_timestep_too_small_tries_default_trtol_then_gear(tmp_path):
+def test_timestep_too_small_tries_default_trtol_then_gear_then_a_finer_step(tmp_path):
     point = trim_bench.SettlingPoint.__new__(trim_bench.SettlingPoint)
     tried = []
 
@@ -323,7 +323,7 @@ def test_timestep_too_small_tries_default_trtol_then_gear(tmp_path):
         tried.append((step, integration))
         return Result(1, "Error: Timestep too small; time = 6e-06"), f"point{len(tried):02d}"
     point.launch = launch
-    with pytest.raises(trim_bench.measure.MeasureError, match="point03"):
+    with pytest.raises(trim_bench.measure.MeasureError, match="point04"):
         point.settle(16, 100, 1.8, "net", trim_bench.STEP_S)
     assert tried == [(trim_bench.STEP_S, "option trtol=3"), (trim_bench.RETRY_STEP, "option trtol=7"),
-                     (trim_bench.RETRY_STEP, "option method=gear")]
+                     (trim_bench.RETRY_STEP, "option method=gear"), (trim_bench.FINE_STEP, "option method=gear")]
