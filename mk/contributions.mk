@@ -27,9 +27,6 @@ contributions-record:
 	  echo "started at -40, 27 and 125 C at code 16 and 1.8 V, a PTAT trim is fitted at 27 C, and the tilt"; \
 	  echo "left from -40 to 125 C is given for one sigma as the TC it adds (box height over 600 mV and 165 C)."; \
 	  echo "Groups add their devices in quadrature. The core is the schematic, without layout capacitance."; \
-	  echo; echo "The groups are listed below."; echo; \
-	  echo "| Group | ppm/C per sigma |"; echo "|---|---:|"; \
-	  grep -E '^group_|^total_ppm' $(CONTRIB_LOG) | sed -E 's/^group_(.*)_ppm = (.*)$$/| \1 | \2 |/; s/^total_ppm = (.*)$$/| all terms | \1 |/' | tr '_' ' '; \
-	  echo; echo "Each term is listed below, with the sign of its tilt for a positive move."; echo; \
-	  echo "| Group | Term | Sigma | ppm/C |"; echo "|---|---|---:|---:|"; \
-	  grep -E '^term ' $(CONTRIB_LOG) | sed -E 's/^term (.*)$$/| \1 |/'; } > $(CONTRIB_RECORD)
+	  echo; echo "The groups and each term are listed below, a term with the sign of its tilt for a positive move."; \
+	  echo; $(PYTHON) scripts/contributions.py --record $(CONTRIB_LOG); } > $(CONTRIB_RECORD).tmp
+	mv $(CONTRIB_RECORD).tmp $(CONTRIB_RECORD)

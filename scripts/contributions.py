@@ -12,7 +12,8 @@ sheet, and the Is or beta term of a PNP. A trim that is PTAT in shape is fitted
 to each change at 27 C, and what is left from -40 to 125 C is the tilt that the
 term gives after trim. It is printed in ppm/C for one sigma, with the groups of
 matched devices added in quadrature. Run it on the schematic netlist
-(signoff sim --schematic), whose device names the groups match.
+(signoff sim --schematic), whose device names the groups match. With
+--record LOG it prints the tables of a finished run from its log instead.
 """
 import math
 import os
@@ -255,11 +256,43 @@ def sweep(run_dir, header, top, lines, code, supply):
     return {temp: point(code, temp, supply) for temp in TEMPS}
 
 
+TERM_LINE = re.compile(r"^term (?P<group>[^|]+?) \| (?P<name>[^|]+?) \| (?P<sigma>[^|]+?) \| (?P<ppm>[-+0-9.]+)$")
+
+
+def record_tables(log_text):
+    """Markdown tables of the groups and terms from the term lines of a bench log."""
+    rows = []
+    for line in log_text.splitlines():
+        if line.startswith("term "):
+            match = TERM_LINE.match(line.strip())
+            if not match:
+                raise measure.MeasureError(f"garbled term line: {line.strip()}")
+            rows.append((match.group("group"), match.group("name"), match.group("sigma"), float(match.group("ppm"))))
+    if not rows:
+        raise measure.MeasureError("no term lines in the log")
+    groups = {}
+    for group, _, _, ppm in rows:
+        groups.setdefault(group, []).append(ppm)
+    out = ["| Group | Terms | ppm/C per sigma |", "|---|---:|---:|"]
+    out += [f"| {group} | {len(values)} | {quadrature(values):.2f} |" for group, values in groups.items()]
+    out += [f"| all | {len(rows)} | {quadrature([row[3] for row in rows]):.2f} |", ""]
+    out += ["| Group | Term | Sigma | ppm/C |", "|---|---|---:|---:|"]
+    out += [f"| {group} | {name} | {sigma} | {ppm:+.2f} |" for group, name, sigma, ppm in rows]
+    return "\n".join(out) + "\n"
+
+
 def figure_name(text):
     return re.sub(r"[^a-z0-9]+", "_", text.lower()).strip("_")
 
 
 def main():
+    if len(sys.argv) == 3 and sys.argv[1] == "--record":
+        try:
+            with open(sys.argv[2]) as stream:
+                sys.stdout.write(record_tables(stream.read()))
+        except (measure.MeasureError, OSError) as error:
+            sys.exit(f"contributions: {error}")
+        return
     vdd, = measure.signoff_environment("contributions", ["SIGNOFF_VDD"])
     run_dir, header = os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"]
     top = os.path.abspath("build/spice/unaref_top.spice")

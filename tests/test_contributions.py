@@ -171,3 +171,29 @@ def test_terms_cover_every_group_present():
     assert ("amplifier input pair", "XM1") in names and ("amplifier fold sinks", "XMS1A") in names
     assert ("R2a", "R2a") in names and ("Q1 Is and XTI", "Q1 Is and XTI") in names
     assert sum(1 for label, _ in names if label == "mirror leg A") == 2
+
+
+# ------------------------------------------------------------------------------
+# Record
+# ------------------------------------------------------------------------------
+LOG = """contributions: starting
+term amplifier input pair | XM1 | 0.287 mV | -3.00
+term amplifier input pair | XM2 | 0.287 mV | +4.00
+term R3 | R3 | 0.100 % | -12.00
+group_r3_ppm = 12.00
+"""
+
+
+def test_record_adds_groups_in_quadrature():
+    text = contributions.record_tables(LOG)
+    assert "| amplifier input pair | 2 | 5.00 |" in text
+    assert "| R3 | 1 | 12.00 |" in text
+    assert "| all | 3 | 13.00 |" in text
+    assert "| amplifier input pair | XM1 | 0.287 mV | -3.00 |" in text
+
+
+def test_record_of_a_garbled_or_empty_log_fails():
+    with pytest.raises(measure.MeasureError):
+        contributions.record_tables(LOG.replace("| -3.00", "| minus three"))
+    with pytest.raises(measure.MeasureError):
+        contributions.record_tables("total_ppm = 1\n")
