@@ -28,7 +28,7 @@ import trim_bench  # noqa: E402
 TEMPS      = (-40, 27, 125)
 CODE       = 16
 SIGMAS     = 3.0
-QUIET_MV   = 0.005
+QUIET_MV   = 0.01
 QUIET_SPAN = "40u"
 LATEST     = "700u"
 TARGET_V   = 0.600
