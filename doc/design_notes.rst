@@ -1489,3 +1489,18 @@ ngspice settings. In ``.ci/run`` on commit 8466989 every trim
 sample gave a figure, but the model bench's own deck method did not take
 the new integration argument and stopped with a type error at every
 corner; it now passes it on.
+
+83. Trim points at 100 C stopped through every retry
+====================================================
+
+In the trim run over a second draw of 100 samples at tt (``make
+trim-draw`` on commit 3852766, ``doc/trim_draw_record.md``) five samples
+(20002, 20021, 20025, 20038 and 20095) gave no value. In each a start at
+100 C stopped 5.95 to 6.04 us into the supply ramp with a timestep too
+small on the node of note 82 (xstart.net20, MFA over the floor replica),
+at the first try, at trtol 7 and with Gear at 0.2 us alike. A 30 us ramp
+stopped at the same node at 11.2 us. Gear at 0.1 us took the point of
+sample 20021 through to 596.297 mV, and so did Gear at 0.2 us with gmin
+1e-11 (596.554 mV, not used, since it changes the circuit). The bench now
+tries Gear at 0.1 us as a fourth step. The figures come from copies of the
+point's deck with signoff's own ngspice settings.
