@@ -7,21 +7,27 @@ set ports {vdd vss pg pc vref ax p sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 
 
 set devices {
     {MMA00   pfet_01v8_lvt   4.00   20.00 mirror   {D ma0 G pg S vdd B vdd} {leg A stack 0 level 0}}
-    {MMA01   pfet_01v8_lvt   4.00   20.00 mirror   {D ma G pg S ma0 B vdd} {leg A stack 0 level 1}}
+    {MMA01   pfet_01v8_lvt   4.00   20.00 mirror   {D ma0_1 G pg S ma0 B vdd} {leg A stack 0 level 1}}
+    {MMA02   pfet_01v8_lvt   4.00   20.00 mirror   {D ma G pg S ma0_1 B vdd} {leg A stack 0 level 2}}
     {MMA10   pfet_01v8_lvt   4.00   20.00 mirror   {D ma1 G pg S vdd B vdd} {leg A stack 1 level 0}}
-    {MMA11   pfet_01v8_lvt   4.00   20.00 mirror   {D ma G pg S ma1 B vdd} {leg A stack 1 level 1}}
+    {MMA11   pfet_01v8_lvt   4.00   20.00 mirror   {D ma1_1 G pg S ma1 B vdd} {leg A stack 1 level 1}}
+    {MMA12   pfet_01v8_lvt   4.00   20.00 mirror   {D ma G pg S ma1_1 B vdd} {leg A stack 1 level 2}}
     {MCA0    pfet_01v8_lvt   4.00    2.00 cascode  {D a G pc S ma B vdd} {leg A stack 0}}
     {MCA1    pfet_01v8_lvt   4.00    2.00 cascode  {D a G pc S ma B vdd} {leg A stack 1}}
     {MMB00   pfet_01v8_lvt   4.00   20.00 mirror   {D mb0 G pg S vdd B vdd} {leg B stack 0 level 0}}
-    {MMB01   pfet_01v8_lvt   4.00   20.00 mirror   {D mb G pg S mb0 B vdd} {leg B stack 0 level 1}}
+    {MMB01   pfet_01v8_lvt   4.00   20.00 mirror   {D mb0_1 G pg S mb0 B vdd} {leg B stack 0 level 1}}
+    {MMB02   pfet_01v8_lvt   4.00   20.00 mirror   {D mb G pg S mb0_1 B vdd} {leg B stack 0 level 2}}
     {MMB10   pfet_01v8_lvt   4.00   20.00 mirror   {D mb1 G pg S vdd B vdd} {leg B stack 1 level 0}}
-    {MMB11   pfet_01v8_lvt   4.00   20.00 mirror   {D mb G pg S mb1 B vdd} {leg B stack 1 level 1}}
+    {MMB11   pfet_01v8_lvt   4.00   20.00 mirror   {D mb1_1 G pg S mb1 B vdd} {leg B stack 1 level 1}}
+    {MMB12   pfet_01v8_lvt   4.00   20.00 mirror   {D mb G pg S mb1_1 B vdd} {leg B stack 1 level 2}}
     {MCB0    pfet_01v8_lvt   4.00    2.00 cascode  {D b G pc S mb B vdd} {leg B stack 0}}
     {MCB1    pfet_01v8_lvt   4.00    2.00 cascode  {D b G pc S mb B vdd} {leg B stack 1}}
     {MMO00   pfet_01v8_lvt   4.00   20.00 mirror   {D mo0 G pg S vdd B vdd} {leg O stack 0 level 0}}
-    {MMO01   pfet_01v8_lvt   4.00   20.00 mirror   {D mo G pg S mo0 B vdd} {leg O stack 0 level 1}}
+    {MMO01   pfet_01v8_lvt   4.00   20.00 mirror   {D mo0_1 G pg S mo0 B vdd} {leg O stack 0 level 1}}
+    {MMO02   pfet_01v8_lvt   4.00   20.00 mirror   {D mo G pg S mo0_1 B vdd} {leg O stack 0 level 2}}
     {MMO10   pfet_01v8_lvt   4.00   20.00 mirror   {D mo1 G pg S vdd B vdd} {leg O stack 1 level 0}}
-    {MMO11   pfet_01v8_lvt   4.00   20.00 mirror   {D mo G pg S mo1 B vdd} {leg O stack 1 level 1}}
+    {MMO11   pfet_01v8_lvt   4.00   20.00 mirror   {D mo1_1 G pg S mo1 B vdd} {leg O stack 1 level 1}}
+    {MMO12   pfet_01v8_lvt   4.00   20.00 mirror   {D mo G pg S mo1_1 B vdd} {leg O stack 1 level 2}}
     {MCO0    pfet_01v8_lvt   4.00    2.00 cascode  {D vref G pc S mo B vdd} {leg O stack 0}}
     {MCO1    pfet_01v8_lvt   4.00    2.00 cascode  {D vref G pc S mo B vdd} {leg O stack 1}}
     {Q1      pnp             0.00    0.00 pnp      {E a B vss C vss} {}}

@@ -38,11 +38,11 @@ W_TAP_UM      = 5.73       # wide and long enough that Newton steps never reach 
 R2_SEGMENTS   = 20         # 54 kOhm each, the pitch of the interleaved layout
 R3_SEGMENTS   = 10         # 52.7 kOhm each, nearly the R2 segment, so heads scale alike
 
-# mirror legs: two parallel stacks of two 4/20 in series, W/L of 8/40 at each leg
+# mirror legs: two parallel stacks of three 4/20 in series, W/L of 8/60 at each leg
 MIRROR_W_UM   = 4.0
 MIRROR_L_UM   = 20.0       # longest pfet_01v8_lvt bin, so stacks give the area
 MIRROR_STACKS = 2
-MIRROR_SERIES = 2
+MIRROR_SERIES = 3          # a third level: 1.5 times the area, less offset-like error after trim
 CASCODE_W_UM  = 4.0
 CASCODE_L_UM  = 2.0
 SWITCH_W_UM   = 2.0
@@ -129,7 +129,7 @@ def devices():
                 found.append(Device(f"MM{leg}{stack}{level}", "pfet_01v8_lvt",
                                     {"D": drain, "G": "pg", "S": top_net, "B": "vdd"},
                                     MIRROR_W_UM, MIRROR_L_UM,
-                                    "2 x 2 of 4/20: 320 um2 a leg, 0.27 % match" if leg == "A" and stack == 0 and level == 0 else "",
+                                    "2 x 3 of 4/20: 480 um2 a leg, 0.18 % match" if leg == "A" and stack == 0 and level == 0 else "",
                                     "mirror", {"leg": leg, "stack": stack, "level": level}))
                 top_net = drain
         for stack in range(MIRROR_STACKS):

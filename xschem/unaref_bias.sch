@@ -46,11 +46,17 @@ N -330 -520 -310 -520 {lab=vdd}
 N -310 -520 -310 -600 {lab=vdd}
 N -330 -550 -330 -600 {lab=vdd}
 N -330 -490 -330 -420 {lab=pg}
-N -330 -420 -20 -420 {lab=pg}
+N -330 -420 -40 -420 {lab=pg}
+N -40 -420 -20 -420 {lab=pg}
 N -330 -420 -450 -420 {lab=pg}
 N 20 -420 40 -420 {lab=vdd}
-N 40 -420 40 -600 {lab=vdd}
-N 20 -450 20 -600 {lab=vdd}
+N 40 -420 40 -500 {lab=vdd}
+N 40 -500 40 -600 {lab=vdd}
+N 20 -530 20 -600 {lab=vdd}
+N 20 -470 20 -450 {lab=#net_mb}
+N 20 -500 40 -500 {lab=vdd}
+N -20 -500 -40 -500 {lab=pg}
+N -40 -500 -40 -420 {lab=pg}
 N 20 -190 20 -120 {lab=vss}
 N 20 -220 40 -220 {lab=vss}
 N 40 -220 40 -120 {lab=vss}
@@ -119,7 +125,8 @@ C {iopin.sym} 2020 -300 0 0 {name=p_pc lab=pc}
 C {opin.sym} 1470 -330 0 0 {name=p_pt lab=pt}
 C {ipin.sym} -840 -320 0 0 {name=p_pd lab=pd}
 C {opin.sym} -100 -330 0 1 {name=p_nb lab=nb}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -420 0 0 {name=MB1 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -500 0 0 {name=MB1 L=15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -420 0 0 {name=MB1B L=15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -220 0 0 {name=MB2 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -420 0 0 {name=MB4 L=1 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -220 0 0 {name=MB3 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -139,9 +146,10 @@ C {lab_pin.sym} -560 -320 0 1 {name=l1 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} -370 -520 0 0 {name=l2 sig_type=std_logic lab=pdb}
 T {pg to vdd: every mirror leg off} -240 -530 0 0 0.2 0.2 {}
 T {bias leg from pg} -40 -700 0 0 0.3 0.3 {}
-T {0.5/20: one eighth of a core leg,
+T {MB1, MB1B: two 0.5/15 in series,
+0.5/30, one eighth of a core leg (8/60);
 no cascode so that it restarts pc
-after power-down} 110 -470 0 0 0.2 0.2 {}
+after power-down} 110 -530 0 0 0.2 0.2 {}
 T {1/16: nb reference,
 long L for a quiet mirror} 110 -210 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 -220 0 0 {name=l3 sig_type=std_logic lab=pd}

@@ -99,24 +99,32 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -400 0 0 {name=MR1 L=20 W=2 nf=1 mult=1
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -320 0 0 {name=MR2 L=20 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -240 0 0 {name=MR3 L=20 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -160 0 0 {name=MR4 L=20 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -80 0 0 {name=MR5 L=20 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 0 0 0 {name=MR6 L=20 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -980 -430 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -980 -400 0 1 {name=l26 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -980 -320 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -980 -240 0 1 {name=l28 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -980 -160 0 1 {name=l29 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -980 -80 0 1 {name=l29a sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -980 0 0 1 {name=l29b sig_type=std_logic lab=vdd}
 N -980 -370 -980 -350 {}
 N -980 -290 -980 -270 {}
 N -980 -210 -980 -190 {}
+N -980 -130 -980 -110 {}
+N -980 -50 -980 -30 {}
 N -1020 -400 -1020 -320 {lab=pg}
 N -1020 -320 -1020 -240 {lab=pg}
 N -1020 -240 -1020 -160 {lab=pg}
+N -1020 -160 -1020 -80 {lab=pg}
+N -1020 -80 -1020 0 {lab=pg}
 N -1020 -400 -1060 -400 {lab=pg}
 C {lab_pin.sym} -1060 -400 0 0 {name=l34 sig_type=std_logic lab=pg}
-T {four 2/20 in series: an eighth of a leg (0.14 uA)
-with half the old replica's gate area on pg.
+T {six 2/20 in series, 2/120: an eighth of an 8/60
+leg (0.14 uA), 240 um2 of gate on pg.
 At 2 um the narrow-width shift moves rr by a few
 percent at low current, inside the release margin} -1240 -480 0 0 0.2 0.2 {}
-N -980 -130 -980 210 {lab=rm}
+N -980 30 -980 210 {lab=rm}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 240 0 0 {name=MRC L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -1020 240 0 0 {name=l35 sig_type=std_logic lab=pc}
 C {lab_pin.sym} -980 240 0 1 {name=l36 sig_type=std_logic lab=vdd}
@@ -325,16 +333,20 @@ bias current) to 645 mV at tt, -40 C} 180 60 0 0 0.2 0.2 {}
 T {nfet switch like the copy switch in the A path: at low
 supply, while that switch is off, node A cannot be pushed
 above vdd less one threshold} 180 210 0 0 0.2 0.2 {}
-T {kick while the core current is low} 380 -340 0 0 0.3 0.3 {}
+T {kick while the core current is low} 380 -400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -280 0 0 {name=MZ0 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -200 0 0 {name=MZ1 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 400 -200 0 0 {name=l89 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 440 -230 0 1 {name=l90 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 440 -310 0 1 {name=l90 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 440 -280 0 1 {name=l90a sig_type=std_logic lab=vdd}
+N 440 -250 440 -230 {}
+N 400 -280 400 -200 {lab=pg}
 C {lab_pin.sym} 440 -200 0 1 {name=l91 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -120 0 0 {name=MZ2 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 -120 0 1 {name=l92 sig_type=std_logic lab=vdd}
 N 400 -200 400 -120 {lab=pg}
 N 440 -170 440 -150 {}
-T {two 0.5/20: I/16, no cascode} 300 -300 0 0 0.2 0.2 {}
+T {three 0.5/20: I/16 of an 8/60 leg, no cascode} 300 -350 0 0 0.2 0.2 {}
 N 440 -90 440 -60 {lab=kx}
 N 440 -60 440 -30 {lab=kx}
 N 440 -60 520 -60 {lab=kx}
