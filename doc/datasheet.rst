@@ -63,6 +63,12 @@ passives high, 1.62 V, -40 C) and ff_hot (ff, passives low, 1.98 V, 125 C)
 and, where a row asks for them, 30 fixed-seed mismatch samples at tt. A row
 marked pending is in ``signoff/pending`` with its reason and best figure.
 The table is written by ``make datasheet`` (``scripts/datasheet_table.py``).
+The rows tc_trimmed, tc_stretch and their mismatch forms are simulated with
+ngspice's res_xhigh_po body, which drops the kit's resistor temperature
+coefficients (tc1, tc2). The figure to expect of silicon is tc_silicon, the
+same box TC with those coefficients restored: 53.8 ppm/C at tt and
+57.4 ppm/C at ss_cold, so on silicon the stretch goal of 40 ppm/C is not
+met.
 
 .. include:: datasheet_rows.rst
 
@@ -120,10 +126,12 @@ ff_hot     1589 nV/rtHz    78.1 uV rms         327 uV rms
 The trim is set at 27 C and 1.8 V to the code nearest 600 mV. Over 100,000
 model samples with the kit's device sigmas (``make yield``,
 ``doc/yield_record.md``), every sample lies within the reach of the codes
-before trim and within 600 ± 3 mV after it. The TC after trim meets
-100 ppm/C in 99.8 % of the samples as ngspice simulates the resistors, and in
-89.0 % with the kit's resistor temperature coefficients restored, which is
-the better estimate of silicon.
+before trim and within 600 ± 3 mV after it. The model's yield of the TC
+after trim is not given here. Its trimmed-TC sigma is 14.8 ppm/C against
+23.3 ppm/C over the transistor samples, so the model understates the spread
+of the TC and would overstate its yield. The TC over the transistor samples
+is the figure to use (section 4, rows tc_trimmed_mismatch and
+tc_silicon_mismatch).
 
 8. Area
 =======

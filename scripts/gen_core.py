@@ -129,7 +129,7 @@ def devices():
                 found.append(Device(f"MM{leg}{stack}{level}", "pfet_01v8_lvt",
                                     {"D": drain, "G": "pg", "S": top_net, "B": "vdd"},
                                     MIRROR_W_UM, MIRROR_L_UM,
-                                    "2 x 3 of 4/20: 480 um2 a leg, 0.18 % match" if leg == "A" and stack == 0 and level == 0 else "",
+                                    "2 x 3 of 4/20: 480 um2 a leg, 0.19 % match" if leg == "A" and stack == 0 and level == 0 else "",
                                     "mirror", {"leg": leg, "stack": stack, "level": level}))
                 top_net = drain
         for stack in range(MIRROR_STACKS):

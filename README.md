@@ -56,7 +56,7 @@ specification are summarised below.
 |---|---|---|---|---|---|
 | Vref after trim, 1.62 to 1.98 V, 27 C | 597 to 603 mV | 601.23 mV | every corner | transistors | met |
 | Vref after trim, mismatch | 597 to 603 mV | 601.8 mV | 30 samples | transistors | met |
-| box-method TC after trim | 100 ppm/C | 15.2 ppm/C | ff_hot | transistors | met (stretch 40 met) |
+| box-method TC after trim, without the kit's resistor TC | 100 ppm/C | 15.2 ppm/C | ff_hot | transistors | met; 57.4 ppm/C at ss_cold with the kit's resistor TC (stretch 40 missed) |
 | box-method TC after trim, mismatch | 100 ppm/C | 91.2 ppm/C | sample 26 | transistors | met, every sample (stretch 40 missed) |
 | PSRR at 1 kHz, 1 pF | 40 dB | 64.5 dB | ss_cold | transistors | met |
 | loop phase margin | 50 deg | 86.7 deg | ff_hot | transistors | met |
