@@ -27,8 +27,8 @@ cload  vref 0 1p
 
 .control
 set num_threads=1
-save v(vref) v(supply) v(xref.xstart.s) v(xref.kick_n) v(xref.pc) v(vdd) v(xref.p) v(xref.ax) v(xref.pg) v(xref.xcore.b) v(xref.xcore.e2) v(xref.xstart.rr) v(xref.xstart.rr_1) v(xref.xstart.rr_2) v(xref.xstart.rr_3) v(xref.xstart.rb) v(xref.xstart.rb_1) v(xref.xstart.rb_2) v(xref.xstart.rb_3) v(xref.xstart.rb_4) v(xref.xstart.rb_5) v(xref.xstart.rb_6) v(xref.xstart.rb_7) v(xref.xcore.t1) v(xref.xcore.t2) v(xref.xcore.t3) v(xref.xcore.t4) v(xref.xcore.t5) v(xref.xcore.t6) v(xref.xcore.t7) v(xref.xcore.t8) v(xref.xcore.t9) v(xref.xcore.t10) v(xref.xcore.t11) v(xref.xcore.t12) v(xref.xcore.t13) v(xref.xcore.t14) v(xref.xcore.t15) v(xref.xcore.t16) v(xref.xcore.t17) v(xref.xcore.t18) v(xref.xcore.t19) v(xref.xcore.t20) v(xref.xcore.t21) v(xref.xcore.t22) v(xref.xcore.t23) v(xref.xcore.t24) v(xref.xcore.t25) v(xref.xcore.t26) v(xref.xcore.t27) v(xref.xcore.t28) v(xref.xcore.t29) v(xref.xcore.t30) v(xref.xcore.t31)
-set sentinels = ( vref xref.p xref.ax xref.pg xref.pc xref.xcore.b xref.xcore.e2 xref.xstart.rr xref.xstart.rr_1 xref.xstart.rr_2 xref.xstart.rr_3 xref.xstart.rb xref.xstart.rb_1 xref.xstart.rb_2 xref.xstart.rb_3 xref.xstart.rb_4 xref.xstart.rb_5 xref.xstart.rb_6 xref.xstart.rb_7 xref.xcore.t1 xref.xcore.t2 xref.xcore.t3 xref.xcore.t4 xref.xcore.t5 xref.xcore.t6 xref.xcore.t7 xref.xcore.t8 xref.xcore.t9 xref.xcore.t10 xref.xcore.t11 xref.xcore.t12 xref.xcore.t13 xref.xcore.t14 xref.xcore.t15 xref.xcore.t16 xref.xcore.t17 xref.xcore.t18 xref.xcore.t19 xref.xcore.t20 xref.xcore.t21 xref.xcore.t22 xref.xcore.t23 xref.xcore.t24 xref.xcore.t25 xref.xcore.t26 xref.xcore.t27 xref.xcore.t28 xref.xcore.t29 xref.xcore.t30 xref.xcore.t31 )
+save v(vref) v(supply) v(xref.xstart.s) v(xref.kick_n) v(xref.pc) v(vdd) v(xref.p) v(xref.ax) v(xref.pg) v(xref.xcore.b) v(xref.xcore.e2) v(xref.xstart.rr) v(xref.xstart.rr_1) v(xref.xstart.rr_2) v(xref.xstart.rr_3) v(xref.xstart.rb) v(xref.xstart.rb_1) v(xref.xstart.rb_2) v(xref.xstart.rb_3) v(xref.xstart.rb_4) v(xref.xstart.rb_5) v(xref.xstart.rb_6) v(xref.xstart.rb_7) v(xref.xamp.rl1) v(xref.xamp.rl2) v(xref.xcore.t1) v(xref.xcore.t2) v(xref.xcore.t3) v(xref.xcore.t4) v(xref.xcore.t5) v(xref.xcore.t6) v(xref.xcore.t7) v(xref.xcore.t8) v(xref.xcore.t9) v(xref.xcore.t10) v(xref.xcore.t11) v(xref.xcore.t12) v(xref.xcore.t13) v(xref.xcore.t14) v(xref.xcore.t15) v(xref.xcore.t16) v(xref.xcore.t17) v(xref.xcore.t18) v(xref.xcore.t19) v(xref.xcore.t20) v(xref.xcore.t21) v(xref.xcore.t22) v(xref.xcore.t23) v(xref.xcore.t24) v(xref.xcore.t25) v(xref.xcore.t26) v(xref.xcore.t27) v(xref.xcore.t28) v(xref.xcore.t29) v(xref.xcore.t30) v(xref.xcore.t31)
+set sentinels = ( vref xref.p xref.ax xref.pg xref.pc xref.xcore.b xref.xcore.e2 xref.xstart.rr xref.xstart.rr_1 xref.xstart.rr_2 xref.xstart.rr_3 xref.xstart.rb xref.xstart.rb_1 xref.xstart.rb_2 xref.xstart.rb_3 xref.xstart.rb_4 xref.xstart.rb_5 xref.xstart.rb_6 xref.xstart.rb_7 xref.xamp.rl1 xref.xamp.rl2 xref.xcore.t1 xref.xcore.t2 xref.xcore.t3 xref.xcore.t4 xref.xcore.t5 xref.xcore.t6 xref.xcore.t7 xref.xcore.t8 xref.xcore.t9 xref.xcore.t10 xref.xcore.t11 xref.xcore.t12 xref.xcore.t13 xref.xcore.t14 xref.xcore.t15 xref.xcore.t16 xref.xcore.t17 xref.xcore.t18 xref.xcore.t19 xref.xcore.t20 xref.xcore.t21 xref.xcore.t22 xref.xcore.t23 xref.xcore.t24 xref.xcore.t25 xref.xcore.t26 xref.xcore.t27 xref.xcore.t28 xref.xcore.t29 xref.xcore.t30 xref.xcore.t31 )
 
 * dip, ended early when settled
 * A node beyond the rails is a false solution of the kit's res_xhigh_po, not

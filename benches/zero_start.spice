@@ -16,3 +16,4 @@
 + v(xref.xcore.t31)=0
 + v(xref.xstart.rr)=0 v(xref.xstart.rr_1)=0 v(xref.xstart.rr_2)=0 v(xref.xstart.rr_3)=0 v(xref.xstart.rb)=0 v(xref.xstart.rb_1)=0 v(xref.xstart.rb_2)=0
 + v(xref.xstart.rb_3)=0 v(xref.xstart.rb_4)=0 v(xref.xstart.rb_5)=0 v(xref.xstart.rb_6)=0 v(xref.xstart.rb_7)=0
++ v(xref.xamp.rl1)=0 v(xref.xamp.rl1_1)=0 v(xref.xamp.rl1_2)=0 v(xref.xamp.rl2)=0 v(xref.xamp.rl2_1)=0 v(xref.xamp.rl2_2)=0

@@ -48,6 +48,7 @@ GROUPS = [
     ("amplifier fold sinks",     "unaref_amp",  "mos", r"XMS[12][A-Z]"),
     ("amplifier loads",          "unaref_amp",  "mos", r"XMP[12][A-Z]"),
     ("amplifier load cascodes",  "unaref_amp",  "mos", r"XMPC[12]"),
+    ("amplifier load resistors", "unaref_amp",  "res", r"XRL[12][A-C]"),
     ("mirror leg A",             "unaref_core", "mos", r"XMMA\d+"),
     ("mirror leg B",             "unaref_core", "mos", r"XMMB\d+"),
     ("mirror leg OUT",           "unaref_core", "mos", r"XMMO\d+"),

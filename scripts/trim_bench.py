@@ -83,7 +83,8 @@ PLAUSIBLE_V = (0.3, 0.9)
 SENTINELS   = " ".join(["vref", "xref.p", "xref.ax", "xref.pg", "xref.pc", "xref.xcore.b", "xref.xcore.e2"]
                        + [f"xref.xcore.t{code}" for code in range(1, 32)]
                        + ["xref.xstart.rr"] + [f"xref.xstart.rr_{joint}" for joint in range(1, 4)]
-                       + ["xref.xstart.rb"] + [f"xref.xstart.rb_{joint}" for joint in range(1, 8)])
+                       + ["xref.xstart.rb"] + [f"xref.xstart.rb_{joint}" for joint in range(1, 8)]
+                       + ["xref.xamp.rl1", "xref.xamp.rl2"])
 RAIL_MARGIN_V = 0.5
 
 # Check at each pause of a start or a chained point

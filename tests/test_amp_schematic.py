@@ -63,3 +63,13 @@ def test_compensation_uses_kit_devices(netlist):
     models = {fields[0]: fields for fields in instances(netlist, "X") if fields[0] in ("XCC", "XRZ")}
     assert "sky130_fd_pr__cap_mim_m3_1" in models["XCC"]
     assert "sky130_fd_pr__res_high_po_0p35" in models["XRZ"]
+
+
+def test_load_string_joints_are_held_for_the_start(netlist):
+    zero_start = (ROOT / "benches" / "zero_start.spice").read_text()
+    strings = [fields for fields in instances(netlist, "X") if "res_xhigh_po" in " ".join(fields)]
+    assert strings
+    for fields in strings:
+        for net in fields[1:3]:
+            if net not in ("vdd", "vss"):
+                assert f"v(xref.xamp.{net})=0" in zero_start, net

@@ -495,11 +495,12 @@ T {1/0.5 standard Vt: tens of uA with hok low,
 far above MN2 and the kick on pg, and
 little leakage onto pg at 125 C} 2360 -240 0 0 0.2 0.2 {}
 T {amplifier bias floor while s is high} 2600 -580 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2640 -480 0 0 {name=MFR L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2640 -480 0 0 {name=MFR L=20 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2620 -480 0 0 {name=l131 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 2660 -510 0 1 {name=l132 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2660 -480 0 1 {name=l133 sig_type=std_logic lab=vdd}
-T {1/20: one bias current} 2700 -520 0 0 0.2 0.2 {}
+T {2/20: two bias currents, for the larger
+gate area on nb of the amplifier sinks} 2700 -520 0 0 0.2 0.2 {}
 N 2660 -450 2660 -430 {lab=fr}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2640 -400 0 0 {name=MFRS L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2620 -400 0 0 {name=l134 sig_type=std_logic lab=sn}
