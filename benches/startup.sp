@@ -22,12 +22,13 @@ cload  vref 0 1p
 * A start that has settled and let go by tcheck ends there, and any other
 * runs on to tstop, so that a part near the 200 us limit is judged on its
 * final value. Vref then moves by less than 0.1 % over the last tquiet, as
-* settle.py --quiet expects. tfine is the step of a repeated run.
+* settle.py --quiet expects. tfine and tthird are the steps of repeated runs.
 .csparam tcheck = 150e-6
 .csparam tstop  = 300e-6
 .csparam tquiet = 50e-6
 .csparam tmax   = 0.5e-6
 .csparam tfine  = 0.1e-6
+.csparam tthird = 0.2e-6
 
 .control
 set num_threads=1
@@ -36,8 +37,8 @@ set sentinels = ( vref xref.p xref.ax xref.pg xref.pc xref.xcore.b xref.xcore.e2
 
 * start, ended early when settled
 * A node beyond the rails is a false solution of the kit's res_xhigh_po, not
-* a state of the part. The run is repeated once at a finer step (design note
-* 41), and a second one stops the run with an error. Gear integration is
+* a state of the part. The run is repeated at a finer step (design note 41)
+* and then at 0.2 us (note 88), and a third one stops the run with an error. Gear integration is
 * used because the trapezoidal rule at the 0.5 us step rings on s by 17 mV
 * once it lets go, and lands on false states through the kicks at ss, -40 C.
 option method=gear
@@ -45,15 +46,18 @@ let attempt = 0
 let false_state = 1
 while false_state
   let attempt = attempt + 1
-  if attempt gt 2
-    echo "ERROR: false state of the behavioural resistors at the finer step too"
+  if attempt gt 3
+    echo "ERROR: false state of the behavioural resistors at every step"
     quit 1
   end
-  if attempt gt 1
+  let tstep = tmax
+  if attempt eq 2
     echo "false state of the behavioural resistors: run again at a finer step"
     let tstep = tfine
-  else
-    let tstep = tmax
+  end
+  if attempt eq 3
+    echo "false state of the behavioural resistors: run again at 0.2 us"
+    let tstep = tthird
   end
   let segment = 0
   let more = 1
