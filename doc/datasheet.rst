@@ -66,8 +66,8 @@ The table is written by ``make datasheet`` (``scripts/datasheet_table.py``).
 The rows tc_trimmed, tc_stretch and their mismatch forms are simulated with
 ngspice's res_xhigh_po body, which drops the kit's resistor temperature
 coefficients (tc1, tc2). The figure to expect of silicon is tc_silicon, the
-same box TC with those coefficients restored: 53.8 ppm/C at tt and
-57.4 ppm/C at ss_cold, so on silicon the stretch goal of 40 ppm/C is not
+same box TC with those coefficients restored: 59.9 ppm/C at tt and
+65.4 ppm/C at ss_cold, so on silicon the stretch goal of 40 ppm/C is not
 met.
 
 .. include:: datasheet_rows.rst

@@ -1567,9 +1567,15 @@ timestep too small. The same circuit also started into a second, high
 state at one sample of a trim run over the second draw (sample 20001,
 27 C, 1.8 V): pg at 0.10 V, nb at 0.88 V and Vref at 1.517 V held for the
 rest of the run, with the pair's inputs near 1.1 V and its tail starved.
-MCL is now 1/2 lvt with 0.1 pF from xs to vdd. With MCL 1/2, 52 starts at
-27 C and 16 each at -40 and 125 C (seeds 20001 and up, scratch copies of
-the trim bench's first point) all settled between 593.8 and 607.6 mV.
+MCL is now 1/2 lvt with 0.1 pF from xs to vdd. With MCL 1/2, before the
+capacitor was added, 52 starts at 27 C and 16 each at -40 and 125 C (seeds
+20001 and up, scratch copies of the trim bench's first point) all settled
+between 593.8 and 607.6 mV. In the trim run over the second draw, on
+the final circuit with the capacitor, 54 samples finished and every one of
+their starts settled, but sample 20005 spent 74 minutes on its start at
+125 C (point 15) without finishing before the run was stopped, so a start
+at 125 C can still grind on the clamp. Its cause is not yet found; the
+second-draw record lists it as a sample without a figure.
 
 88. A start on a false state at both steps
 ==========================================

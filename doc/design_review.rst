@@ -380,10 +380,10 @@ showed and what is left for later work.
      - A measured contribution table and changes at the largest terms, on
        the faster loop.
      - tc_trimmed_mismatch, tc_silicon_mismatch
-     - tc_trimmed_mismatch met on the fast loop with no matching change,
-       91.2 ppm/C at sample 26 (``.ci/run`` on commit 8466989);
-       tc_silicon_mismatch 141.8 ppm/C at sample 4, 8 of 30 above, and the
-       70 ppm/C aim open for the matching work (signoff/pending)
+     - Contribution table made (46.5 to 28.0 ppm/C per sigma). In
+       ``.ci/run`` on commit ac38cef tc_trimmed_mismatch is within
+       37.6 ppm/C and tc_silicon_mismatch within 92.2 ppm/C (sample 14);
+       the second draw is open (RR14, signoff/pending)
    * - RR11
      - At fs, 1.62 V, 125 C the loop's DC gain fell to 62.8 dB, with x1 at
        1.257 V and 363 mV left on the load mirror.
@@ -410,3 +410,16 @@ showed and what is left for later work.
      - R3 interleaved with R2a and R2b in one common-centroid array.
      - LVS and core_vref_balance of the redrawn core
      - Open, for the matching work
+   * - RR14
+     - tc_trimmed_mismatch held on the 30 CI samples only; a second draw
+       of 100 reached 101.5 ppm/C.
+     - Serious
+     - Larger legs, amplifier loads on resistors (notes 84 to 87).
+     - make trim-draw
+     - Open: 37.6 ppm/C on CI samples; draw stopped at 54 of 100 (59.9)
+   * - RR15
+     - TC rows omitted the dropped resistor TC; model yields overstated.
+     - Moderate
+     - Rows name the resistor model; model yield withdrawn.
+     - README, datasheet
+     - Fixed

@@ -79,36 +79,38 @@ XTI of Q1, +0.05            0                4.3 mV
 ==================
 
 The amplifier is a folded cascode. Its offset is the input pair's threshold
-mismatch plus the current errors of the fold sinks and of the pfet load
-mirror, each referred to the input through the ratio of its gm to the
-pair's gm. The devices and their sigmas are given below beside the plan's
-targets. The sensitivities are from the operating point at tt.
+mismatch plus the current errors of the fold sinks and of the pfet loads,
+each referred to the input through the ratio of its gm to the pair's gm.
+Each load sits on about 0.9 MOhm of res_xhigh_po, so its own mismatch is
+divided by one plus gm R (near 5), and the resistors' mismatch takes its
+place. The devices are given below beside the plan's targets, with the
+tilt after trim that each adds per sigma in the contribution record (tt,
+design note 84).
 
-================  ================================  ==============================  ==============
-Element           Device                            Sigma                           Plan target
-================  ================================  ==============================  ==============
-Input pair        pfet_01v8_lvt 180/8, 1440 um2     0.29 mV each, 0.41 mV the pair  950 um2 each
-Fold sinks        nfet_01v8 3 x 6/20 in series      0.33 mV at the input, both      low gm/I
-Load mirror       pfet_01v8_lvt 3 x 4/20 in series  0.43 mV at the input, both      low gm/I
-Amplifier offset  pair, sinks and mirror            0.59 mV (28 samples)            0.5 mV
-Mirror leg        pfet_01v8_lvt 2 x 2 of 4/20       0.61 mV, 0.27 % at 4.5 /V       0.3 %
-R2a, R2b          20 x W 2.85 um, L 75.4 um         0.07 %                          W 2 um or more
-R3                10 x W 2.85 um, L 73.3 um         0.10 %                          W 2 um or more
-R1lo at code 16   R1B W 2.85 um and 15 segments     0.25 %                          W 2 um or more
-Q1, Q2 unit       pnp_05v5_W3p40L3p40               Is 0.22 %, beta 2.5 %           kit
-================  ================================  ==============================  ==============
+================  ================================  ==================  ==============
+Element           Device                            Tilt per sigma      Plan target
+================  ================================  ==================  ==============
+Input pair        pfet_01v8_lvt 650/3, 65 fingers   11.5 ppm/C          950 um2 each
+Fold sinks        nfet_01v8 6 x 12/20 in series     7.3 ppm/C           low gm/I
+Loads             pfet_01v8_lvt 2 x 12/20 on R      4.4 ppm/C           low gm/I
+Load resistors    3 x res_xhigh_po 2.85/420 a side  2.0 ppm/C
+Mirror leg        pfet_01v8_lvt 2 x 3 of 4/20       A 6.0, B 16.8,      0.3 %
+                  (480 um2, 0.19 %)                 OUT 10.9 ppm/C
+R2a, R2b          20 x W 2.85 um, L 75.4 um         1.3, 3.6 ppm/C      W 2 um or more
+R3                10 x W 2.85 um, L 73.3 um         3.3 ppm/C           W 2 um or more
+Q1, Q2 unit       pnp_05v5_W3p40L3p40               Q1 Is 9.4 ppm/C     kit
+All terms         in quadrature                     28.0 ppm/C          
+================  ================================  ==================  ==============
 
-The amp bench gives 0.59 mV sigma over 28 samples at tt
-(``signoff sim signoff/unaref.toml amp --corner tt --samples 30``), against
-1.04 mV for the first folded-cascode sizing and 1.45 mV for the first cut.
-The sink and load figures above come from the offset sensitivity of each
-device at the operating point (design note 46). The sinks and loads of the
-first sizing added 0.60 and 0.80 mV, more than the pair, and a third of
-their share changed between -40 and 125 C. Larger areas on nb, pm and the
-inputs would go further but slow the start-up beyond 200 us at ss_cold
-(design note 47). The
-R1 segments are 2 to 4 um long at W = 5.73 um and match to about 1 % each,
-which moves a 3 mV step by less than 0.05 mV.
+The amp bench gives an offset sigma of 0.31 to 0.34 mV over the 30 samples
+at the three corners (amplifier trial t4), against 0.59 mV for the
+amplifier of design notes 45 to 47, 1.04 mV for the first folded-cascode
+sizing and 1.45 mV for the first cut. The contribution bench perturbs each
+device by one sigma of the kit's matching at the operating point, so the
+tilt per sigma includes the gain from each device to Vref and the way the
+R1 trim turns a level error into slope (section 7). The R1 segments are 2
+to 4 um long at W = 5.73 um and match to about 1 % each, which moves a
+3 mV step by less than 0.05 mV.
 
 5. Accuracy at 27 C after trim
 ==============================
@@ -260,7 +262,10 @@ finer grid finds the full box. Mismatch comes from the yield run
 (``make yield``, ``doc/yield_record.md``), which draws the device sigmas of
 section 2 over 100,000 samples at tt. The silicon TC there has a mean of
 61.8 ppm/C and a sigma of 29.6 ppm/C, and 89.0 % of the samples meet
-100 ppm/C (26.3 % meet 40 ppm/C). The 29 transistor samples of the trim
+100 ppm/C (26.3 % meet 40 ppm/C). These yields are too high, because the
+model's trimmed-TC sigma (14.8 ppm/C) was below that of the transistor
+samples (23.3 ppm/C, design review RR3), and they were drawn on the circuit
+before the matching work of design notes 84 to 87. The 29 transistor samples of the trim
 bench give 58.4 and 34.6 ppm/C and three misses. Both therefore say that the
 silicon TC misses 100 ppm/C in about one part in ten. In the model the misses
 follow the amplifier offset (correlation -0.71 with the silicon TC, and a mean
