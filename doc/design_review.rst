@@ -104,7 +104,8 @@ reported in the README and, where a row misses, in ``signoff/pending``.
        100 ppm/C (attempt 4, signoff/pending). Longer mirror legs
        (attempts 5 and 6, design notes 61 to 63) slowed the loop past the
        start-up rows. The yield run (make yield, 100,000 model samples)
-       meets 100 ppm/C in 99.8 % of the samples
+       meets 100 ppm/C in 99.8 % of the samples, a figure that the
+       model's understated spread makes too high (RR3). Now RR10 and RR14
    * - DR7
      - ngspice drops the res_xhigh_po TC (tc1 -2.47e-3 /K, tc2 2.7e-6), so a
        design tuned in simulation is near 55 ppm/C in silicon.
@@ -113,9 +114,10 @@ reported in the README and, where a row misses, in ``signoff/pending``.
        resistor TC and gives the silicon figure.
      - tc_silicon, tc_silicon_mismatch (trim), model_tc_silicon (model)
      - Covered at the corners on transistors and by the model (56.4,
-       65.7 and 45.9 ppm/C at tt, ss_cold and ff_hot). Over the samples
-       141.8 ppm/C at the worst, 3 of 29 above 100 ppm/C, and 89.0 % of
-       the yield run's samples meet 100 ppm/C. Open, in signoff/pending
+       65.7 and 45.9 ppm/C at tt, ss_cold and ff_hot). Over the 30 CI
+       samples 92.2 ppm/C at the worst (``.ci/run`` on commit ac38cef);
+       3 of 54 samples of the second draw above 100 ppm/C, in
+       signoff/pending. The yield run understates the spread (RR3)
    * - DR8
      - Power-down pulls pg to vdd, which the start-up reads as no current,
        and its pull-down fights the pull-up.

@@ -79,7 +79,7 @@ The project's own rows, from the same run, are summarised below.
 | peak Vref after a 100 us and a 10 us pd pulse | 630 mV | 620.7 and 604.5 mV (ff_hot, -40 C) | met |
 | lowest Vref after reaching 90 % of its final value (start, restarts, samples) | 300 mV | 528.4 mV (sample 2 at ss_cold) | met |
 | peak Vref while the supply is below 1.62 V, 1 ms ramp and dip to 0.6 V | 630 mV | 600.5 and 600.5 mV | met, every corner and end |
-| TC after trim with the kit's resistor TC restored | 100 ppm/C | 65.4 ppm/C (ss_cold), 92.2 ppm/C (sample 14) | met at every corner and on the 30 CI samples; 3 of 54 samples of the second draw above 100 (111.4 ppm/C), pending |
+| TC after trim with the kit's resistor TC restored | 100 ppm/C | 65.4 ppm/C (ss_cold), 92.2 ppm/C (sample 14) | met at every corner and on the 30 CI samples; 3 of 54 samples of the second draw above 100 (111.4 ppm/C), listed with the draw in signoff/pending |
 | the same from the model | 100 ppm/C | 63.7 ppm/C (ss_cold) | met |
 | Vref at code 16 before trim, within the trim's reach | 554 to 646 mV | 601.2 mV (corners), 609.4 mV (samples) | met |
 | PSRR at 1 kHz with 6 dB of margin | 46 dB | 64.5 dB | met |
