@@ -76,8 +76,11 @@ met.
 =========
 
 The curves below are drawn by ``make datasheet``
-(``scripts/plot_datasheet.py``) from the same sign-off run, from ``make run``
+(``scripts/plot_datasheet.py``) from a sign-off run, from ``make run``
 (every trim code at tt), from ``make psrr-plot`` and from ``make yield``.
+They were last drawn from the runs of commit 3c8f671, before the larger
+mirror legs and the amplifier of design notes 85 to 87, and are not yet
+redrawn. The row table of section 4 is from the run it names.
 
 .. figure:: img/vref_temperature.png
 
