@@ -1587,3 +1587,11 @@ e2 and the R1 taps went to -0.9 to -2.3 V from about 25 us on. The same
 deck with a first step of 0.05, 0.2 or 0.3 us settles to 598.166 mV. The
 startup bench now tries 0.2 us third, and the copy of that deck with the
 new control block gives 598.166 mV on its third try.
+In ``.ci/run`` on commit ac38cef the planted fault amp_inputs_swapped was
+not counted as caught, because one of its six start-up runs (ff_hot,
+-40 C, 1.62 V) stopped on a timestep too small at 256 us instead of giving
+the low Vref of a part that never starts. A trial that repeated such a run
+inside the deck at the next step gave 116.6 mV at 0.1 us, but signoff
+still read the run as giving no value from the first try's error in the
+same log, so the trial was not kept and the fault stays open in
+signoff/pending.

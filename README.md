@@ -38,9 +38,8 @@ only. The pending row of tc_silicon_mismatch no longer failed (92.2 ppm/C at
 its worst sample), so signoff asked for it to be removed, which commit
 f3e6cc2 does. The planted fault amp_inputs_swapped was not counted as
 caught, because one of its six start-up runs (ff_hot, -40 C) stopped on a
-timestep too small instead of giving its figure; the startup bench now
-repeats such a run at the next step (design note 88), a change that was
-run on that fault case alone and not in a whole CI run. The other three
+timestep too small instead of giving its figure (design note 88, listed
+in signoff/pending). The other three
 planted faults were caught. `signoff run signoff/unaref_core.toml` gave
 SIGNOFF PASS in the same run.
 unaref_core is simulated from its extracted layout (Magic, capacitance only),
