@@ -143,7 +143,10 @@ The drawn core (PNP array, resistor network, tap switches and mirror) is
 measured by sign-off. The other blocks are not drawn yet. Their area is
 estimated from their device areas and the core's ratio of drawn area to
 device area, and the decoder from its routed die (``make datasheet``,
-``scripts/area_estimate.py``).
+``scripts/area_estimate.py``). The figures below were made before the
+larger mirror legs and the amplifier of design notes 85 to 87 and are not
+yet renewed. The drawn core is now 52,265 um2 (``signoff run
+signoff/unaref_core.toml`` on commit 09738e2).
 
 .. include:: datasheet_area.txt
    :literal:

@@ -40,8 +40,9 @@ f3e6cc2 does. The planted fault amp_inputs_swapped was not counted as
 caught, because one of its six start-up runs (ff_hot, -40 C) stopped on a
 timestep too small instead of giving its figure (design note 88, listed
 in signoff/pending). The other three
-planted faults were caught. `signoff run signoff/unaref_core.toml` gave
-SIGNOFF PASS in the same run.
+planted faults were caught. The CI run stopped after that verdict, so
+`signoff run signoff/unaref_core.toml` did not run there; run by hand on
+commit 09738e2 it gave SIGNOFF PASS, and the core has not changed since.
 unaref_core is simulated from its extracted layout (Magic, capacitance only),
 the other cells from their xschem netlists with estimated wire loads and
 1 fF from every node to ground, and the decoder as synthesised
