@@ -60,3 +60,5 @@ The amplifier work ran in a worktree of branch amp2 from commit 09738e2 and land
 | Second draw, commit 7218ade | `make trim-draw DRAW_JOBS=8` in the clone `snap2` (circuit of 7218ade) | stopped by hand after 84 minutes: 54 samples finished, tc_trimmed_mismatch within 59.9 ppm/C, tc_silicon_mismatch above 100 ppm/C at 3 (111.4 at the worst); sample 20005 74 minutes on one start at 125 C (second-draw record) | record |
 | `.ci/run`, commit ac38cef | `.ci/run` on a clean clone, empty HOME | every row met; SIGNOFF FAIL for the pending row of tc_silicon_mismatch (92.2 ppm/C, removed) and for amp_inputs_swapped (one run stopped on a timestep too small); 58 min 52 s wall, 293.2 core-minutes user, shared with the draw for 32 minutes | - |
 | Fault retry in the deck | `signoff sim signoff/unaref.toml startup --corner ff_hot --samples 0 --at temp=-40` on a copy with the fault patch and a startup deck that repeats a stopped run at the next step | the deck gave 116.6 mV at 0.1 us, but signoff read no value from the first try's error | no |
+
+The scratch scan of section 2 ran `JOBS=3 python3 scan.py /work/wt_amp <folder> <seeds> [temp]` (a scratch script, not kept), which put the worktree's amplifier, bias and start-up netlists into the cells of trim sample 20001, set `.option seed` to each seed and ran the first point's deck with `SPICE_USERINIT_DIR=<run>/spice ngspice -b`. The latch trials of section 2 ran `SPICE_USERINIT_DIR=<run>/spice ngspice -b d2.sp` (start from zero) and `d3.sp` (the high state as `.ic`, uic) on copies of that sample's cells with the change named in each row.
