@@ -1595,3 +1595,35 @@ inside the deck at the next step gave 116.6 mV at 0.1 us, but signoff
 still read the run as giving no value from the first try's error in the
 same log, so the trial was not kept and the fault stays open in
 signoff/pending.
+
+89. The clamp's grind at 125 C, and a faulted start that stopped
+================================================================
+
+Sample 20005 of the second draw spent 74 minutes on one start at 125 C
+(its silicon point at code 15) without finishing. A copy of that deck
+stopped advancing near 1.6 us, on the supply ramp at about 0.1 V; with
+MCL removed it passed 5 us in 1.4 s of 33 time points, and with Gear
+integration it passed in 98 s of 495 points, taking tiny steps at 0.73 us
+while the supply was still 1 mV. So the trapezoidal steps of the trim
+bench rang in the loop through MCL, MQS and xs, where every device is far
+below threshold; the 0.1 pF on xs alone did not stop it (the deck without
+CXS also stalled). A weaker MCL lowers that loop's gain: at 1/4 and 1/8
+lvt and at 1/2 standard Vt the deck passed 5 us in about 1.5 s. Standard
+Vt moved that point's settled Vref by 2 mV against the deck without MCL,
+while 1/4 and 1/8 lvt left it within 5 uV, since xs sits near 1.65 V in
+operation and an lvt MCL is off. With 1/4, one start of sixty at ss_cold,
+-40 C (sample 7) stopped on a timestep too small at 68 us at the body of
+MJS in the start-up, where 1/2 and 1/8 both settle to 597.97 mV. MCL is
+now 1/8 lvt. In copies of the trim decks, every silicon start at 125 C
+that the stopped draw had written (55 samples) settled in 18 to 23 s, and
+sample 20005 gives 601.26 mV. The start peak at ff_hot, -40 C is 602.4 mV
+on the schematic (608.6 mV at its worst sample), so the clamp still does
+its work.
+
+The same change gave the planted fault amp_inputs_swapped its six
+figures: in copies of the six faulted start-up decks of the CI run on
+commit ac38cef, with only MCL changed, Vref ends at 118 to 178 mV and no
+run stops, where the ff_hot, -40 C run had stopped on a timestep too small
+at a kick edge. Such a part oscillates through the kick detector, so its
+runs are sensitive to any change of the circuit; the fault is judged
+again in each CI run.

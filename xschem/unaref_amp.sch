@@ -323,7 +323,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2340 -1140 0 0 {name=MNS L=16 W=0.84 nf=1 mult=1 
 C {lab_pin.sym} 2280 -1140 0 0 {name=l36 sig_type=std_logic lab=nb}
 C {lab_wire.sym} 2400 -1195 0 0 {name=l37 sig_type=std_logic lab=xs}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2420 -1300 0 0 {name=CXS model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2480 -1195 0 0 {name=MCL L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2480 -1195 0 0 {name=MCL L=8 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2500 -1260 0 1 {name=l38 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 2520 -1195 0 1 {name=l39 sig_type=std_logic lab=vdd}
 T {unaref_amp: folded-cascode error amplifier, cascode compensation} -1000 -1640 0 0 0.4 0.4 {}
@@ -414,7 +414,7 @@ T {MQS, MNS, MCL: a replica of the second
 stage. MQS (0.42/8 lvt) is 0.84 of MQ and
 MNS (0.84/16) 0.42 of MN2, so xs falls
 once MQ carries less than half of MN2.
-MCL (1/2 lvt) then pulls x1 down. In a
+MCL (1/8 lvt) then pulls x1 down. In a
 start x1 waits near the MQ threshold
 instead of near vdd, and the crossing of
 P over A turns MQ on without a slew.
@@ -426,7 +426,8 @@ without CXS the loop through MQS crossed
 above the x1 pole and rang. To vdd, so
 that xs rises with the supply and MCL
 stays off during the ramp.
-MCL is not drawn 1/1: at 1 mV supply
-and 125 C that lvt device made x1
-chatter in ngspice, and a start took
-minutes.} 2280 -1100 0 0 0.2 0.2 {}
+MCL is 1/8, not 1/1 or 1/2: at 1 mV
+supply and 125 C the stronger device
+made x1 ring at each trapezoidal step,
+and a start took minutes to over an
+hour in ngspice (design note 89).} 2280 -1100 0 0 0.2 0.2 {}

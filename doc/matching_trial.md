@@ -62,3 +62,21 @@ The amplifier work ran in a worktree of branch amp2 from commit 09738e2 and land
 | Fault retry in the deck | `signoff sim signoff/unaref.toml startup --corner ff_hot --samples 0 --at temp=-40` on a copy with the fault patch and a startup deck that repeats a stopped run at the next step | the deck gave 116.6 mV at 0.1 us, but signoff read no value from the first try's error | no |
 
 The scratch scan of section 2 ran `JOBS=3 python3 scan.py /work/wt_amp <folder> <seeds> [temp]` (a scratch script, not kept), which put the worktree's amplifier, bias and start-up netlists into the cells of trim sample 20001, set `.option seed` to each seed and ran the first point's deck with `SPICE_USERINIT_DIR=<run>/spice ngspice -b`. The latch trials of section 2 ran `SPICE_USERINIT_DIR=<run>/spice ngspice -b d2.sp` (start from zero) and `d3.sp` (the high state as `.ic`, uic) on copies of that sample's cells with the change named in each row.
+
+## 5. The clamp's grind at 125 C and the faulted start (third session)
+
+Scratch folders under /tmp/runs/s3. Hand runs of copied decks used `SPICE_USERINIT_DIR` pointed at the `spice` folder of the run they came from, so ngspice read signoff's start-up file. Design note 89 gives the reading.
+
+| Trial | Command | Change | Result | Kept |
+|---|---|---|---|---|
+| Grind, reproduced | copy of point 15 of sample 20005 from the stopped draw (silicon point at 125 C), `ngspice -b` with a control block that reports each 0.1 us | none (MCL 1/2 lvt) | stalls near 1.61 us (supply about 0.1 V) after 89 time points; stopped by hand after 2 minutes | - |
+| Grind, to 5 us | the same deck run to 5 us: as drawn; MCL removed; CXS removed; `trtol=7`; Gear | one change each | as drawn, no CXS and trtol 7 did not reach 5 us in 5 minutes (stopped by a time guard); no MCL 1.4 s, 33 points; Gear 98 s, 495 points, tiny steps at 0.73 us while vdd is 1 mV | - |
+| Grind, MCL sizes | the same, to 5 us | MCL body on x1; 1/2 standard Vt; 1/4 lvt | 8.7 s (65 points); 1.6 s; 1.5 s | - |
+| Point 15, whole | the whole point deck | 1/4 lvt, 1/2 standard Vt, 1/8 lvt, MCL removed | 601.256, 603.269, 601.256 and 601.261 mV, each settled at 150 us; standard Vt shifts Vref by 2 mV | no (standard Vt) |
+| Scan of first 125 C points | `python3 scan.py l4,svt 7` (scratch script) over the first 125 C point of each of 63 samples | meant as 1/4 and 1/2 standard Vt, but those points include the cells without the kit's resistor TC, which the script did not edit, so both columns ran the circuit as drawn | 126 runs settled, 18 to 80 s each; not a comparison of the variants | - |
+| Faulted starts, 1/4 | copies of the six start-up decks of amp_inputs_swapped from `.ci/run` on ac38cef, MCL edited in their cells | MCL 1/4 lvt | 113.1 (ff_hot, -40 C), 178.3, 120.7 (third try, after two false states), 152.6, 183.5, 151.9 mV | no |
+| Start-up, 1/4 | `signoff sim signoff/unaref.toml startup --corner ff_hot`, then ss_cold and tt, in the worktree | MCL 1/4 lvt | ff_hot and tt met (peak 607.95 mV at ff_hot sample 16); ss_cold sample 7 (-40 C) stopped on a timestep too small at 68 us at the body of MJS; the same deck with 1/2 and 1/8 gives 597.973 mV | no |
+| Faulted starts, 1/8 | as above | MCL 1/8 lvt | 158.2, 178.3, 118.1, 152.6, 162.3, 151.9 mV; no run stopped and none needed a second step | yes |
+| Start-up, 1/8 | `signoff sim signoff/unaref.toml startup --corner ff_hot` (then ss_cold, tt) | MCL 1/8 lvt | every row met at the three corners with 30 samples: peak 602.4 mV at ff_hot, 608.6 mV at its worst sample; settle 80.5 us at ss_cold, 84.5 us at its worst sample | yes |
+| Silicon points at 125 C, 1/8 | `python3 scan2.py l8 7` (scratch script) over the silicon point at 125 C of the 55 samples that had one | MCL 1/8 lvt | all 55 settled, 18 to 23 s each, 597.6 to 606.1 mV | yes |
+| Other benches, 1/8 | `signoff sim signoff/unaref.toml supply ramp dip oppoint linestep --corner tt,ss_cold,ff_hot -j 7 --out /tmp/runs/s3/t_l8` | MCL 1/8 lvt | every row met; pd_restart_peak 612.4 mV; headroom 435/399/391/172/157 mV as before; supply current 5.41 uA at tt (stretch row missed as before) | yes |
