@@ -1574,8 +1574,8 @@ between 593.8 and 607.6 mV. In the trim run over the second draw, on
 the final circuit with the capacitor, 54 samples finished and every one of
 their starts settled, but sample 20005 spent 74 minutes on its start at
 125 C (point 15) without finishing before the run was stopped, so a start
-at 125 C can still grind on the clamp. Its cause is not yet found; the
-second-draw record lists it as a sample without a figure.
+at 125 C could still grind on the clamp; note 89 gives the cause and
+the fix (MCL 1/8).
 
 88. A start on a false state at both steps
 ==========================================

@@ -12,16 +12,16 @@ from the kit's own Magic generators (``sky130_fd_pr__pfet_01v8_lvt``,
 the script itself. Sizes are read from ``layout/unaref_core_devices.tcl``,
 which ``scripts/core_table.py`` types out from ``gen_core.devices()``, so a
 change of size in the schematic generator reaches the layout through
-``make layout``. With two stacks of two devices in series, as committed, the
-cell measures 224.6 by 168.1 um.
+``make layout``. With two stacks of three devices in series, as committed,
+the cell measures 311.0 by 168.1 um.
 
 The blocks are listed in the table below, from the top of the cell down.
 
 =================  ==========================================================  ==============
 Block              Contents                                                    Size (um)
 =================  ==========================================================  ==============
-mirror             two rows of four units in one n-well; a unit is a stack     205.5 x 24.0
-                   of 4/20 pfet_01v8_lvt in series and its 4/2 cascode
+mirror             two rows of four units in one n-well; a unit is a stack     297.4 x 24.0
+                   of three 4/20 pfet_01v8_lvt in series and its 4/2 cascode
 bus channel        nine metal3 buses between the rows (vdd, pg, pc, ma, mb,    inside mirror
                    mo, a, b, vref)
 array channel      metal3 tracks vss, a, b and vref above the resistors        205 x 6
@@ -157,18 +157,17 @@ The figures below come from ``signoff run signoff/unaref_core.toml``, which
 ran the kit's KLayout DRC deck and Magic's full rule set, matched Magic's
 extraction against ``build/xschem/unaref_core.spice`` with Netgen, extracted
 capacitance only and simulated the core bench on that netlist. The run was
-made on the committed core (two stacks of two), whose geometry is the same
-as before the mirror units took any number of series devices, and the
-verdict was SIGNOFF PASS.
+made by hand on the committed core (two stacks of three, commit 09738e2;
+the core has not changed since), and the verdict was SIGNOFF PASS.
 
 ==================================  ============================================
 Check                               Result
 ==================================  ============================================
 DRC, KLayout deck and Magic         0 errors
-LVS                                 142 devices and 39 ports match, shorted
+LVS                                 148 devices and 39 ports match, shorted
                                     dummies dropped
-extraction                          1447 fF of wiring capacitance
-area (unaref_core.area_um2)         37,742 um2
+extraction                          1876 fF of wiring capacitance
+area (unaref_core.area_um2)         52,265 um2
 planted fault pnp_emitter_via       caught by LVS
 ==================================  ============================================
 
@@ -182,15 +181,16 @@ the schematic (``signoff sim signoff/unaref_core.toml core --schematic``).
 =========  ======  =======  ================  ================  ============
 Corner     vdd     Temp     Extracted (mV)    Schematic (mV)    pg (V)
 =========  ======  =======  ================  ================  ============
-tt         1.80    27 C     600.47            600.47            0.838
-ss_cold    1.62    -40 C    599.66            599.65            0.563
-ff_hot     1.98    125 C    598.93            598.93            1.122
+tt         1.80    27 C     600.43            600.42            0.737
+ss_cold    1.62    -40 C    599.60            599.59            0.485
+ff_hot     1.98    125 C    598.91            598.91            0.991
 =========  ======  =======  ================  ================  ============
 
-The row core_vref_balance asks for 554 to 646 mV at every corner. At tt a
-ramp twice as slow gave 600.32 mV, so the ramp itself raises the figure by
-about 0.25 mV. Mismatch was not simulated, and antenna and density rules
-were not run.
+The row core_vref_balance asks for 554 to 646 mV at every corner. On the
+earlier core of two stacks of two, a ramp twice as slow gave 600.32 mV at
+tt against 600.47 mV, so the ramp itself raises the figure by about
+0.15 mV; that was not rerun on this core. Mismatch was not simulated, and
+antenna and density rules were not run.
 
 4. Build
 ========
