@@ -33,10 +33,14 @@ deps:
 pytest: deps all
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
+# Every configuration runs, so one verdict does not hide the others; any
+# failure fails the target.
 signoff: all
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	@for config in $(SIGNOFF_CONFIGS); do \
+	@status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
 	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	    signoff run $$config || status=1; \
+	done; \
+	exit $$status
