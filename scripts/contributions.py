@@ -238,7 +238,7 @@ class QuietPoint(trim_bench.SettlingPoint):
     def deck(self, name, code, temp, supply, netlist, step, max_step, stop, integration=trim_bench.FIRST_TRY):
         return trim_bench.SETTLING_DECK.format(
             report=trim_bench.REPORT, header=self.header, netlist=netlist, top=self.top, supply=supply,
-            ramp=trim_bench.pwl_text(trim_bench.ramp_points(supply)), trim_sources=trim_bench.trim_sources(code, supply),
+            ramp=trim_bench.pwl_text(trim_bench.ramp_points(supply, self.ramp_end)), trim_sources=trim_bench.trim_sources(code, supply),
             temp=temp, step=step, max_step=max_step or step, stop=stop, sentinels=trim_bench.SENTINELS,
             zero_start=self.zero_start, first_check=self.first_check, check_every=trim_bench.CHECK_EVERY,
             quiet_span=QUIET_SPAN, quiet_mv=QUIET_MV, latest=self.latest, integration=integration)

@@ -223,15 +223,24 @@ CHAIN_STEP    = CHAIN_STEP.replace("@CHECK@\n", CHECK)
 
 
 
-def ramp_points(supply):
-    return [(0.0, 1e-3), (0.9e-6, 1e-3), (1e-6, 1e-3), (11e-6, supply)]
+RAMP_END_S = 11e-6
+SLOW_RAMP_END_S = 31e-6
+
+
+def ramp_points(supply, end=RAMP_END_S):
+    return [(0.0, 1e-3), (0.9e-6, 1e-3), (1e-6, 1e-3), (end, supply)]
 
 
 # A start at 100 C stopped through all three of the first tries on one node
 # of the start-up's supply hold, 6 us into the ramp, in a few samples of a
 # second draw; Gear at half the retry step took it through (design note 83).
+# In a later draw one sample stopped there at every step and method, and a
+# supply ramp of 30 us instead of 10 us took it through to the same settled
+# Vref as 5 and 60 us ramps (design note 90); the figure is a settled point,
+# which the route to it does not change.
 FIRST_TRY   = "option trtol=3"
 RETRY_TRIES = ((RETRY_STEP, "option trtol=7"), (RETRY_STEP, "option method=gear"), (FINE_STEP, "option method=gear"))
+SLOW_RAMP_TRY = (STEP_S, FIRST_TRY, SLOW_RAMP_END_S)
 
 
 def pwl_text(points):
@@ -259,6 +268,7 @@ class SettlingPoint:
     start is run twice for its length."""
 
     FIGURES = ["point", "drift_mv", "span_hi", "span_lo", "released", "stop_us"]
+    ramp_end = RAMP_END_S
 
     def __init__(self, run_dir, header, netlist, top, prefix="point"):
         self.run_dir, self.header, self.netlist, self.top = run_dir, header, netlist, top
@@ -268,9 +278,10 @@ class SettlingPoint:
         self.first_check, self.latest = FIRST_CHECK, LATEST
 
     def __call__(self, code, temp, supply, netlist=None):
-        """One start. A start that ngspice stops with a timestep too small, or
-        that lands on a false state of the behavioural resistors, is run once
-        more at a finer step."""
+        """One start. A start that ngspice stops with a timestep too small is
+        run again at other steps and integration and then over a slower supply
+        ramp; one that lands on a false state of the behavioural resistors is
+        run once more at a finer step."""
         netlist = netlist or self.netlist
         figures, name = self.settle(code, temp, supply, netlist, STEP_S)
         return self.judge(code, temp, supply, netlist, figures, name)
@@ -298,11 +309,16 @@ class SettlingPoint:
         return figures["drift_mv"] < DRIFT_MV and figures["released"] == 1
 
     def settle(self, code, temp, supply, netlist, step, max_step=None):
-        tries = [(step, FIRST_TRY)] + list(RETRY_TRIES)
+        tries = [(step, FIRST_TRY, RAMP_END_S)] + [(retry, integration, RAMP_END_S)
+                                                   for retry, integration in RETRY_TRIES] + [SLOW_RAMP_TRY]
         if step == RETRY_STEP:
             tries = tries[1:]
-        for step, integration in tries:
-            result, name = self.launch(code, temp, supply, netlist, step, max_step, integration)
+        for step, integration, ramp_end in tries:
+            self.ramp_end = ramp_end
+            try:
+                result, name = self.launch(code, temp, supply, netlist, step, max_step, integration)
+            finally:
+                self.ramp_end = RAMP_END_S
             if result.returncode == 0 or not self.worth_retry(result):
                 break
         if result.returncode != 0:
@@ -315,7 +331,8 @@ class SettlingPoint:
 
     def deck(self, name, code, temp, supply, netlist, step, max_step, stop, integration=FIRST_TRY):
         return SETTLING_DECK.format(report=REPORT, header=self.header, netlist=netlist, top=self.top, supply=supply,
-                                    ramp=pwl_text(ramp_points(supply)), trim_sources=trim_sources(code, supply),
+                                    ramp=pwl_text(ramp_points(supply, self.ramp_end)),
+                                    trim_sources=trim_sources(code, supply),
                                     temp=temp, step=step, max_step=max_step or step, stop=stop,
                                     sentinels=SENTINELS, zero_start=self.zero_start, first_check=self.first_check,
                                     check_every=CHECK_EVERY, quiet_span=QUIET_SPAN, quiet_mv=DRIFT_MV,

@@ -311,7 +311,7 @@ def test_timestep_too_small_is_run_again():
     assert not trim_bench.SettlingPoint.worth_retry(Result(1, "Error: unknown subckt"))
 
 
-def test_timestep_too_small_tries_default_trtol_then_gear_then_a_finer_step(tmp_path):
+def test_timestep_too_small_tries_default_trtol_then_gear_then_a_finer_step_then_a_slower_ramp(tmp_path):
     point = trim_bench.SettlingPoint.__new__(trim_bench.SettlingPoint)
     tried = []
 
@@ -320,10 +320,20 @@ def test_timestep_too_small_tries_default_trtol_then_gear_then_a_finer_step(tmp_
             self.returncode, self.stdout, self.stderr = returncode, stdout, ""
 
     def launch(code, temp, supply, netlist, step, max_step=None, integration=trim_bench.FIRST_TRY):
-        tried.append((step, integration))
+        tried.append((step, integration, point.ramp_end))
         return Result(1, "Error: Timestep too small; time = 6e-06"), f"point{len(tried):02d}"
     point.launch = launch
-    with pytest.raises(trim_bench.measure.MeasureError, match="point04"):
+    with pytest.raises(trim_bench.measure.MeasureError, match="point05"):
         point.settle(16, 100, 1.8, "net", trim_bench.STEP_S)
-    assert tried == [(trim_bench.STEP_S, "option trtol=3"), (trim_bench.RETRY_STEP, "option trtol=7"),
-                     (trim_bench.RETRY_STEP, "option method=gear"), (trim_bench.FINE_STEP, "option method=gear")]
+    ramp, slow = trim_bench.RAMP_END_S, trim_bench.SLOW_RAMP_END_S
+    assert tried == [(trim_bench.STEP_S, "option trtol=3", ramp), (trim_bench.RETRY_STEP, "option trtol=7", ramp),
+                     (trim_bench.RETRY_STEP, "option method=gear", ramp),
+                     (trim_bench.FINE_STEP, "option method=gear", ramp), (trim_bench.STEP_S, "option trtol=3", slow)]
+    assert point.ramp_end == ramp
+
+
+def test_slower_ramp_reaches_the_deck():
+    point = trim_bench.SettlingPoint("run", "header.spice", "net.spice", "top.spice")
+    point.ramp_end = trim_bench.SLOW_RAMP_END_S
+    deck = point.deck("point01", 16, 27, 1.8, "net.spice", "0.5u", None, "400u")
+    assert "3.1e-05 1.8" in deck and "1.1e-05 1.8" not in deck
