@@ -1627,3 +1627,25 @@ run stops, where the ff_hot, -40 C run had stopped on a timestep too small
 at a kick edge. Such a part oscillates through the kick detector, so its
 runs are sensitive to any change of the circuit; the fault is judged
 again in each CI run.
+
+90. A trim point at 100 C stopped at every step again
+=====================================================
+
+In ``make trim-draw`` on commit 254d692 (MCL 1/8), 99 of the 100 samples
+gave every figure, but sample 20098 gave none: its start at 100 C, code
+15, 1.8 V stopped 6.1 to 6.3 us into the supply ramp (vdd near 0.93 V)
+with a timestep too small on the node between MFA and the floor replica
+of the start-up (the node of notes 82 and 83), at the first try, at trtol
+7 and with Gear at 0.2 and 0.1 us alike. The same deck with MCL 1/2
+stopped at the same instant, so the clamp change did not cause it. At
+the last point ngspice accepted, the joints of the amplifier's kick
+stacks (four 0.42/20 pfets on kick_n) stood at -0.14 V and, 1 us
+earlier, -0.86 V, pulled down as kick_n fell and turned the long devices
+on; 10 fF on the MFA joint let the trapezoidal try through but not the
+Gear tries, and a 3 x 3 um MIM capacitor there did not help, so no
+circuit change was kept. The same deck over a supply ramp of 5, 30 or
+60 us instead of 10 us settles to 596.098 to 596.099 mV, the value the
+10 fF copy also reached, so the point is a single settled state and only
+the route to it fails. The trim bench now tries a 30 us ramp after its
+four tries at the 10 us ramp. The cause at that node is not removed: in
+note 83 a 30 us ramp of an earlier circuit stopped there too.
