@@ -80,3 +80,7 @@ Scratch folders under /tmp/runs/s3. Hand runs of copied decks used `SPICE_USERIN
 | Start-up, 1/8 | `signoff sim signoff/unaref.toml startup --corner ff_hot` (then ss_cold, tt) | MCL 1/8 lvt | every row met at the three corners with 30 samples: peak 602.4 mV at ff_hot, 608.6 mV at its worst sample; settle 80.5 us at ss_cold, 84.5 us at its worst sample | yes |
 | Silicon points at 125 C, 1/8 | `python3 scan2.py l8 7` (scratch script) over the silicon point at 125 C of the 55 samples that had one | MCL 1/8 lvt | all 55 settled, 18 to 23 s each, 597.6 to 606.1 mV | yes |
 | Other benches, 1/8 | `signoff sim signoff/unaref.toml supply ramp dip oppoint linestep --corner tt,ss_cold,ff_hot -j 7 --out /tmp/runs/s3/t_l8` | MCL 1/8 lvt | every row met; pd_restart_peak 612.4 mV; headroom 435/399/391/172/157 mV as before; supply current 5.41 uA at tt (stretch row missed as before) | yes |
+| Second draw, commit 254d692 | `make trim-draw DRAW_JOBS=8` in the clone /tmp/runs/s3/draw (circuit with MCL 1/8) | MCL 1/8 lvt | ran to the end in 55 minutes: 99 samples gave every figure (tc_trimmed_mismatch within 59.9 ppm/C at sample 20024; tc_silicon_mismatch above 100 ppm/C at 5, 111.4 at the worst); sample 20098 gave none, its start at 100 C stopped at 6.2 us at every step and method (design note 90) | base |
+| Sample 20098, causes | copy of its 100 C point: MCL 1/2; 10 fF and a 3 x 3 MIM on the joint of MFA; each of the bench's tries | one change each | MCL 1/2 stops at the same instant; 10 fF passes at the first try (596.098 mV) but not with Gear; the MIM stops | no |
+| Sample 20098, ramps | the same deck with the supply ramp ending at 6, 31 and 61 us instead of 11 us | supply ramp | 596.098, 596.099 and 596.098 mV | yes, as a fifth try of the trim bench |
+| Sample 20098, new bench | `python3 scripts/trim_bench.py` with signoff's variables pointed at a copy of the sample's cells | trim bench with the 30 us try | the 100 C point settles at its fifth try (596.099 mV); the sample gives tc_ppm 30.1 and tc_silicon_ppm 18.6 | yes |
