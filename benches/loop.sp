@@ -40,6 +40,11 @@ cload  vref 0 1p
 + v(xcore.t19)=0.451 v(xcore.t20)=0.448 v(xcore.t21)=0.446 v(xcore.t22)=0.443 v(xcore.t23)=0.441 v(xcore.t24)=0.438
 + v(xcore.t25)=0.435 v(xcore.t26)=0.433 v(xcore.t27)=0.430 v(xcore.t28)=0.428 v(xcore.t29)=0.425 v(xcore.t30)=0.423
 + v(xcore.t31)=0.420
++ v(xstart.rr)=0 v(xstart.rr_1)=0 v(xstart.rr_2)=0 v(xstart.rr_3)=0
++ v(xstart.rb)=0 v(xstart.rb_1)=0 v(xstart.rb_2)=0 v(xstart.rb_3)=0 v(xstart.rb_4)=0
++ v(xstart.rb_5)=0 v(xstart.rb_6)=0 v(xstart.rb_7)=0
++ v(xamp.rl1_1)={vdd-0.05} v(xamp.rl1_2)={vdd-0.10} v(xamp.rl1)={vdd-0.15}
++ v(xamp.rl2_1)={vdd-0.05} v(xamp.rl2_2)={vdd-0.10} v(xamp.rl2)={vdd-0.15}
 
 vprobe pg pga dc 0 ac 1
 iinj   0  pga dc 0 ac 0
@@ -58,16 +63,28 @@ op
 print v(pg) v(vref) v(p) v(ax) v(xamp.x1) v(pc)
 
 * working state
-* A point outside the working state stops the run with an error, so that no
-* figure is judged from it.
+* A point outside the working state is a false solution of the behavioural
+* res_xhigh_po (at ff_hot on commit 04eece0, e2 at -0.82 V and Vref at
+* 1.62 V; design note 91). It is sought once more at a 50 ns step, and a
+* second one stops the run with an error, so that no figure is judged from it.
 let vref_v = v(vref)
 let e2_v = v(xcore.e2)
 let b_v = v(xcore.b)
 let kick_v = v(kick_n)
 echo "state: vref $&vref_v e2 $&e2_v b $&b_v kick_n $&kick_v"
 if (vref_v < 0.3) | (vref_v > 0.9) | (e2_v < 0.2) | (b_v < e2_v) | (kick_v < 0.5 * v(vdd))
-  echo "ERROR: operating point is not the working state"
-  quit 1
+  echo "false state of the behavioural resistors: run again at 50 ns"
+  optran 0 0 0 50n 200u 10u
+  op
+  let vref_v = v(vref)
+  let e2_v = v(xcore.e2)
+  let b_v = v(xcore.b)
+  let kick_v = v(kick_n)
+  echo "state: vref $&vref_v e2 $&e2_v b $&b_v kick_n $&kick_v"
+  if (vref_v < 0.3) | (vref_v > 0.9) | (e2_v < 0.2) | (b_v < e2_v) | (kick_v < 0.5 * v(vdd))
+    echo "ERROR: operating point is not the working state"
+    quit 1
+  end
 end
 
 * return ratio

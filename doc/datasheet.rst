@@ -78,9 +78,14 @@ met.
 The curves below are drawn by ``make datasheet``
 (``scripts/plot_datasheet.py``) from a sign-off run, from ``make run``
 (every trim code at tt), from ``make psrr-plot`` and from ``make yield``.
-They were last drawn from the runs of commit 3c8f671, before the larger
-mirror legs and the amplifier of design notes 85 to 87, and are not yet
-redrawn. The row table of section 4 is from the run it names.
+They were drawn from the sign-off run of ``.ci/run`` on commit 04eece0
+and from ``make run``, ``make psrr-plot`` and ``make yield`` on commit
+431abd4, whose circuit is the same. The row table of section 4 is from the
+run it names. At ss_cold the rejection curve reads 53.3 dB at 1 kHz, while
+the transient bench of the row psrr_1khz reads 75.7 dB at the same
+operating point (Vref 599.32 mV, e2 0.744 V, b 0.794 V); at tt and ff_hot
+the two agree within 0.2 dB. The cause of that difference is not found,
+and it is listed in signoff/pending.
 
 .. figure:: img/vref_temperature.png
 

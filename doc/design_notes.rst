@@ -1649,3 +1649,21 @@ circuit change was kept. The same deck over a supply ramp of 5, 30 or
 the route to it fails. The trim bench now tries a 30 us ramp after its
 four tries at the 10 us ramp. The cause at that node is not removed: in
 note 83 a 30 us ramp of an earlier circuit stopped there too.
+
+91. The loop bench at ff_hot on a false state
+=============================================
+
+In ``.ci/run`` on commit 04eece0 the loop bench at ff_hot found its
+operating point on a false solution of the behavioural resistors (e2 at
+-0.82 V, Vref at 1.62 V), so phase_margin and loop_dc_gain gave no value
+there; the run before the clamp change (commit ac38cef) had found the
+working state. The bench's Newton guess held the core's nodes but not the
+joints of the start-up's strings (note 65) nor those of the amplifier's
+load resistors, which came with the degenerated loads. With the start-up
+joints alone a copy of that deck landed on another false state (b at
+-1.42 V); with the amplifier's joints near their working voltages as well
+it found the working state (84.1 dB, 69.6 deg), and so did the original
+deck at a 50 ns step (84.0 dB, 70.0 deg). The loop bench now gives both
+strings' joints in its guess and seeks a false state once more at 50 ns;
+``signoff sim signoff/unaref.toml loop --corner tt,ss_cold,ff_hot`` then
+found the working state at the first try at all three corners.
