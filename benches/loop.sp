@@ -90,11 +90,13 @@ end
 * return ratio
 ac dec 40 1 100meg
 let node_v = v(pga)
+* the first sweep's plot by name, since a second op numbers the plots anew
+set first_ac = $curplot
 alter @vprobe[acmag]=0
 alter @iinj[acmag]=1
 ac dec 40 1 100meg
 let probe_i = -i(vprobe)
-let gain = -(ac1.node_v + probe_i) / (1 + ac1.node_v + probe_i)
+let gain = -({$first_ac}.node_v + probe_i) / (1 + {$first_ac}.node_v + probe_i)
 let gain_db = db(gain)
 let phase_deg = 180 / pi * cph(gain)
 meas ac dc_gain_db find gain_db at=1

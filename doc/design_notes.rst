@@ -1666,4 +1666,8 @@ it found the working state (84.1 dB, 69.6 deg), and so did the original
 deck at a 50 ns step (84.0 dB, 70.0 deg). The loop bench now gives both
 strings' joints in its guess and seeks a false state once more at 50 ns;
 ``signoff sim signoff/unaref.toml loop --corner tt,ss_cold,ff_hot`` then
-found the working state at the first try at all three corners.
+found the working state at the first try at all three corners. The
+second try, run on the CI deck of ff_hot without the new guess, found the
+working state (84.0 dB, 70.0 deg) once the return ratio named its first
+AC sweep by the plot it landed in: a second op numbers the AC plots anew,
+so the bench's fixed name ac1 read nothing.
