@@ -116,8 +116,8 @@ reported in the README and, where a row misses, in ``signoff/pending``.
      - Covered at the corners on transistors and by the model (56.4,
        65.7 and 45.9 ppm/C at tt, ss_cold and ff_hot). Over the 30 CI
        samples 92.2 ppm/C at the worst (``.ci/run`` on commit ac38cef);
-       3 of 54 samples of the second draw above 100 ppm/C, in
-       signoff/pending. The yield run understates the spread (RR3)
+       5 of 100 samples of the second draw above 100 ppm/C (111.4 at the
+       worst), in signoff/pending. The yield run understates the spread (RR3)
    * - DR8
      - Power-down pulls pg to vdd, which the start-up reads as no current,
        and its pull-down fights the pull-up.
@@ -385,7 +385,8 @@ showed and what is left for later work.
      - Contribution table made (46.5 to 28.0 ppm/C per sigma). In
        ``.ci/run`` on commit ac38cef tc_trimmed_mismatch is within
        37.6 ppm/C and tc_silicon_mismatch within 92.2 ppm/C (sample 14);
-       the second draw is open (RR14, signoff/pending)
+       over the second draw of 100 (commit 30535d6) within 59.9 ppm/C, and
+       111.4 ppm/C with the resistor TC (RR14, signoff/pending)
    * - RR11
      - At fs, 1.62 V, 125 C the loop's DC gain fell to 62.8 dB, with x1 at
        1.257 V and 363 mV left on the load mirror.
@@ -418,7 +419,8 @@ showed and what is left for later work.
      - Serious
      - Larger legs, amplifier loads on resistors (notes 84 to 87).
      - make trim-draw
-     - Open: 37.6 ppm/C on CI samples; draw stopped at 54 of 100 (59.9)
+     - Met: 59.9 ppm/C over 100 draw samples; with resistor TC 5 above
+       100 (111.4), listed
    * - RR15
      - TC rows omitted the dropped resistor TC; model yields overstated.
      - Moderate

@@ -84,3 +84,9 @@ Scratch folders under /tmp/runs/s3. Hand runs of copied decks used `SPICE_USERIN
 | Sample 20098, causes | copy of its 100 C point: MCL 1/2; 10 fF and a 3 x 3 MIM on the joint of MFA; each of the bench's tries | one change each | MCL 1/2 stops at the same instant; 10 fF passes at the first try (596.098 mV) but not with Gear; the MIM stops | no |
 | Sample 20098, ramps | the same deck with the supply ramp ending at 6, 31 and 61 us instead of 11 us | supply ramp | 596.098, 596.099 and 596.098 mV | yes, as a fifth try of the trim bench |
 | Sample 20098, new bench | `python3 scripts/trim_bench.py` with signoff's variables pointed at a copy of the sample's cells | trim bench with the 30 us try | the 100 C point settles at its fifth try (596.099 mV); the sample gives tc_ppm 30.1 and tc_silicon_ppm 18.6 | yes |
+| Datasheet runs, commit 431abd4 | `make run`, `make psrr-plot` and `make yield` in the clone /tmp/runs/s3/ds | none | main run TC 16.2 ppm/C at tt; rejection at 1 kHz 80.7 (tt), 53.3 (ss_cold) and 68.5 dB (ff_hot) | yes |
+| `.ci/run`, commit 04eece0 | `.ci/run` on a clean clone, empty HOME, while the second draw shared the machine | MCL 1/8 | 69 of 71 rows met; the loop bench at ff_hot landed on a false state (e2 -0.82 V, Vref 1.62 V), so phase_margin and loop_dc_gain gave no value there; all four planted faults caught; `signoff run signoff/unaref_core.toml` PASS | base |
+| Second draw, commit 30535d6 | `make trim-draw DRAW_JOBS=8` in the clone /tmp/runs/s3/draw2, sharing the machine with that CI run for 50 minutes | trim bench with the 30 us try | all 100 samples gave every figure; tc_trimmed_mismatch within 59.9 ppm/C (sample 20024), mean 25.3, sigma 11.7, 16 above 40; tc_silicon_mismatch above 100 ppm/C at 5 samples, 111.4 at the worst | yes |
+| Loop at ff_hot, guess | copies of the CI deck of ff_hot: start-up joints in the guess; start-up and amplifier joints; a 50 ns optran step | one change each | false state (b -1.42 V); 84.1 dB and 69.6 deg; 84.0 dB and 70.0 deg | yes, the second and, as a retry, the third |
+| Loop, three corners | `signoff sim signoff/unaref.toml loop --corner tt,ss_cold,ff_hot -j 3 --out /tmp/runs/s3/loop5` | the loop bench of commit b705330 | working state at the first try at each corner; 69.6 deg and 84.1 dB at ff_hot | yes |
+| Loop retry path | the CI deck of ff_hot without the new guess, with the new control block | none | the first op lands on the false state, the 50 ns retry finds the working state and gives 84.0 dB and 70.0 deg | yes |
