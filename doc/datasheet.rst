@@ -78,13 +78,13 @@ met.
 The curves below are drawn by ``make datasheet``
 (``scripts/plot_datasheet.py``) from a sign-off run, from ``make run``
 (every trim code at tt), from ``make psrr-plot`` and from ``make yield``.
-They were drawn from the sign-off run of ``.ci/run`` on commit 04eece0
+They were drawn from the sign-off run of ``.ci/run`` on commit 32a2e94
 and from ``make run``, ``make psrr-plot`` and ``make yield`` on commit
 431abd4, whose circuit is the same. The row table of section 4 is from the
 run it names. At ss_cold the rejection curve reads 53.3 dB at 1 kHz, while
 the transient bench of the row psrr_1khz reads 75.7 dB at the same
 operating point (Vref 599.32 mV, e2 0.744 V, b 0.794 V); at tt and ff_hot
-the two agree within 0.2 dB. The cause of that difference is not found,
+the two agree within 0.8 dB. The cause of that difference is not found,
 and it is listed in signoff/pending.
 
 .. figure:: img/vref_temperature.png
@@ -148,10 +148,9 @@ The drawn core (PNP array, resistor network, tap switches and mirror) is
 measured by sign-off. The other blocks are not drawn yet. Their area is
 estimated from their device areas and the core's ratio of drawn area to
 device area, and the decoder from its routed die (``make datasheet``,
-``scripts/area_estimate.py``). The figures below were made before the
-larger mirror legs and the amplifier of design notes 85 to 87 and are not
-yet renewed. The drawn core is now 52,265 um2 (``signoff run
-signoff/unaref_core.toml`` on commit 09738e2).
+``scripts/area_estimate.py``). The figures below come from ``make
+datasheet`` on the sign-off runs of ``.ci/run`` on commit 32a2e94, where
+the drawn core measured 52,265 um2.
 
 .. include:: datasheet_area.txt
    :literal:

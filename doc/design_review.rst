@@ -115,7 +115,7 @@ reported in the README and, where a row misses, in ``signoff/pending``.
      - tc_silicon, tc_silicon_mismatch (trim), model_tc_silicon (model)
      - Covered at the corners on transistors and by the model (56.4,
        65.7 and 45.9 ppm/C at tt, ss_cold and ff_hot). Over the 30 CI
-       samples 92.2 ppm/C at the worst (``.ci/run`` on commit ac38cef);
+       samples 92.2 ppm/C at the worst (``.ci/run`` on commit 32a2e94);
        5 of 100 samples of the second draw above 100 ppm/C (111.4 at the
        worst), in signoff/pending. The yield run understates the spread (RR3)
    * - DR8
@@ -383,7 +383,7 @@ showed and what is left for later work.
        the faster loop.
      - tc_trimmed_mismatch, tc_silicon_mismatch
      - Contribution table made (46.5 to 28.0 ppm/C per sigma). In
-       ``.ci/run`` on commit ac38cef tc_trimmed_mismatch is within
+       ``.ci/run`` on commit 32a2e94 tc_trimmed_mismatch is within
        37.6 ppm/C and tc_silicon_mismatch within 92.2 ppm/C (sample 14);
        over the second draw of 100 (commit 30535d6) within 59.9 ppm/C, and
        111.4 ppm/C with the resistor TC (RR14, signoff/pending)

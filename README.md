@@ -31,39 +31,34 @@ current.
 
 ## Results
 
-The results below come from `.ci/run` on a clean clone of commit ac38cef
-with an empty HOME. There `signoff run signoff/unaref.toml` met every row of
-the specification and of the project, and gave SIGNOFF FAIL for two causes
-only. The pending row of tc_silicon_mismatch no longer failed (92.2 ppm/C at
-its worst sample), so signoff asked for it to be removed, which commit
-f3e6cc2 does. The planted fault amp_inputs_swapped was not counted as
-caught, because one of its six start-up runs (ff_hot, -40 C) stopped on a
-timestep too small instead of giving its figure (design note 88, listed
-in signoff/pending). The other three
-planted faults were caught. The CI run stopped after that verdict, so
-`signoff run signoff/unaref_core.toml` did not run there; run by hand on
-commit 09738e2 it gave SIGNOFF PASS, and the core has not changed since.
-unaref_core is simulated from its extracted layout (Magic, capacitance only),
-the other cells from their xschem netlists with estimated wire loads and
-1 fF from every node to ground, and the decoder as synthesised
-sky130_fd_sc_hd cells at transistor level. The corners are tt (1.8 V, 27 C),
-ss_cold (ss, resistors and capacitors high, 1.62 V, -40 C) and ff_hot (ff,
-low, 1.98 V, 125 C). The 30 fixed-seed mismatch samples run at tt where a row
-asks for them, and the start-up's sample rows run at tt (-40 and 125 C) and
-again at ss_cold, 1.62 V, -40 C. Every row with its typical and worst figure
-and its source is in the datasheet, `doc/datasheet.rst`. The rows of the
-specification are summarised below.
+The results below come from `.ci/run` on a clean clone of commit 32a2e94
+with an empty HOME, which ended with SIGNOFF PASS for both configurations:
+`signoff run signoff/unaref.toml` met all 71 items of its specification
+check and caught all four planted faults, and `signoff run
+signoff/unaref_core.toml` passed DRC, LVS, extraction, its row and its
+planted fault. The later commits change documents, records, the pending
+list's wording and one retry path of the loop bench, which that run did not
+take (design note 91). unaref_core is simulated from its extracted layout
+(Magic, capacitance only), the other cells from their xschem netlists with
+estimated wire loads and 1 fF from every node to ground, and the decoder as
+synthesised sky130_fd_sc_hd cells at transistor level. The corners are tt
+(1.8 V, 27 C), ss_cold (ss, resistors and capacitors high, 1.62 V, -40 C)
+and ff_hot (ff, low, 1.98 V, 125 C). The 30 fixed-seed mismatch samples run
+at tt where a row asks for them, and the start-up's sample rows run at tt
+(-40 and 125 C) and again at ss_cold, 1.62 V, -40 C. Every row with its
+typical and worst figure and its source is in the datasheet,
+`doc/datasheet.rst`. The rows of the specification are summarised below.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Vref after trim, 1.62 to 1.98 V, 27 C | 597 to 603 mV | 600.9 mV | ss_cold | transistors | met |
 | Vref after trim, mismatch | 597 to 603 mV | 601.5 mV | sample 10 | transistors | met |
 | box-method TC after trim, without the kit's resistor TC | 100 ppm/C | 16.5 ppm/C | ff_hot | transistors | met; 65.4 ppm/C at ss_cold with the kit's resistor TC (stretch 40 missed) |
-| box-method TC after trim, mismatch, without the kit's resistor TC | 100 ppm/C | 37.6 ppm/C | sample 14 | transistors | met on the 30 CI samples (stretch 40 met there); 59.9 ppm/C over 54 samples of a second draw, whose run did not finish |
-| PSRR at 1 kHz, 1 pF | 40 dB | 68.4 dB | ff_hot | transistors | met |
-| loop phase margin | 50 deg | 70.1 deg | ff_hot | transistors | met |
-| settling after a 10 us ramp to 1.62 V | 200 us | 80.7 us | ss_cold, -40 C | transistors | met at every corner and end |
-| the same over the samples | 200 us | 66.4 us at tt, 84.9 us at ss_cold | tt, -40 C, sample 20; ss_cold, -40 C, sample 25 | transistors | met, 30 samples at tt (both ends) and 30 at ss_cold, -40 C |
+| box-method TC after trim, mismatch, without the kit's resistor TC | 100 ppm/C | 37.6 ppm/C | sample 14 | transistors | met on the 30 CI samples (stretch 40 met there); 59.9 ppm/C over the 100 samples of a second draw (stretch 40 missed at 16) |
+| PSRR at 1 kHz, 1 pF | 40 dB | 68.6 dB | ff_hot | transistors | met |
+| loop phase margin | 50 deg | 69.6 deg | ff_hot | transistors | met |
+| settling after a 10 us ramp to 1.62 V | 200 us | 80.5 us | ss_cold, -40 C | transistors | met at every corner and end |
+| the same over the samples | 200 us | 65.5 us at tt, 84.5 us at ss_cold | tt, -40 C, sample 20; ss_cold, -40 C, sample 25 | transistors | met, 30 samples at tt (both ends) and 30 at ss_cold, -40 C |
 | Vref at the end of start-up | 550 to 650 mV | 594.3 mV | tt, -40 C, sample 19 | transistors | met |
 | supply current, 1.8 V, 27 C | 10 uA | 5.41 uA | tt | transistors | met (stretch 5 uA missed) |
 | amplifier offset sigma | 2 mV | 0.31 mV | 30 samples | transistors | met |
@@ -75,40 +70,39 @@ The project's own rows, from the same run, are summarised below.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| settling after the ramp, after a 100 us and a 10 us pd pulse, corners and samples | 100 us | 80.7 us (start, ss_cold), 84.9 us (samples at ss_cold), 73.0 and 69.5 us (restarts) | met |
-| loop gain at 1 Hz | 80 dB | 83.9 dB (ff_hot) | met at every corner |
-| peak Vref during start-up, corners and samples | 630 mV | 602.1 mV (corners), 606.3 mV (samples) | met |
-| peak Vref after a 100 us and a 10 us pd pulse | 630 mV | 612.2 and 612.0 mV (ff_hot, -40 C) | met |
-| lowest Vref after reaching 90 % of its final value (start, restarts, samples) | 300 mV | 528.4 mV (sample 2 at ss_cold) | met |
-| peak Vref while the supply is below 1.62 V, 1 ms ramp and dip to 0.6 V | 630 mV | 600.5 and 600.5 mV | met, every corner and end |
-| TC after trim with the kit's resistor TC restored | 100 ppm/C | 65.4 ppm/C (ss_cold), 92.2 ppm/C (sample 14) | met at every corner and on the 30 CI samples; 3 of 54 samples of the second draw above 100 (111.4 ppm/C), listed with the draw in signoff/pending |
+| settling after the ramp, after a 100 us and a 10 us pd pulse, corners and samples | 100 us | 80.5 us (start, ss_cold), 84.5 us (samples at ss_cold), 72.7 and 69.1 us (restarts) | met |
+| loop gain at 1 Hz | 80 dB | 84.1 dB (ff_hot) | met at every corner |
+| peak Vref during start-up, corners and samples | 630 mV | 602.4 mV (corners), 606.3 mV (samples) | met |
+| peak Vref after a 100 us and a 10 us pd pulse | 630 mV | 612.4 and 612.3 mV (ff_hot, -40 C) | met |
+| lowest Vref after reaching 90 % of its final value (start, restarts, samples) | 300 mV | 423.6 mV (restart after a 100 us pd pulse, ff_hot, 125 C) | met |
+| peak Vref while the supply is below 1.62 V, 1 ms ramp and dip to 0.6 V | 630 mV | 600.6 and 600.5 mV | met, every corner and end |
+| TC after trim with the kit's resistor TC restored | 100 ppm/C | 65.4 ppm/C (ss_cold), 92.2 ppm/C (sample 14) | met at every corner and on the 30 CI samples; 5 of the 100 samples of the second draw above 100 (111.4 ppm/C), listed in signoff/pending |
 | the same from the model | 100 ppm/C | 71.2 ppm/C (ss_cold) | met |
 | Vref at code 16 before trim, within the trim's reach | 554 to 646 mV | 600.9 mV (corners), 606.0 mV (samples) | met |
-| PSRR at 1 kHz with 6 dB of margin | 46 dB | 68.4 dB | met |
+| PSRR at 1 kHz with 6 dB of margin | 46 dB | 68.6 dB | met |
 | Vref deviation for a 1.62 to 1.98 V step in 1 us | 30 mV | 5.9 mV | met |
-| headroom: mirror, cascode, tail, pair, fold sink | 150, 100, 80, 150, 100 mV | 435, 399, 391, 173, 157 mV | met, every corner at -40 and 125 C |
-| start-up lets go, supply current with pd high | 0.1 V, 0.5 uA | 0.3 mV, 49.7 nA | met, every corner and end |
+| headroom: mirror, cascode, tail, pair, fold sink | 150, 100, 80, 150, 100 mV | 435, 399, 391, 172, 157 mV | met, every corner at -40 and 125 C |
+| start-up lets go, supply current with pd high | 0.1 V, 0.5 uA | 0.3 mV, 48.4 nA | met, every corner and end |
 | open pins: Vref, distance from default, current driven against | 550 to 650 mV, 50 mV, 100 nA | 598.3 mV, 0.2 uV, 0.07 nA | met, every corner and end |
 
 The start settles within 100 us at every corner and end and over the
-samples that ran, with peaks within 612.2 mV, and the loop keeps
-83.9 dB of gain and 70.1 deg of margin at its worst corner (design notes 70
-to 80 and 86 to 88). The start-up's release threshold lies 6.3 sigma of its own spread from
+samples that ran, with peaks within 612.4 mV, and the loop keeps
+84.1 dB of gain and 69.6 deg of margin at its worst corner (design notes 70
+to 80 and 86 to 91). The start-up's release threshold lies 6.3 sigma of its own spread from
 the dead zone (`doc/startup_record.md`). The TC after trim over the samples
-follows the matching work of design notes 84 to 87: over the 30 CI samples it is within 37.6 ppm/C, and within 92.2 ppm/C with the kit's resistor TC restored. A second draw of 100 samples (`make trim-draw`) was stopped after 54 had finished, within 59.9 ppm/C and with 3 above 100 ppm/C with the resistor TC, while one sample's start at 125 C had run for 74 minutes (`doc/trim_draw_record.md`, signoff/pending). The model agrees with the
+follows the matching work of design notes 84 to 90: over the 30 CI samples it is within 37.6 ppm/C, and within 92.2 ppm/C with the kit's resistor TC restored. Over a second draw of 100 samples (`make trim-draw` on commit 30535d6, `doc/trim_draw_record.md`) every sample gave its figures: the trimmed TC is within 59.9 ppm/C (mean 25.3, sigma 11.7 ppm/C), and with the kit's resistor TC restored 5 samples lie above 100 ppm/C, 111.4 at the worst (signoff/pending). The model agrees with the
 transistors within 0.36 mV, and the decoder passes its benches and routes
 clean. The drawn core passes DRC and LVS, and its area is 52,265 um2
-(`doc/layout.rst`); the estimate of the whole IP in the datasheet (section
-8) was made before the larger legs and amplifier and is not yet renewed. The output noise is about 1.6 uV/rtHz at
+(`doc/layout.rst`); the whole IP is estimated at 130,248 um2 in the
+datasheet (section 8). The output noise is about 1.6 uV/rtHz at
 1 kHz, an estimate made on an earlier amplifier (`doc/noise_record.md`).
 The crossings of process, supply and temperature are recorded in
-`doc/crossings_record.md`, made on commit c111397; its rerun on commit 54c309b did not finish in time. The run of commit ac38cef took 58 min 52 s of
-wall time and 293.2 minutes of core time (user) on 8 cores, while the trim
-run over the second draw shared the machine at the same priority for its
-first 32 minutes. The run of commit 8466989 took 143.8 core-minutes, so this
-one took about twice the core time, mostly because each trim sample now
-takes about twice as long. The time of each bench of that earlier run is in
-`doc/ci_time_record.md`.
+`doc/crossings_record.md`, made on commit c111397; its rerun on commit 54c309b did not finish in time. The run of commit 32a2e94 took 32 min 16 s of
+wall time, 203.0 minutes of user time and 2.4 minutes of system time on 8
+cores, with only short simulations of the loop bench beside it for its
+first minutes; the run of commit 8466989 took 143.8 core-minutes, so this
+one took 1.41 times the core time on the same machine. The time of each
+bench of this run is in `doc/ci_time_record.md`.
 
 ![unaref_core layout](doc/img/unaref_core_layout.png)
 
