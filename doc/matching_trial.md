@@ -90,3 +90,4 @@ Scratch folders under /tmp/runs/s3. Hand runs of copied decks used `SPICE_USERIN
 | Loop at ff_hot, guess | copies of the CI deck of ff_hot: start-up joints in the guess; start-up and amplifier joints; a 50 ns optran step | one change each | false state (b -1.42 V); 84.1 dB and 69.6 deg; 84.0 dB and 70.0 deg | yes, the second and, as a retry, the third |
 | Loop, three corners | `signoff sim signoff/unaref.toml loop --corner tt,ss_cold,ff_hot -j 3 --out /tmp/runs/s3/loop5` | the loop bench of commit b705330 | working state at the first try at each corner; 69.6 deg and 84.1 dB at ff_hot | yes |
 | Loop retry path | the CI deck of ff_hot without the new guess, with the new control block | none | the first op lands on the false state, the 50 ns retry finds the working state and gives 84.0 dB and 70.0 deg | yes |
+| `.ci/run`, commit 32a2e94 | `.ci/run` on a clean clone, empty HOME | loop bench guess and retry | SIGNOFF PASS for unaref (71 of 71 items, four faults caught) and unaref_core; 32 min 16 s wall, 203.0 core-minutes user | yes |
