@@ -38,7 +38,10 @@ check and caught all four planted faults, and `signoff run
 signoff/unaref_core.toml` passed DRC, LVS, extraction, its row and its
 planted fault. The later commits change documents, records, the pending
 list's wording and one retry path of the loop bench, which that run did not
-take (design note 91). unaref_core is simulated from its extracted layout
+take (design note 91); `.ci/run` on a clean clone of commit c061afd, which
+holds them all but this paragraph, also ended with SIGNOFF PASS for both
+configurations, in 31 min 15 s of wall time and 212.7 minutes of user time
+on a machine with nothing else running. unaref_core is simulated from its extracted layout
 (Magic, capacitance only), the other cells from their xschem netlists with
 estimated wire loads and 1 fF from every node to ground, and the decoder as
 synthesised sky130_fd_sc_hd cells at transistor level. The corners are tt
