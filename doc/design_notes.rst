@@ -1671,3 +1671,15 @@ second try, run on the CI deck of ff_hot without the new guess, found the
 working state (84.0 dB, 70.0 deg) once the return ratio named its first
 AC sweep by the plot it landed in: a second op numbers the AC plots anew,
 so the bench's fixed name ac1 read nothing.
+
+92. The AC rejection curve at ss_cold disagrees with the PSRR row
+================================================================
+
+``make psrr-plot`` on commit 431abd4 reads 53.3 dB at 1 kHz at ss_cold,
+flat from 10 Hz, while the transient bench of psrr_1khz reads 75.7 dB there
+(``.ci/run`` on commits ac38cef and 32a2e94) from the same operating point
+(Vref 599.32 mV, e2 0.744 V, b 0.794 V). At tt and ff_hot the two agree
+within 0.8 dB; before the amplifier rework the AC curve read about 65 dB
+at ss_cold. The cause is not found and nothing is fixed: the row is judged
+by the transient bench and met, the datasheet states the difference, and
+signoff/pending lists it (psrr-ac-ss-cold).

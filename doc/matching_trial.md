@@ -91,3 +91,6 @@ Scratch folders under /tmp/runs/s3. Hand runs of copied decks used `SPICE_USERIN
 | Loop, three corners | `signoff sim signoff/unaref.toml loop --corner tt,ss_cold,ff_hot -j 3 --out /tmp/runs/s3/loop5` | the loop bench of commit b705330 | working state at the first try at each corner; 69.6 deg and 84.1 dB at ff_hot | yes |
 | Loop retry path | the CI deck of ff_hot without the new guess, with the new control block | none | the first op lands on the false state, the 50 ns retry finds the working state and gives 84.0 dB and 70.0 deg | yes |
 | `.ci/run`, commit 32a2e94 | `.ci/run` on a clean clone, empty HOME | loop bench guess and retry | SIGNOFF PASS for unaref (71 of 71 items, four faults caught) and unaref_core; 32 min 16 s wall, 203.0 core-minutes user | yes |
+| Core schematic column | `signoff sim signoff/unaref_core.toml core --schematic --corner tt,ss_cold,ff_hot --out /tmp/runs/s3/core_sch` on 9406f41's parent | none | 600.42, 599.59 and 598.91 mV (the layout document's schematic column) | yes |
+| pytest under load | `nice -n 19 python3 -m pytest -q -p no:cacheprovider tests` while the second draw held all 8 cores | none | 272 passed, 1 failed: test_transistor_level hit its 300 s ngspice time-out, starved at nice 19; in each later `.ci/run` all 274 passed in about 21 s | - |
+| `.ci/run`, commit c061afd | `.ci/run` on a clean clone, empty HOME, machine otherwise idle | none after 32a2e94 but records and the loop retry path | SIGNOFF PASS for unaref (71 of 71, four faults caught) and unaref_core; 31 min 15 s wall, 212.7 core-minutes user | yes |
